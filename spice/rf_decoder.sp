@@ -1,0 +1,88 @@
+* rf_decoder: 4-to-16 NOR row decoder with wordline drivers
+.subckt rf_decoder A3 A2 A1 A0 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLD VDD VSS
+* address buffers
+XB0 A0 AB0 VDD VSS rf_decoder_inv
+XT0 AB0 AT0 VDD VSS rf_decoder_inv
+XB1 A1 AB1 VDD VSS rf_decoder_inv
+XT1 AB1 AT1 VDD VSS rf_decoder_inv
+XB2 A2 AB2 VDD VSS rf_decoder_inv
+XT2 AB2 AT2 VDD VSS rf_decoder_inv
+XB3 A3 AB3 VDD VSS rf_decoder_inv
+XT3 AB3 AT3 VDD VSS rf_decoder_inv
+
+* predecoders, active low
+XPL0 AB1 AB0 PL0 VDD VSS rf_decoder_nand2
+XPL1 AB1 AT0 PL1 VDD VSS rf_decoder_nand2
+XPL2 AT1 AB0 PL2 VDD VSS rf_decoder_nand2
+XPL3 AT1 AT0 PL3 VDD VSS rf_decoder_nand2
+XPH0 AB3 AB2 PH0 VDD VSS rf_decoder_nand2
+XPH1 AB3 AT2 PH1 VDD VSS rf_decoder_nand2
+XPH2 AT3 AB2 PH2 VDD VSS rf_decoder_nand2
+XPH3 AT3 AT2 PH3 VDD VSS rf_decoder_nand2
+
+* enable path
+* The enable passes the same buffer and NAND stages as an address bit plus one more
+* inverter pair, so it never opens a row before the predecoded address has settled.
+* EN also goes straight into the last NAND, so the rows close one stage after EN falls.
+XE1 EN EB1 VDD VSS rf_decoder_inv
+XE2 EB1 ET1 VDD VSS rf_decoder_inv
+XE3 ET1 EB2 VDD VSS rf_decoder_inv
+XE4 EB2 ET2 VDD VSS rf_decoder_inv
+XEN ET2 EN ENN VDD VSS rf_decoder_enand
+
+* rows
+XROW0 PL0 PH0 ENN WL0 VDD VSS rf_decoder_row
+XROW1 PL1 PH0 ENN WL1 VDD VSS rf_decoder_row
+XROW2 PL2 PH0 ENN WL2 VDD VSS rf_decoder_row
+XROW3 PL3 PH0 ENN WL3 VDD VSS rf_decoder_row
+XROW4 PL0 PH1 ENN WL4 VDD VSS rf_decoder_row
+XROW5 PL1 PH1 ENN WL5 VDD VSS rf_decoder_row
+XROW6 PL2 PH1 ENN WL6 VDD VSS rf_decoder_row
+XROW7 PL3 PH1 ENN WL7 VDD VSS rf_decoder_row
+XROW8 PL0 PH2 ENN WL8 VDD VSS rf_decoder_row
+XROW9 PL1 PH2 ENN WL9 VDD VSS rf_decoder_row
+XROW10 PL2 PH2 ENN WL10 VDD VSS rf_decoder_row
+XROW11 PL3 PH2 ENN WL11 VDD VSS rf_decoder_row
+XROW12 PL0 PH3 ENN WL12 VDD VSS rf_decoder_row
+XROW13 PL1 PH3 ENN WL13 VDD VSS rf_decoder_row
+XROW14 PL2 PH3 ENN WL14 VDD VSS rf_decoder_row
+XROW15 PL3 PH3 ENN WL15 VDD VSS rf_decoder_row
+
+* dummy row, always selected, tells when the wordlines have fallen
+XROWD VSS VSS ENN WLD VDD VSS rf_decoder_row
+.ends rf_decoder
+
+.subckt rf_decoder_inv A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u $ drives four NAND inputs and the local wire
+XN Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+.ends rf_decoder_inv
+
+.subckt rf_decoder_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u $ drives four row NOR inputs
+XPB Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNA Y A MID VSS sg13_lv_nmos w=0.40u l=0.13u $ series pair, twice the inverter NMOS
+XNB MID B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+.ends rf_decoder_nand2
+
+.subckt rf_decoder_enand A B Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ four times the predecoder for seventeen row inputs
+XPB Y B VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ fast turn-off through EN
+XNA Y A MID VSS sg13_lv_nmos w=1.60u l=0.13u
+XNB MID B VSS VSS sg13_lv_nmos w=1.60u l=0.13u
+.ends rf_decoder_enand
+
+.subckt rf_decoder_row PL PH ENN WL VDD VSS
+* row NOR
+XP1 M1 PL VDD VDD sg13_lv_pmos w=0.90u l=0.13u $ three in series, each three times the inverter PMOS
+XP2 M2 PH M1 VDD sg13_lv_pmos w=0.90u l=0.13u
+XP3 X ENN M2 VDD sg13_lv_pmos w=0.90u l=0.13u
+XN1 X PL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XN2 X PH VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XN3 X ENN VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+
+* wordline driver
+XI1P XB X VDD VDD sg13_lv_pmos w=1.00u l=0.13u $ taper of three into the driver
+XI1N XB X VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XI2P WL XB VDD VDD sg13_lv_pmos w=2.00u l=0.13u $ 30 fF of wire and gates rise in about 0.1 ns at ss
+XI2N WL XB VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+.ends rf_decoder_row

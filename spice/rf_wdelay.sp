@@ -1,0 +1,20 @@
+* rf_wdelay: write pulse delay line
+.subckt rf_wdelay START DONE RELEASE VDD VSS
+X1 START D1 VDD VSS rf_wdelay_stage
+X2 D1 D2 VDD VSS rf_wdelay_stage
+X3 D2 D3 VDD VSS rf_wdelay_stage
+X4 D3 D4 VDD VSS rf_wdelay_stage
+X5 D4 D5 VDD VSS rf_wdelay_stage
+X6 D5 RELEASE VDD VSS rf_wdelay_stage
+X7 RELEASE D7 VDD VSS rf_wdelay_stage
+X8 D7 D8 VDD VSS rf_wdelay_stage
+X9 D8 D9 VDD VSS rf_wdelay_stage
+X10 D9 D10 VDD VSS rf_wdelay_stage
+X11 D10 D11 VDD VSS rf_wdelay_stage
+X12 D11 DONE VDD VSS rf_wdelay_stage
+.ends rf_wdelay
+
+.subckt rf_wdelay_stage A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.30u l=0.40u $ long channel for delay that tracks the cell write
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.40u
+.ends rf_wdelay_stage

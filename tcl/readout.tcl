@@ -1,0 +1,158 @@
+source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] vectors.tcl]
+
+namespace eval readout {}
+
+# cycle edges in seconds, as the waveforms are
+proc readout::edge {vectors index} {
+    return [expr {[vectors::edge $vectors $index] * 1e-9}]
+}
+
+proc readout::wave {waves name} {
+    foreach key [dict keys $waves] {
+        if {$key eq $name || [string match *.$name $key]} {
+            return [dict get $waves $key]
+        }
+    }
+    error "no waveform named $name"
+}
+
+# RCLK at the macro pin crossing half supply, for cycle index (one extra edge ends the run).
+proc readout::clock_edge {vectors waves vdd index} {
+    set period [expr {[dict get $vectors period] * 1e-9}]
+    set nominal [readout::edge $vectors $index]
+    set hits [wave::crossings [readout::wave $waves rclk] [expr {$vdd / 2.0}] rise \
+        [expr {$nominal - $period / 2.0}] [expr {$nominal + $period / 2.0}]]
+    if {[llength $hits] != 1} {
+        error "rclk has [llength $hits] rising edges near [format %.4g [expr {$nominal * 1e9}]] ns"
+    }
+    return [lindex $hits 0]
+}
+
+proc readout::bit_level {waves vdd bit at} {
+    set value [wave::sample [readout::wave $waves rdata$bit] $at]
+    if {$value >= 0.9 * $vdd} {
+        return 1
+    }
+    if {$value <= 0.1 * $vdd} {
+        return 0
+    }
+    return x
+}
+
+# Word checks (address and expected data) whose every read returned every bit right.
+# A read is judged at the next clock edge, just before another read could move RDATA.
+proc readout::words_passed {vectors waves vdd} {
+    set checks [dict create]
+    set index 0
+    foreach cycle [dict get $vectors cycles] {
+        if {[dict get $cycle ren]} {
+            set key [list [dict get $cycle raddr] [dict get $cycle expect]]
+            set at [readout::clock_edge $vectors $waves $vdd [expr {$index + 1}]]
+            set good 1
+            for {set bit 0} {$bit < 16} {incr bit} {
+                set expected [expr {([dict get $cycle expect] >> $bit) & 1}]
+                if {[readout::bit_level $waves $vdd $bit $at] ne $expected} {
+                    set good 0
+                }
+            }
+            if {![dict exists $checks $key]} {
+                dict set checks $key 1
+            }
+            if {!$good} {
+                dict set checks $key 0
+            }
+        }
+        incr index
+    }
+    set passed 0
+    dict for {key good} $checks {
+        incr passed $good
+    }
+    return $passed
+}
+
+# Latest RDATA bit to reach half supply after RCLK, over every read, in ns.
+# Only bits that must change are timed. A bit that fails to change fails its word check instead.
+proc readout::access_ns {vectors waves vdd} {
+    set worst ""
+    set index 0
+    foreach cycle [dict get $vectors cycles] {
+        if {[dict get $cycle ren]} {
+            set start [readout::clock_edge $vectors $waves $vdd $index]
+            set end [readout::clock_edge $vectors $waves $vdd [expr {$index + 1}]]
+            for {set bit 0} {$bit < 16} {incr bit} {
+                set expected [expr {([dict get $cycle expect] >> $bit) & 1}]
+                set before [readout::bit_level $waves $vdd $bit $start]
+                if {$before eq $expected} {
+                    continue
+                }
+                set hits [wave::crossings [readout::wave $waves rdata$bit] [expr {$vdd / 2.0}] \
+                    [expr {$expected ? "rise" : "fall"}] $start $end]
+                if {[llength $hits] == 0} {
+                    continue
+                }
+                set delay [expr {([lindex $hits 0] - $start) * 1e9}]
+                if {$worst eq "" || $delay > $worst} {
+                    set worst $delay
+                }
+            }
+        }
+        incr index
+    }
+    if {$worst eq ""} {
+        error "no read changed an output bit, so no access time was measured"
+    }
+    return $worst
+}
+
+# Written wordline falling through 10% of supply to the first write bitline rising through 10%, in ns.
+# Only writes whose wordline was saved are timed.
+proc readout::release_margin_ns {vectors waves vdd} {
+    set bitlines {}
+    foreach key [dict keys $waves] {
+        if {[regexp {(^|\.)wblb?[0-9]*$} $key]} {
+            lappend bitlines [dict get $waves $key]
+        }
+    }
+    if {[llength $bitlines] == 0} {
+        error "no write bitline was saved"
+    }
+    set worst ""
+    set index 0
+    foreach cycle [dict get $vectors cycles] {
+        if {[dict get $cycle wen]} {
+            if {[catch {readout::wave $waves wwl[dict get $cycle waddr]} wordline]} {
+                incr index
+                continue
+            }
+            set start [readout::edge $vectors $index]
+            set end [readout::edge $vectors [expr {$index + 1}]]
+            set level [expr {0.1 * $vdd}]
+            set closed [wave::crossings $wordline $level fall $start $end]
+            if {[llength $closed] != 1} {
+                error "wordline of word [dict get $cycle waddr] fell [llength $closed] times in its cycle"
+            }
+            set first ""
+            foreach bitline $bitlines {
+                foreach hit [wave::crossings $bitline $level rise $start $end] {
+                    if {$first eq "" || $hit < $first} {
+                        set first $hit
+                    }
+                }
+            }
+            if {$first eq ""} {
+                error "no write bitline was released in the write of cycle $index"
+            }
+            set margin [expr {($first - [lindex $closed 0]) * 1e9}]
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
+        }
+        incr index
+    }
+    if {$worst eq ""} {
+        error "no write had its wordline saved"
+    }
+    return $worst
+}

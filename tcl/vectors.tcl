@@ -1,0 +1,84 @@
+namespace eval vectors {}
+
+# Reads a cycle file: 'period NS', 'start NS' and one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle.
+proc vectors::read {path} {
+    if {![file readable $path]} {
+        error "vector file $path is missing"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set result [dict create cycles {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set key [lindex $line 0]
+        switch -- $key {
+            period - start {
+                set value [lindex $line 1]
+                if {[llength $line] != 2 || ![string is double -strict $value] || $value <= 0} {
+                    error "$path:$number: bad $key line"
+                }
+                dict set result $key $value
+            }
+            cycle {
+                if {[llength $line] != 7} {
+                    error "$path:$number: a cycle needs six fields"
+                }
+                lassign [lrange $line 1 end] wen waddr wdata ren raddr expect
+                set cycle [dict create wen $wen ren $ren]
+                if {$wen ni {0 1} || $ren ni {0 1}} {
+                    error "$path:$number: enables must be 0 or 1"
+                }
+                if {$wen} {
+                    dict set cycle waddr [vectors::word $path $number $waddr 15 10]
+                    dict set cycle wdata [vectors::word $path $number $wdata 0xffff 16]
+                }
+                if {$ren} {
+                    dict set cycle raddr [vectors::word $path $number $raddr 15 10]
+                    dict set cycle expect [vectors::word $path $number $expect 0xffff 16]
+                    if {$wen && [dict get $cycle raddr] == [dict get $cycle waddr]} {
+                        error "$path:$number: a read and a write in one cycle must go to different words"
+                    }
+                }
+                dict lappend result cycles $cycle
+            }
+            default {
+                error "$path:$number: unknown line '$key'"
+            }
+        }
+    }
+    foreach key {period start} {
+        if {![dict exists $result $key]} {
+            error "$path has no $key line"
+        }
+    }
+    if {[llength [dict get $result cycles]] == 0} {
+        error "$path has no cycle"
+    }
+    return $result
+}
+
+proc vectors::word {path number text limit base} {
+    if {$base == 16} {
+        set ok [regexp {^[0-9a-fA-F]{1,4}$} $text]
+        set value [expr {$ok ? "0x$text" : 0}]
+    } else {
+        set ok [regexp {^[0-9]{1,2}$} $text]
+        set value [expr {$ok ? [scan $text %d] : 0}]
+    }
+    if {!$ok || $value > $limit} {
+        error "$path:$number: bad field '$text'"
+    }
+    return [expr {$value}]
+}
+
+# Rising clock edge of cycle index, at the source.
+proc vectors::edge {vectors index} {
+    return [expr {[dict get $vectors start] + $index * [dict get $vectors period]}]
+}

@@ -1,0 +1,161 @@
+source [file join [file dirname [info script]] .. tcl readout.tcl]
+
+namespace eval readout_test {
+    variable vdd 1.2
+    variable folder [file join [pwd] build tests readout]
+    file mkdir $folder
+}
+
+# Piecewise-linear waveforms on one time grid, written as ngspice wrdata with names.
+# Each signal is a start level and a list of (time ns, new level) steps with 50 ps ramps.
+proc readout_test::write_waves {name signals} {
+    variable folder
+    set times {}
+    for {set step 0} {$step <= 1200} {incr step} {
+        lappend times [expr {$step * 0.05e-9}]
+    }
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts $handle "time [join [dict keys $signals] { }]"
+    foreach time $times {
+        set row [list [format %.6e $time]]
+        dict for {signal steps} $signals {
+            set level [lindex $steps 0]
+            set value $level
+            foreach {at next} [lrange $steps 1 end] {
+                set begin [expr {$at * 1e-9}]
+                set end [expr {$begin + 0.05e-9}]
+                if {$time >= $end} {
+                    set value $next
+                    set level $next
+                } elseif {$time > $begin} {
+                    set value [expr {$level + ($next - $level) * ($time - $begin) / ($end - $begin)}]
+                    break
+                }
+            }
+            lappend row [format %.6e $value]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return $path
+}
+
+proc readout_test::write_vectors {name text} {
+    variable folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Write word 0 and 15, then read 0 (aaaa) and 15 (5555) at edges 10, 20, 30, 40 ns.
+# RCLK reaches the pin 0.1 ns late. Read 1 ends 2.0 ns after its edge (bit 7), read 2 ends 2.5 ns after (bit 3).
+proc readout_test::signals {{slowBit2 3} {lateRead2 2.5} {wrongBit ""}} {
+    variable vdd
+    set rclk [list 0]
+    foreach edge {10 20 30 40 50} {
+        lappend rclk [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
+    }
+    set signals [dict create rclk $rclk]
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set first [expr {(0xaaaa >> $bit) & 1}]
+        set second [expr {(0x5555 >> $bit) & 1}]
+        set steps [list 0]
+        if {$first} {
+            lappend steps [expr {$bit == 7 ? 32.1 : 31.6}] $vdd
+        }
+        set delay [expr {$bit == $slowBit2 ? $lateRead2 : 1.2}]
+        if {$bit eq $wrongBit} {
+            set second $first
+        }
+        if {$second != $first} {
+            lappend steps [expr {40.1 + $delay}] [expr {$second ? $vdd : 0}]
+        }
+        dict set signals rdata$bit $steps
+    }
+    return $signals
+}
+
+set readout_test::vectors [readout_test::write_vectors good.vec {period 10
+start 10
+cycle 1 0 aaaa 0 - -
+cycle 1 15 5555 0 - -
+cycle 0 - - 1 0 aaaa
+cycle 0 - - 1 15 5555
+}]
+set readout_test::vectorData [vectors::read $readout_test::vectors]
+
+# every bit right, the slow bit sets the access time
+set waves [wave::read [readout_test::write_waves good.txt [readout_test::signals]]]
+check "two words pass" {[readout::words_passed $readout_test::vectorData $waves 1.2] == 2}
+check "access time is the slowest bit" {abs([readout::access_ns $readout_test::vectorData $waves 1.2] - 2.5) < 0.01}
+
+# the later read in the first read
+set signals [readout_test::signals 3 1.2]
+dict set signals rdata7 [list 0 33.1 1.2]
+set waves [wave::read [readout_test::write_waves first_late.txt $signals]]
+check "the worst read is found when it comes first" {abs([readout::access_ns $readout_test::vectorData $waves 1.2] - 3.0) < 0.01}
+
+# one wrong bit fails its word only
+set waves [wave::read [readout_test::write_waves wrong.txt [readout_test::signals 3 2.5 9]]]
+check "a wrong bit fails one word" {[readout::words_passed $readout_test::vectorData $waves 1.2] == 1}
+
+# a bit read at mid-rail is no pass
+set signals [readout_test::signals]
+dict set signals rdata0 [list 0 41.3 0.6]
+set waves [wave::read [readout_test::write_waves middle.txt $signals]]
+check "a mid-rail bit fails" {[readout::words_passed $readout_test::vectorData $waves 1.2] == 1}
+
+# release margin: the wordline crosses 10% 45 ps into its fall and the bitline 5 ps into its rise
+proc readout_test::release_signals {first second} {
+    set signals [readout_test::signals]
+    dict set signals xdut.xcore.wwl0 [list 0 11.0 1.2 16.0 0]
+    dict set signals xdut.xcore.wwl15 [list 0 21.0 1.2 26.0 0]
+    dict set signals xdut.xcore.wbl0 [list 1.2 10.8 0 [expr {16.0 + $first}] 1.2 20.8 0 [expr {26.0 + $second}] 1.2]
+    dict set signals xdut.xcore.wblb0 [list 1.2]
+    return $signals
+}
+set waves [wave::read [readout_test::write_waves release_a.txt [readout_test::release_signals 0.4 0.7]]]
+check "release margin, smaller first" {abs([readout::release_margin_ns $readout_test::vectorData $waves 1.2] - 0.36) < 0.005}
+set waves [wave::read [readout_test::write_waves release_b.txt [readout_test::release_signals 0.7 0.4]]]
+check "release margin, smaller second" {abs([readout::release_margin_ns $readout_test::vectorData $waves 1.2] - 0.36) < 0.005}
+set waves [wave::read [readout_test::write_waves release_c.txt [readout_test::release_signals -0.3 0.7]]]
+check "release before the wordline closes is negative" {abs([readout::release_margin_ns $readout_test::vectorData $waves 1.2] + 0.34) < 0.005}
+
+# missing and garbled inputs
+check_error "missing wave file" {wave::read [file join $readout_test::folder none.txt]}
+check_error "garbled wave file" {wave::read [file join [file dirname [info script]] cases garbled_waves.txt]}
+check_error "wave file without names" {wave::read [file join [file dirname [info script]] cases unnamed_waves.txt]}
+check_error "missing vector file" {vectors::read [file join $readout_test::folder none.vec]}
+check_error "garbled vector file" {vectors::read [file join [file dirname [info script]] cases garbled.vec]}
+check_error "read and write of one word in a cycle" {vectors::read [file join [file dirname [info script]] cases same_word.vec]}
+set waves [wave::read [readout_test::write_waves noclock.txt [dict remove [readout_test::signals] rclk]]]
+check_error "no clock saved" {readout::words_passed $readout_test::vectorData $waves 1.2}
+set signals [readout_test::signals]
+foreach bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    dict set signals rdata$bit [list 0]
+}
+set waves [wave::read [readout_test::write_waves stuck.txt $signals]]
+check_error "no output moved" {readout::access_ns $readout_test::vectorData $waves 1.2}
+check_error "no wordline saved" {readout::release_margin_ns $readout_test::vectorData [wave::read [readout_test::write_waves nowl.txt [readout_test::signals]]] 1.2}
+
+# wave primitives
+set ramp [list {0 1e-9 2e-9} {0 1.0 0}]
+check "rising crossing" {abs([lindex [wave::crossings $ramp 0.25 rise] 0] - 0.25e-9) < 1e-15}
+check "falling crossing" {abs([lindex [wave::crossings $ramp 0.25 fall] 0] - 1.75e-9) < 1e-15}
+check "sample between points" {abs([wave::sample $ramp 0.5e-9] - 0.5) < 1e-12}
+check_error "sample outside" {wave::sample $ramp 3e-9}
+check_error "unknown direction" {wave::crossings $ramp 0.5 up}
+
+# stimulus: enables change half a period ahead of their edge, the clock rises on it
+set stimulus [file join $readout_test::folder good.sp]
+exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] $readout_test::vectors $stimulus
+set handle [open $stimulus r]
+set text [read $handle]
+close $handle
+check "write enable rises half a period early" {[string match "*v_wen src_wen 0 PWL(0 0 4.9500n 0 5.0000n {vdd} 24.9500n {vdd} 25.0000n 0)*" $text]}
+check "clock rises on the first edge" {[string match "*v_clk src_clk 0 PWL(0 0 9.9500n 0 10.0000n {vdd} 14.9500n {vdd} 15.0000n 0 *" $text]}
+check "every pin has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 2 + 8 + 16 + 2}
+check_error "stimulus from a garbled file" {exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] [file join [file dirname [info script]] cases garbled.vec] $stimulus}
