@@ -1,0 +1,126 @@
+Rosmid datasheet
+================
+
+Rosmid is a 16-word by 16-bit two-port register file for IHP SG13G2. It runs from one supply of
+1.08 to 1.32 V over -20 to 85 C. The write port and the read port each have their own clock, and a
+read and a write can happen in the same cycle as long as they address different words. The figures
+in this datasheet are from the schematic netlists of the first cut, with estimated wire loads.
+No block is drawn yet, so no figure is from an extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - WCLK
+     - input
+     - write clock, rising edge
+   * - WEN
+     - input
+     - write enable, sampled at WCLK
+   * - WADDR[3:0]
+     - input
+     - write address, sampled at WCLK
+   * - WDATA[15:0]
+     - input
+     - write data, sampled at WCLK
+   * - RCLK
+     - input
+     - read clock, rising edge
+   * - REN
+     - input
+     - read enable, sampled at RCLK
+   * - RADDR[3:0]
+     - input
+     - read address, sampled at RCLK
+   * - RDATA[15:0]
+     - output
+     - read data, held until the next read
+   * - RST_N
+     - input
+     - asynchronous reset of the controller and of RDATA, active low; the array is not cleared
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Operation
+---------
+
+A write starts at the rising WCLK edge when WEN is high. The controller registers the address and
+data, the write decoder opens one write wordline and the drivers pull one bitline of each pair low.
+A delay line ends the pulse after several cell write times, and its earlier tap keeps the drivers
+on until the wordline has closed. Idle write bitlines sit at VDD.
+
+A read starts at the rising RCLK edge when REN is high. The precharge of the read bitlines turns off
+and one read wordline opens. A cell storing 1 discharges its read bitline, and a skewed inverter
+detects it. A replica column on the same wordlines, slower than any data column, strobes the
+sixteen output registers and ends the pulse. The precharge returns once a dummy wordline, loaded
+like a real one, has fallen. RDATA changes once per read, from the old word to the new one.
+
+The macro is self-timed inside a cycle. A clock edge that arrives while the previous access of the
+same port is still under way is lost, because the pulse flip-flop is held in reset until its done
+signal falls. The shortest cycle has not been characterised yet. Every bench so far ran at 5 ns or
+longer at tt and 6 ns at every corner.
+
+Reset and low supply
+--------------------
+
+RST_N clears every register of the controller and the output registers. With both clocks stopped,
+every wordline is low, the read bitlines are precharged and the write bitlines are at VDD, so the
+array only leaks. The supply may sag below 1.08 V with the clocks stopped and return, and RST_N
+must be held low through any such sag, because a controller flip-flop can otherwise wake set and
+write a stale word. A read of the word being written in the same cycle returns an undefined value.
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Run
+   * - Access time, RCLK to the latest RDATA bit at half supply
+     - ss, 1.08 V, -20 C
+     - 2.63 ns
+     - at most 4.0 ns
+     - column bench, schematic
+   * - Access time
+     - tt, 1.2 V, 25 C
+     - 1.53 ns
+     -
+     - macro bench, schematic
+   * - Critical supply, hold butterfly with 2.5 sigma offsets
+     - fs, 85 C
+     - 0.253 V
+     - at most 0.90 V
+     - butterfly bench, schematic
+   * - Retention supply, 1 us hold, same offsets
+     - fs, 85 C
+     - 0.25 V (0.24 V loses data)
+     - within 30 mV of the critical supply
+     - retention bench, schematic
+   * - Hold static noise margin, 40 seeds
+     - ss, fs, sf, 1.08 V, -20 and 85 C
+     - 391 mV, worst of 240 samples (fs, 85 C)
+     - at least 120 mV
+     - snm bench, schematic
+   * - Core supply current, one read and one write a cycle
+     - tt, 1.2 V, 20 MHz
+     - 45.4 uA
+     - at most 70 uA
+     - power bench, schematic
+   * - Standby current, whole macro, clocks stopped
+     - ff, 1.32 V, 85 C
+     - 2.60 uA
+     - at most 1 uA (stretch, missed)
+     - standby bench, schematic
+
+The supply current is taken from the core supply alone, with the controller on its own supply,
+over two whole cycles in which every written bit toggles and all sixteen outputs change.

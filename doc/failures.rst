@@ -1,0 +1,28 @@
+Design failures
+===============
+
+Each failure met while the macro was brought up, with its cause and the fix that was made.
+
+Operating point of the whole macro took 100 s
+   The first macro run at tt spent 100 s and 1587 iterations in the operating point, most of it in
+   the sparse solver's factorisation, and 300 s on a 17 ns transient. Every macro deck now sets
+   ``klu``, which brought the operating point to 11 s and the transient to 75 s. KLU is unsuitable
+   only for ``.noise``, which no bench of this macro runs.
+
+Wordline decoder slower than its budget
+   At ss, -20 C, 1.08 V the decoder took 0.68 ns from EN to the wordline at half supply, against
+   0.35 ns in the access budget. The first inverter of the wordline driver was too small for the
+   2 um output stage. It was widened from 0.6/0.3 um to 1.0/0.5 um. The access time still meets
+   the specification with room (see the README), so the extra enable inverter pair that guards
+   against early selection was kept.
+
+Write pulse far longer than the cell needs
+   With the done tap 16 stages down rf_wdelay, WDONE came 2.16 ns after the write pulse at ss,
+   while the wordline rose after 0.7 ns and the cell flipped 0.17 ns later. The line was cut to
+   12 stages with RELEASE at stage 6. The release margin stayed between 0.48 and 1.09 ns over the
+   corners.
+
+Controller flip-flops unknown under a reset held from time zero
+   Written with the usual ``negedge RST_N`` sensitivity, the registers of rf_ctrl stayed unknown in
+   Icarus when RST_N was already low at time zero, because no edge ever came. The reset functions
+   are now computed in an ``always_comb`` block, which is evaluated at time zero.
