@@ -26,3 +26,11 @@ Controller flip-flops unknown under a reset held from time zero
    Written with the usual ``negedge RST_N`` sensitivity, the registers of rf_ctrl stayed unknown in
    Icarus when RST_N was already low at time zero, because no edge ever came. The reset functions
    are now computed in an ``always_comb`` block, which is evaluated at time zero.
+
+Standby current over the stretch limit
+   The first cut leaks 2.60 uA at ff, 1.32 V, 85 C against the stretch limit of 1 uA. Operating
+   points of each block at that corner give 3.45 nA a cell (0.88 uA for 256 cells), 584 nA for the
+   controller, 30.6 nA a sense block (0.49 uA for 16), 197 nA a decoder, 7.5 nA a write driver
+   and about 66 nA for the replica and the delay line. The cells alone take nearly the whole
+   limit, against a budget of 0.25 uA. This is the first of the three attempts that the row gets
+   before it is declared out of reach. No fix has been made yet.
