@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 
 CTRL := build/ctrl
 STIM := build/stim
-BENCHES := macro column power standby
+BENCHES := macro column power standby reset
 
 .PHONY: all ctrl stimulus test macro signoff clean
 

@@ -1,6 +1,7 @@
 namespace eval vectors {}
 
-# Reads a cycle file: 'period NS', 'start NS' and one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle.
+# Reads a cycle file: 'period NS', 'start NS', one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle,
+# and optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge.
 proc vectors::read {path} {
     if {![file readable $path]} {
         error "vector file $path is missing"
@@ -9,7 +10,7 @@ proc vectors::read {path} {
     set text [::read $handle]
     close $handle
 
-    set result [dict create cycles {}]
+    set result [dict create cycles {} resets {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -48,6 +49,15 @@ proc vectors::read {path} {
                 }
                 dict lappend result cycles $cycle
             }
+            reset {
+                lassign [lrange $line 1 end] cycle offset width
+                if {[llength $line] != 4 || ![string is integer -strict $cycle] || $cycle < 0
+                        || ![string is double -strict $offset] || ![string is double -strict $width]
+                        || $width <= 0} {
+                    error "$path:$number: bad reset line"
+                }
+                dict lappend result resets [list $cycle $offset $width]
+            }
             default {
                 error "$path:$number: unknown line '$key'"
             }
@@ -58,8 +68,21 @@ proc vectors::read {path} {
             error "$path has no $key line"
         }
     }
-    if {[llength [dict get $result cycles]] == 0} {
+    set count [llength [dict get $result cycles]]
+    if {$count == 0} {
         error "$path has no cycle"
+    }
+    set previous -inf
+    foreach reset [dict get $result resets] {
+        lassign $reset cycle offset width
+        set at [expr {$cycle * [dict get $result period] + $offset}]
+        if {$at <= $previous} {
+            error "$path: reset lines must be in time order"
+        }
+        set previous [expr {$at + $width}]
+        if {$cycle >= $count || $offset < 0 || $offset + $width >= [dict get $result period]} {
+            error "$path: reset $reset does not end inside its cycle"
+        }
     }
     return $result
 }

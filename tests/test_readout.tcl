@@ -159,3 +159,19 @@ check "write enable rises half a period early" {[string match "*v_wen src_wen 0 
 check "clock rises on the first edge" {[string match "*v_clk src_clk 0 PWL(0 0 9.9500n 0 10.0000n {vdd} 14.9500n {vdd} 15.0000n 0 *" $text]}
 check "every pin has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 2 + 8 + 16 + 2}
 check_error "stimulus from a garbled file" {exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] [file join [file dirname [info script]] cases garbled.vec] $stimulus}
+
+# reset pulses
+set resetVectors [readout_test::write_vectors reset.vec {period 10
+start 10
+cycle 1 0 aaaa 0 - -
+cycle 1 1 5555 0 - -
+reset 1 0.5 2.0
+}]
+check "reset line is read" {[dict get [vectors::read $resetVectors] resets] eq {{1 0.5 2.0}}}
+exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] $resetVectors $stimulus
+set handle [open $stimulus r]
+set text [read $handle]
+close $handle
+check "reset pulls RST_N low half a ns after the second edge for 2 ns" {[string match "*v_rst_n src_rst_n 0 PWL(0 0 3.9500n 0 4.0000n {vdd} 20.4500n {vdd} 20.5000n 0 22.4500n 0 22.5000n {vdd})*" $text]}
+check_error "resets out of time order" {vectors::read [file join [file dirname [info script]] cases reset_order.vec]}
+check_error "reset past its cycle" {vectors::read [file join [file dirname [info script]] cases reset_long.vec]}
