@@ -17,8 +17,22 @@ set vectors [vectors::read $vectorFile]
 set waves [wave::read [file join $env(SIGNOFF_DIR) waves.txt]]
 set vdd $env(SIGNOFF_VDD)
 
-puts "words_passed = [readout::words_passed $vectors $waves $vdd]"
-puts "access_ns = [format %.4f [readout::access_ns $vectors $waves $vdd]]"
+# Each figure stands alone. A figure that cannot be measured (for example no output reached its
+# expected level) is left out, so its row fails as not measured while the others are still judged.
+set figures [list words_passed {readout::words_passed $vectors $waves $vdd} %d \
+    access_ns {readout::access_ns $vectors $waves $vdd} %.4f]
 if {$mode eq "release"} {
-    puts "release_margin_ns = [format %.4f [readout::release_margin_ns $vectors $waves $vdd]]"
+    lappend figures release_margin_ns {readout::release_margin_ns $vectors $waves $vdd} %.4f
+}
+set printed 0
+foreach {name script format} $figures {
+    if {[catch $script value]} {
+        puts stderr "$name not measured: $value"
+    } else {
+        puts "$name = [format $format $value]"
+        incr printed
+    }
+}
+if {$printed == 0} {
+    exit 1
 }

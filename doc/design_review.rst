@@ -98,8 +98,9 @@ been run against it so far. Cases C1 to C3 come from a second reading of the pla
      - WA and WD are cleared only once WE has fallen, and the decoder enable falls one stage after
        the write pulse. A reset that comes before RELEASE has risen still drops WE early, but the
        enable is then already low, so no wordline opens.
-     - Bench asserting RST_N at several points of a write and checking every other word. Not
-       built, listed in signoff/pending.
+     - Reset bench: every word written with FFFF, RST_N pulled low 0.1, 0.3, 0.6, 1.0 and 1.6 ns
+       into writes of 0000 to word 5, then the fifteen other words read back. Project row
+       reset_during_write at ff, -20 C, met on the schematic (15 of 15 words).
    * - C2
      - The controller had no sign that the read wordline had fallen, so the precharge either never
        returned or fought the open read stacks and raced the strobe.

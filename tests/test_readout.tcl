@@ -175,3 +175,21 @@ close $handle
 check "reset pulls RST_N low half a ns after the second edge for 2 ns" {[string match "*v_rst_n src_rst_n 0 PWL(0 0 3.9500n 0 4.0000n {vdd} 20.4500n {vdd} 20.5000n 0 22.4500n 0 22.5000n {vdd})*" $text]}
 check_error "resets out of time order" {vectors::read [file join [file dirname [info script]] cases reset_order.vec]}
 check_error "reset past its cycle" {vectors::read [file join [file dirname [info script]] cases reset_long.vec]}
+
+# post script: a figure that cannot be measured is left out, a missing waveform fails the run
+proc readout_test::post {folder vectors} {
+    set script [file join [file dirname [info script]] .. benches readout.tcl]
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh $script $vectors 2>@1} output]
+    return [list $status $output]
+}
+set postFolder [file join $readout_test::folder post]
+file mkdir $postFolder
+file copy -force [file join $readout_test::folder stuck.txt] [file join $postFolder waves.txt]
+lassign [readout_test::post $postFolder $readout_test::vectors] status output
+check "stuck outputs give no words and no access time" {$status == 0 && [string match "*words_passed = 0*" $output] && ![string match "*access_ns =*" $output]}
+file copy -force [file join $readout_test::folder good.txt] [file join $postFolder waves.txt]
+lassign [readout_test::post $postFolder $readout_test::vectors] status output
+check "good outputs give both figures" {$status == 0 && [string match "*words_passed = 2*" $output] && [string match "*access_ns = 2.5*" $output]}
+file delete [file join $postFolder waves.txt]
+lassign [readout_test::post $postFolder $readout_test::vectors] status output
+check "missing waveform fails the post script" {$status != 0}

@@ -46,9 +46,10 @@ the controller as kit cells. The sign-off run of CI repeats them.
 | supply_current | at most 70 uA | 45.4 uA | power, tt, 1.2 V, 20 MHz, schematic |
 | standby_leakage (stretch) | at most 1 uA | 2.60 uA, missed | standby, ff, 1.32 V, 85 C, schematic |
 | release_margin (own row) | above 0 ns | 0.48 ns (ff, -20 C) | column, every corner, schematic |
+| reset_during_write (own row) | 15 words | 15 words | reset, ff, 1.32 V, -20 C, schematic |
 
 The model, the controller's bench, reset test and flow, the drawn column and the project's sag,
-read-margin, coupling and reset-during-write rows are not built yet. They are listed in
+read-margin and coupling rows are not built yet. They are listed in
 signoff/pending, which CI prints.
 
 ## Using it
@@ -90,7 +91,12 @@ netlists.
 | column | 10 | 5.7 min at ss |
 | power | 1 | 10.7 min |
 | standby | 1 | 7.7 min |
+| reset | 1 | 15.1 min |
 | butterfly | 1 | 9 s |
 | retention | 1 | 51 s |
 | snm | 240 | 0.5 s |
 | fault read_port_on_qb (column) | 10 | as column |
+
+A whole `bash .ci/run` on a clean clone took 31 minutes of wall time on 8 cores before the reset
+bench was added: 18 minutes for the benches, where the macro run is the longest, and 12 minutes
+for the planted fault.
