@@ -1,10 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed before the first circuit was written, by reviewers who had only the
-specification and the plan. Each finding below was a failing case worked through by hand. The plan
-was changed for each one, and every fix is in the first-cut netlists. The state column says what has
-been run against it so far. Cases C1 to C3 come from a second reading of the plan.
+The architecture was checked before the first circuit was written, from the specification and the
+plan alone. Each finding below is a failing case worked through by hand. The plan was changed for
+each one, and every fix is in the first-cut netlists. The last column says what has been run against
+it so far. Cases C1 to C3 come from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1

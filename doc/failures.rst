@@ -32,5 +32,9 @@ Standby current over the stretch limit
    points of each block at that corner give 3.45 nA a cell (0.88 uA for 256 cells), 584 nA for the
    controller, 30.6 nA a sense block (0.49 uA for 16), 197 nA a decoder, 7.5 nA a write driver
    and about 66 nA for the replica and the delay line. The cells alone take nearly the whole
-   limit, against a budget of 0.25 uA. This is the first of the three attempts that the row gets
-   before it is declared out of reach. No fix has been made yet.
+   limit, against a budget of 0.25 uA. A cell storing 1 draws 1.57 nA from WBLB through the off
+   pass gate into QB, 1.35 nA from VDD through the off pull-up and pull-down, and 0.53 nA from the
+   read bitline through the off read select device. The write bitlines sit at VDD in standby as
+   the hold condition of the sizing method requires, so the pass-gate term can only be cut by a
+   longer pass gate. This first cut is the first of the three attempts that the row gets before it
+   is declared out of reach. No fix has been made yet.
