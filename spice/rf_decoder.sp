@@ -54,35 +54,35 @@ XROWD VSS VSS ENN WLD VDD VSS rf_decoder_row
 
 .subckt rf_decoder_inv A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u $ drives four NAND inputs and the local wire
-XN Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u $ half the PMOS for a balanced trip point
 .ends rf_decoder_inv
 
 .subckt rf_decoder_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u $ drives four row NOR inputs
-XPB Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u $ same as XPA
 XNA Y A MID VSS sg13_lv_nmos w=0.40u l=0.13u $ series pair, twice the inverter NMOS
-XNB MID B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XNB MID B VSS VSS sg13_lv_nmos w=0.40u l=0.13u $ same as XNA
 .ends rf_decoder_nand2
 
 .subckt rf_decoder_enand A B Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ four times the predecoder for seventeen row inputs
 XPB Y B VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ fast turn-off through EN
-XNA Y A MID VSS sg13_lv_nmos w=1.60u l=0.13u
-XNB MID B VSS VSS sg13_lv_nmos w=1.60u l=0.13u
+XNA Y A MID VSS sg13_lv_nmos w=1.60u l=0.13u $ four times the predecoder series pair
+XNB MID B VSS VSS sg13_lv_nmos w=1.60u l=0.13u $ same as XNA
 .ends rf_decoder_enand
 
 .subckt rf_decoder_row PL PH ENN WL VDD VSS
 * row NOR
 XP1 M1 PL VDD VDD sg13_lv_pmos w=0.90u l=0.13u $ three in series, each three times the inverter PMOS
-XP2 M2 PH M1 VDD sg13_lv_pmos w=0.90u l=0.13u
-XP3 X ENN M2 VDD sg13_lv_pmos w=0.90u l=0.13u
-XN1 X PL VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-XN2 X PH VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-XN3 X ENN VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+XP2 M2 PH M1 VDD sg13_lv_pmos w=0.90u l=0.13u $ same as XP1
+XP3 X ENN M2 VDD sg13_lv_pmos w=0.90u l=0.13u $ same as XP1
+XN1 X PL VSS VSS sg13_lv_nmos w=0.20u l=0.13u $ minimum pull-down, parallel devices share the fall
+XN2 X PH VSS VSS sg13_lv_nmos w=0.20u l=0.13u $ same as XN1
+XN3 X ENN VSS VSS sg13_lv_nmos w=0.20u l=0.13u $ same as XN1, closes the row when ENN rises
 
 * wordline driver
 XI1P XB X VDD VDD sg13_lv_pmos w=1.00u l=0.13u $ taper of three into the driver
-XI1N XB X VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XI1N XB X VSS VSS sg13_lv_nmos w=0.50u l=0.13u $ half the PMOS
 XI2P WL XB VDD VDD sg13_lv_pmos w=2.00u l=0.13u $ 30 fF of wire and gates rise in about 0.1 ns at ss
-XI2N WL XB VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XI2N WL XB VSS VSS sg13_lv_nmos w=1.00u l=0.13u $ half the PMOS, the falling wordline is not on the access path
 .ends rf_decoder_row

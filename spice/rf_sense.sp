@@ -10,5 +10,5 @@ XKP RBL SO VDD VDD sg13_lv_pmos w=0.15u l=0.50u  $ long and weak: holds an idle 
 * output register and driver
 XREG Q QN STROBE SO RST_N VDD VSS sg13g2_dfrbp_1
 XOP DOUT QN VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ drives a cell input plus 20 fF in about 0.1 ns at ss
-XON DOUT QN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XON DOUT QN VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ half the PMOS for equal edges
 .ends rf_sense

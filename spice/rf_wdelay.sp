@@ -16,5 +16,5 @@ X12 D11 DONE VDD VSS rf_wdelay_stage
 
 .subckt rf_wdelay_stage A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.30u l=0.40u $ long channel for delay that tracks the cell write
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.40u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.40u $ half the PMOS, long for delay
 .ends rf_wdelay_stage
