@@ -97,6 +97,6 @@ netlists.
 | snm | 240 | 0.5 s |
 | fault read_port_on_qb (column) | 10 | as column |
 
-A whole `bash .ci/run` on a clean clone took 36 minutes of wall time on 8 cores, which is over
-the 30-minute aim: 23 minutes for the benches, where the macro and reset runs are the longest, and
+Two whole runs of `bash .ci/run` on a clean clone took 35 and 37 minutes of wall time on 8 cores, over
+the 30-minute aim. About 23 minutes go to the benches, where the macro and reset runs are the longest, and
 12 minutes for the planted fault, which reruns the column bench at every corner.
