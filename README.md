@@ -99,4 +99,4 @@ netlists.
 
 Two whole runs of `bash .ci/run` on a clean clone took 35 and 37 minutes of wall time on 8 cores, over
 the 30-minute aim. About 23 minutes go to the benches, where the macro and reset runs are the longest, and
-12 minutes for the planted fault, which reruns the column bench at every corner.
+12 to 13 minutes to the planted fault, which reruns the column bench at every corner.
