@@ -38,3 +38,10 @@ Standby current over the stretch limit
    the hold condition of the sizing method requires, so the pass-gate term can only be cut by a
    longer pass gate. This first cut is the first of the three attempts that the row gets before it
    is declared out of reach. No fix has been made yet.
+
+Planted read-port fault not caught
+   With the read stack on QB every word reads back inverted, yet the first sign-off run reported
+   the fault as not caught. The read-out script stopped with an error when no output reached its
+   expected level, so the column runs gave no value at all instead of a failing word count. Each
+   figure of the read-out is now measured on its own. A figure that cannot be measured is left out
+   and its row fails as not measured, while words_passed still reports 0.
