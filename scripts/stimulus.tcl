@@ -31,10 +31,7 @@ proc pwl {changes} {
     return "PWL([join $points { }])"
 }
 
-set pins {}
-foreach name {wen ren} {
-    lappend pins $name
-}
+set pins {wen ren}
 for {set bit 3} {$bit >= 0} {incr bit -1} {
     lappend pins waddr$bit raddr$bit
 }
