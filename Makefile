@@ -3,14 +3,17 @@ export PDK_ROOT
 
 YOSYS ?= yosys
 TCLSH ?= tclsh
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 CTRL := build/ctrl
+REDUCED := build/spice/rf_core_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset
+BENCHES := macro column power standby reset sag
 
-.PHONY: all ctrl stimulus test macro signoff clean
+.PHONY: all ctrl reduced stimulus test macro signoff clean
 
-all: ctrl stimulus
+all: ctrl reduced stimulus
 
 ctrl: $(CTRL)/rf_ctrl.sp
 
@@ -21,6 +24,12 @@ $(CTRL)/rf_ctrl.json: rtl/rf_ctrl.sv scripts/synth_ctrl.tcl
 
 $(CTRL)/rf_ctrl.sp: $(CTRL)/rf_ctrl.json scripts/ctrl_spice.tcl
 	$(TCLSH) scripts/ctrl_spice.tcl $< $@
+
+reduced: $(REDUCED)
+
+$(REDUCED): spice/rf_core.sp scripts/reduce_core.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/reduce_core.tcl $< $@
 
 stimulus: $(BENCHES:%=$(STIM)/%.sp)
 
@@ -36,6 +45,46 @@ macro: all
 
 signoff: all
 	signoff run signoff/rosmid.toml
+
+# drawn column: Magic stops at a script error without an exit code, so the GDS is removed first
+LAYOUT := build/layout
+LAYOUT_SOURCES := layout/rf_column.tcl layout/rf_cell.tcl $(wildcard layout/rf_periphery.tcl)
+
+.PHONY: layout layout-triple layout-caps layout-png rules
+
+layout: $(LAYOUT)/rf_column.gds
+
+$(LAYOUT)/rf_column.gds: $(LAYOUT_SOURCES)
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	$(MAGIC) layout/rf_column.tcl < /dev/null > $(LAYOUT)/rf_column.log 2>&1
+	test -f $@
+
+layout-triple: $(LAYOUT)/rf_column_triple.gds
+
+$(LAYOUT)/rf_column_triple.gds: $(LAYOUT)/rf_column.gds layout/rf_columns.tcl
+	rm -f $@
+	COLUMNS=3 $(MAGIC) layout/rf_columns.tcl < /dev/null > $(LAYOUT)/rf_column_triple.log 2>&1
+	test -f $@
+
+# LU.b and wide-metal spacing on the drawn column, by the project's own script
+rules: $(LAYOUT)/rf_column.gds
+	$(TCLSH) benches/rules.tcl $< rf_column check
+
+layout-caps: build/extracted/rf_column.spice
+	$(TCLSH) layout/wire_caps.tcl build/extracted/rf_column.spice spice/rf_core.sp spice/rf_column_wire.sp
+
+build/extracted/rf_column.spice: $(LAYOUT)/rf_column.gds
+	signoff extract signoff/rf_column.toml rf_column
+
+# the periphery and the first four rows, drawn by KLayout with the kit's layer colours
+PNG_VIEW := import klayout.db as db, klayout.lay as lay; \
+	v = lay.LayoutView(); v.load_layout("$(LAYOUT)/rf_column.gds", 0); \
+	v.load_layer_props("$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"); v.max_hier(); \
+	v.zoom_box(db.DBox(-0.3, -0.3, 5.51, 45.3)); v.save_image("doc/rf_column_layout.png", 229, 1800)
+
+layout-png: $(LAYOUT)/rf_column.gds
+	$(KLAYOUT_PYTHON) -c '$(PNG_VIEW)'
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 * core supply current at 20 MHz, one read and one write a cycle
 .include $ROOT/spice/rf_column.sp
+.include $ROOT/spice/rf_column_wire.sp
 .include $ROOT/spice/rf_core.sp
 .include $ROOT/build/ctrl/rf_ctrl.sp
 .include $ROOT/build/stim/power.sp
@@ -50,9 +51,9 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vcore#branch rclk
-tran 50p 358n
+tran 50p 256n
 * two whole cycles after the words are written and the read pattern is under way
-meas tran core_current avg i(vcore) from=206n to=306n
+meas tran core_current avg i(vcore) from=155n to=255n
 let idd_ua = -1e6 * core_current
 echo "idd_ua = $&idd_ua"
 .endc

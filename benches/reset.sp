@@ -1,5 +1,6 @@
 * whole macro, reset during writes of word 5
 .include $ROOT/spice/rf_column.sp
+.include $ROOT/spice/rf_column_wire.sp
 .include $ROOT/spice/rf_core.sp
 .include $ROOT/spice/rosmid.sp
 .include $ROOT/build/ctrl/rf_ctrl.sp

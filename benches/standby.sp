@@ -1,5 +1,6 @@
 * standby current, clocks stopped after every word is written
 .include $ROOT/spice/rf_column.sp
+.include $ROOT/spice/rf_column_wire.sp
 .include $ROOT/spice/rf_core.sp
 .include $ROOT/spice/rosmid.sp
 .include $ROOT/build/ctrl/rf_ctrl.sp
@@ -49,9 +50,9 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vdd#branch
-tran 50p 150n
-* the last clock edge is at 91 ns, so the window sees leakage alone
-meas tran standby_current avg i(vdd) from=130n to=150n
+tran 50p 114n
+* the last clock edge is at 74 ns, so the window sees leakage alone
+meas tran standby_current avg i(vdd) from=94n to=114n
 let ileak_ua = -1e6 * standby_current
 echo "ileak_ua = $&ileak_ua"
 .endc

@@ -45,3 +45,58 @@ Planted read-port fault not caught
    expected level, so the column runs gave no value at all instead of a failing word count. Each
    figure of the read-out is now measured on its own. A figure that cannot be measured is left out
    and its row fails as not measured, while words_passed still reports 0.
+
+Critical-row-and-column bench too long for CI
+   One run of the column bench on the whole macro took 5.7 CPU minutes at ss, and the bench runs
+   at ten corners. Columns 1 to 15 became load columns (rf_column_load), which keep their
+   periphery and the cells of words 0 and 15 and stand in for rows 1 to 14 by devices of the same
+   kind on their bitlines. A run at ss then took 3.75 minutes with the same access time
+   (2.626 ns against 2.63 ns).
+
+Power bench stopped with a time step too small
+   After the power bench was cut to five cycles, its run stopped at 0.54 ns with a time step too
+   small. The stimulus writer changed the pins of the first cycle half a period (25 ns) before its
+   edge at 6 ns, which is before time zero, so every source had PWL points out of order. A first
+   cycle now changes its pins just after time zero.
+
+Sag bench judged by the bit-cell error scan
+   The first sag run finished its transient but failed, because the runner of the bit-cell
+   benches treats every line with "singular" as an error, and the operating point of the
+   reduced macro reports a singular matrix at a floating row-gate node before gmin stepping
+   resolves it. The runner now takes a list of accepted lines, and the sag bench accepts that one
+   warning alone. Every clock edge must still be found in its waveforms.
+
+Sag bench over its CPU budget
+   With a 1 us hold at the sag floor and 50 to 100 ns ramps, one sag run took more than 8 CPU
+   minutes. The holds were cut to 20 ns at 0.90 V and 100 ns at the floor, with 20 to 30 ns
+   ramps, which brought a run at ss to 6.9 minutes.
+
+Read bitline slower when drawn
+   The drawn read bitline carries 16.0 fF of wiring against the 10 fF estimated from a 50 um line,
+   and its first layout, with the supply tracks drawn over the whole periphery and the VDD track
+   0.305 um from RBL, carried 24.9 fF. column_alone then read 2 of 4 at ss, -20 C, because the
+   sense output rose only 0.15 ns before the bench's fixed strobe. The tracks now start at the top
+   of the periphery and the array's VDD track sits 0.69 um from RBL. The wire loads of the load
+   columns were raised to the extracted figures (RBL 16 fF, WBL 18 fF, WBLB 7.5 fF).
+
+Write bitlines of abutted columns joined
+   In a flat read of two abutted columns, Magic merged the Via1 cuts of one column's WBLB and the
+   next column's WBL, which stood 0.22 um apart, into one contact. Both write-bitline tracks were
+   moved 0.01 um inward, which leaves 0.24 um between them.
+
+N-well spacing across the column edge
+   At a 4.78 um pitch the sense N-well of one column came 0.2 um from the write-driver N-well of
+   the next (NW.b). The pitch was kept at 5.21 um.
+
+Generator placement measured the wrong gates
+   The box used to find a generated device's gate also caught the gates of devices already placed,
+   so devices landed off their positions. Each device is now generated away from the others and
+   then moved.
+
+Periphery layout slips found by DRC and LVS
+   The series PMOS of a write-driver NOR had its gates in the wrong order (D next to VDD), which
+   LVS found; the Metal2 slots of D and WEB were swapped. The substrate ties were below the pSD
+   minimum area (pSD.k) and were enlarged to 0.6 by 0.42 um. The output PMOS came too close to the
+   flip-flop's pSD (pSD.b), and the top N-well tie too close to the precharge PMOS (Act.b,
+   pSD.d1), and both were moved. In the assembled column the VSS track came 0.11 um from the
+   STROBE and RST_N via stacks (M2.b), so the Via2 was moved to the left of the flip-flop pin.

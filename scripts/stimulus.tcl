@@ -45,7 +45,8 @@ foreach pin $pins {
 set state [dict create waddr 0 wdata 0 raddr 0]
 set index 0
 foreach cycle $cycles {
-    set change [expr {[vectors::edge $vectors $index] - $period / 2.0}]
+    # a first cycle longer than its lead-in changes its pins just after time zero
+    set change [expr {max([vectors::edge $vectors $index] - $period / 2.0, 2 * $ramp)}]
     foreach field {waddr wdata raddr} {
         if {[dict exists $cycle $field]} {
             dict set state $field [dict get $cycle $field]

@@ -86,3 +86,70 @@ XI1N XB X VSS VSS sg13_lv_nmos w=0.50u l=0.13u $ half the PMOS
 XI2P WL XB VDD VDD sg13_lv_pmos w=2.00u l=0.13u $ 30 fF of wire and gates rise in about 0.1 ns at ss
 XI2N WL XB VSS VSS sg13_lv_nmos w=1.00u l=0.13u $ half the PMOS, the falling wordline is not on the access path
 .ends rf_decoder_row
+
+.subckt rf_decoder_wdummy WL VSS
+* write pass gates of 16 columns
+* Drain and source sit at VSS, so every channel inverts when WL rises. That is the heaviest
+* load a real row can present, so the dummy wordline never falls before a real one.
+XPG0 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG1 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG2 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG3 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG4 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG5 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG6 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG7 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG8 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG9 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG10 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG11 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG12 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG13 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG14 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG15 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG16 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG17 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG18 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG19 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG20 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG21 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG22 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG23 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG24 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG25 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG26 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG27 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG28 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG29 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG30 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+XPG31 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.20u $ same as the cell write pass gate
+
+* wordline wire
+XWIRE WL VSS cparasitic c=16f $ 80 um at 0.2 fF/um
+.ends rf_decoder_wdummy
+
+.subckt rf_decoder_rdummy WL VSS
+* read select gates of 16 columns and the replica
+* Channels held at VSS as in the write dummy row, so RWLD never falls before a real read wordline.
+XRS0 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS1 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS2 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS3 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS4 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS5 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS6 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS7 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS8 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS9 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS10 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS11 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS12 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS13 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS14 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS15 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS16 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+XRS17 VSS WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ same as the cell read select device
+
+* wordline wire
+XWIRE WL VSS cparasitic c=16f $ 80 um at 0.2 fF/um
+.ends rf_decoder_rdummy

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] rfcell.tcl]
 source [file join [file dirname [info script]] butterfly.tcl]
+source [file join [file dirname [info script]] writability.tcl]
 
 namespace eval cellbench {
     variable runs 0
@@ -39,8 +40,9 @@ proc cellbench::note {text} {
 }
 
 # Runs one deck in the work folder and returns its log. Every analysis
-# must have run, so any error or convergence message fails the bench.
-proc cellbench::ngspice {deck} {
+# must have run, so any error or convergence message fails the bench,
+# except lines that match one of the accepted patterns.
+proc cellbench::ngspice {deck {accepted {}}} {
     set log [file rootname $deck].log
     set here [pwd]
     cd [setting DIR]
@@ -53,7 +55,13 @@ proc cellbench::ngspice {deck} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase {error|fail|too small|singular|abort} $line]} {
+        set known 0
+        foreach pattern $accepted {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known && [regexp -nocase {error|fail|too small|singular|abort} $line]} {
             error "ngspice on $deck: $line"
         }
     }
@@ -116,6 +124,31 @@ proc cellbench::critical_supplies {cell} {
         lappend supplies [expr {$millivolts / 1000.0}]
     }
     return [butterfly::critical_supplies [list cellbench::butterfly_sweep $cell {q1 q0} 2.5] $supplies 1e-3]
+}
+
+# Static write of 0 over a stored 1: WWL and WBLB at the supply while WBL
+# falls from the supply to 0 V in 1 mV steps. The offsets oppose the write.
+proc cellbench::write_trip {cell scale} {
+    variable runs
+    set tag writability_[incr runs]
+    set supply [setting VDD]
+    set offsets [rfcell::write_offsets $cell $scale [mismatch_library]]
+    set wiring {wbl wbl wblb vdd wwl vdd rbl vdd rwl 0 vdd vdd vss 0}
+    set file $tag.txt
+    file delete [file join [setting DIR] $file]
+    set lines [list "* rf_cell static write trip" ".include \"[setting HEADER]\"" \
+        [rfcell::derive_offsets $cell rf_cell_write closed $offsets] \
+        "vsup vdd 0 dc $supply" "vwbl wbl 0 dc $supply" \
+        [instance $cell xcell $wiring {q qb} rf_cell_write] \
+        ".nodeset v(q)=$supply v(qb)=0" \
+        .control "set wr_singlescale" \
+        "dc vwbl $supply 0 -1m" \
+        "wrdata $file v(vdd) v(q) v(qb)" \
+        .endc .end]
+    ngspice [write $tag.sp [join $lines \n]\n]
+
+    set points [writability::read_sweep [file join [setting DIR] $file] $supply]
+    return [writability::trip $points]
 }
 
 proc cellbench::figure {name value} {

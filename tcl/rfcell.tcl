@@ -3,6 +3,10 @@ namespace eval rfcell {
 
     # gate offset signs that shrink the lobe of the stored value Q=1
     variable signs {pu_q 1 pd_q 1 pu_qb -1 pd_qb -1 pg_q -1 pg_qb 1}
+
+    # Signs that oppose writing 0 over a stored Q=1 through WBL: the latch holds
+    # Q high harder, its QB inverter trips lower, and both pass gates are weak.
+    variable write_signs {pu_q -1 pd_q -1 pu_qb 1 pd_qb 1 pg_q -1 pg_qb -1}
 }
 
 proc rfcell::number {text} {
@@ -264,12 +268,37 @@ proc rfcell::offsets {cell lobe scale path} {
 }
 
 proc rfcell::derive {cell name loop lobe scale path} {
+    if {$loop ni {open closed}} {
+        error "loop must be open or closed, not $loop"
+    }
+    return [derive_offsets $cell $name $loop [offsets $cell $lobe $scale $path]]
+}
+
+# gate offsets in V by role against a write of 0 over Q=1
+proc rfcell::write_offsets {cell scale path} {
+    variable write_signs
+    set roles [find_roles $cell]
+    set result {}
+    dict for {role sign} $write_signs {
+        set device [device $cell [dict get $roles $role]]
+        dict set result $role [expr {$sign * $scale * [sigma_vt $path $device]}]
+    }
+    return $result
+}
+
+# The offset cell for a given dict of gate offsets by role. Every derived
+# cell, hold or write, is built here from the product netlist.
+proc rfcell::derive_offsets {cell name loop offsets} {
     variable roles
     if {$loop ni {open closed}} {
         error "loop must be open or closed, not $loop"
     }
+    foreach role $roles {
+        if {![dict exists $offsets $role]} {
+            error "no offset for $role"
+        }
+    }
     set found [find_roles $cell]
-    set offsets [offsets $cell $lobe $scale $path]
     set q [dict get $found q]
     set qb [dict get $found qb]
 

@@ -1,7 +1,8 @@
 namespace eval vectors {}
 
 # Reads a cycle file: 'period NS', 'start NS', one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle,
-# and optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge.
+# optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge,
+# and optional 'pause CYCLE NS' lines that stop both clocks for NS ahead of that cycle's edge.
 proc vectors::read {path} {
     if {![file readable $path]} {
         error "vector file $path is missing"
@@ -10,7 +11,7 @@ proc vectors::read {path} {
     set text [::read $handle]
     close $handle
 
-    set result [dict create cycles {} resets {}]
+    set result [dict create cycles {} resets {} pauses {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -58,6 +59,15 @@ proc vectors::read {path} {
                 }
                 dict lappend result resets [list $cycle $offset $width]
             }
+            pause {
+                lassign [lrange $line 1 end] cycle length
+                if {[llength $line] != 3 || ![string is integer -strict $cycle] || $cycle < 1
+                        || ![string is double -strict $length] || $length <= 0
+                        || [dict exists $result pauses $cycle]} {
+                    error "$path:$number: bad pause line"
+                }
+                dict set result pauses $cycle $length
+            }
             default {
                 error "$path:$number: unknown line '$key'"
             }
@@ -72,15 +82,23 @@ proc vectors::read {path} {
     if {$count == 0} {
         error "$path has no cycle"
     }
+    dict for {cycle length} [dict get $result pauses] {
+        if {$cycle >= $count} {
+            error "$path: pause before cycle $cycle, which does not exist"
+        }
+    }
     set previous -inf
     foreach reset [dict get $result resets] {
         lassign $reset cycle offset width
-        set at [expr {$cycle * [dict get $result period] + $offset}]
+        if {$cycle >= $count || $offset < 0} {
+            error "$path: reset $reset does not end inside its cycle"
+        }
+        set at [expr {[vectors::edge $result $cycle] + $offset}]
         if {$at <= $previous} {
             error "$path: reset lines must be in time order"
         }
         set previous [expr {$at + $width}]
-        if {$cycle >= $count || $offset < 0 || $offset + $width >= [dict get $result period]} {
+        if {$previous >= [vectors::edge $result [expr {$cycle + 1}]]} {
             error "$path: reset $reset does not end inside its cycle"
         }
     }
@@ -103,5 +121,11 @@ proc vectors::word {path number text limit base} {
 
 # Rising clock edge of cycle index, at the source.
 proc vectors::edge {vectors index} {
-    return [expr {[dict get $vectors start] + $index * [dict get $vectors period]}]
+    set edge [expr {[dict get $vectors start] + $index * [dict get $vectors period]}]
+    dict for {cycle length} [dict get $vectors pauses] {
+        if {$cycle <= $index} {
+            set edge [expr {$edge + $length}]
+        }
+    }
+    return $edge
 }

@@ -158,6 +158,16 @@ close $handle
 check "write enable rises half a period early" {[string match "*v_wen src_wen 0 PWL(0 0 4.9500n 0 5.0000n {vdd} 24.9500n {vdd} 25.0000n 0)*" $text]}
 check "clock rises on the first edge" {[string match "*v_clk src_clk 0 PWL(0 0 9.9500n 0 10.0000n {vdd} 14.9500n {vdd} 15.0000n 0 *" $text]}
 check "every pin has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 2 + 8 + 16 + 2}
+set slowVectors [readout_test::write_vectors slow.vec {period 50
+start 6
+cycle 1 0 aaaa 0 - -
+cycle 0 - - 0 - -
+}]
+exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] $slowVectors $stimulus
+set handle [open $stimulus r]
+set text [read $handle]
+close $handle
+check "first change of a long cycle just after time zero" {[string match "*v_wen src_wen 0 PWL(0 0 0.0500n 0 0.1000n {vdd} 30.9500n {vdd} 31.0000n 0)*" $text]}
 check_error "stimulus from a garbled file" {exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] [file join [file dirname [info script]] cases garbled.vec] $stimulus}
 
 # reset pulses
@@ -175,6 +185,29 @@ close $handle
 check "reset pulls RST_N low half a ns after the second edge for 2 ns" {[string match "*v_rst_n src_rst_n 0 PWL(0 0 3.9500n 0 4.0000n {vdd} 20.4500n {vdd} 20.5000n 0 22.4500n 0 22.5000n {vdd})*" $text]}
 check_error "resets out of time order" {vectors::read [file join [file dirname [info script]] cases reset_order.vec]}
 check_error "reset past its cycle" {vectors::read [file join [file dirname [info script]] cases reset_long.vec]}
+
+# pauses stop both clocks and move every later edge
+set pauseVectors [readout_test::write_vectors pause.vec {period 10
+start 10
+cycle 1 0 aaaa 0 - -
+cycle 0 - - 0 - -
+cycle 0 - - 1 0 aaaa
+pause 2 300
+reset 1 4.0 305
+}]
+set pauseData [vectors::read $pauseVectors]
+check "edge before a pause" {[vectors::edge $pauseData 1] == 20}
+check "edge after a pause" {[vectors::edge $pauseData 2] == 330 && [vectors::edge $pauseData 3] == 340}
+exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] $pauseVectors $stimulus
+set handle [open $stimulus r]
+set text [read $handle]
+close $handle
+check "clock stops through the pause" {[string match "*v_clk src_clk 0 PWL(0 0 9.9500n 0 10.0000n {vdd} 14.9500n {vdd} 15.0000n 0 19.9500n 0 20.0000n {vdd} 24.9500n {vdd} 25.0000n 0 329.9500n 0 330.0000n {vdd} *" $text]}
+check "reset held through the pause" {[string match "*v_rst_n src_rst_n 0 PWL(0 0 3.9500n 0 4.0000n {vdd} 23.9500n {vdd} 24.0000n 0 328.9500n 0 329.0000n {vdd})*" $text]}
+check_error "pause before the first cycle" {vectors::read [readout_test::write_vectors pause0.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\npause 0 100\n"]}
+check_error "pause past the last cycle" {vectors::read [readout_test::write_vectors pause9.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\npause 1 100\n"]}
+check_error "garbled pause" {vectors::read [readout_test::write_vectors pausex.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 1 1 aaaa 0 - -\npause 1 -5\n"]}
+check_error "reset past the pause" {vectors::read [readout_test::write_vectors pauselong.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 0 - -\ncycle 0 - - 0 - -\npause 2 300\nreset 1 4.0 306\n"]}
 
 # post script: a figure that cannot be measured is left out, a missing waveform fails the run
 proc readout_test::post {folder vectors} {
