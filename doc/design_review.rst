@@ -3,8 +3,10 @@ Design review
 
 The architecture was checked before the first circuit was written, from the specification and the
 plan alone. Each finding below is a failing case worked through by hand. The plan was changed for
-each one, and every fix is in the first-cut netlists. The last column says what has been run against
-it so far. Cases C1 to C3 come from a second reading of the plan.
+each one, and every fix is in the netlists or the layout. The last column says what has been run
+against it so far. Cases C1 to C3 come from a second reading of the plan, L1 to L5 from a reading of
+its column layout, model and controller sections, and D1 onwards were met while the column was
+drawn and the benches were built.
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +41,19 @@ it so far. Cases C1 to C3 come from a second reading of the plan.
      - medium
      - A supply track beside each read bitline in the drawn column, with the keeper and the
        inverter threshold sized for the extracted coupling.
-     - Coupling bench with WCLK stepped against RCLK. Not built, listed in signoff/pending.
+     - Coupling bench: three abutted drawn columns extracted together with the middle one judged,
+       reading a 1 and a 0 while another word is written with inverse data, the write offset from
+       -1.75 to +1.25 ns against the read wordline. Project row coupling at ss and sf, -20 C and
+       at ff, met at every offset. The extraction puts about 0.03 fF between a read bitline and
+       each write bitline, and the margin moves by 4 ps at most.
    * - R4
      - After a deep sag a controller flip-flop can wake set and write a stale word.
      - medium
      - RST_N must be held low through any sag below 1.08 V. The datasheet states the rule.
-     - Sag bench. Not built, listed in signoff/pending.
+     - Sag bench on the critical-row-and-column netlist with the drawn column: words 0 and 15
+       written at 1.2 V, both clocks stopped and RST_N low while the supply sags to 0.90 V and
+       then to 50 mV above the corner's own critical supply, then read back. Project row sag at
+       fs, 85 C and ss, -20 C, met (2 of 2 words).
    * - R5
      - Registers that RST_N did not clear stayed unknown until their first clock.
      - medium
@@ -54,14 +63,17 @@ it so far. Cases C1 to C3 come from a second reading of the plan.
      - A configuration for the drawn column would include a limits file that is not locked.
      - high
      - No rf_column configuration exists until its limits file is locked.
-     - signoff run on the column configuration once the layout exists. Not built.
+     - rf_column.limits.toml was locked before the layout started. signoff/rf_column.toml passes
+       DRC, LVS, extraction and column_alone at every corner on the drawn column.
    * - R7
      - The data column keeper slows a read while the replica had none, which left the strobe
        margin at 0.7 to 2.7 sigma at sf, -20 C.
      - high
      - rf_replica uses the rf_sense front end with the same keeper and two stacks a row on the
        larger load.
-     - Read-margin bench with 40 seeds at ss and sf, -20 C. Not built, listed in signoff/pending.
+     - Read-margin bench with 40 seeds at ss and sf, -20 C (project rows read_margin and
+       read_zero_held), on the read decoder, the drawn column reading 1, a column of the blocks
+       reading 0, the replica and the strobe load.
    * - R8
      - The strobe reaches the column next to the decoders last, so timing one far bit misses the
        latest output, and judging one bit passes a wrong word.
@@ -79,7 +91,8 @@ it so far. Cases C1 to C3 come from a second reading of the plan.
      - high
      - The cost of a run is measured and written in the README. KLU is used, and the column bench
        falls back to load columns if one run at ss exceeds 8 minutes.
-     - CPU times in the README.
+     - Columns 1 to 15 of the critical-row bench are load columns, which cut a run at ss from 5.7
+       to 3.75 CPU minutes. CPU times of every CI run are in the README.
    * - R11
      - The access budget used flip-flop delays below the kit's slow Liberty and had no line for
        the precharge release.
@@ -115,4 +128,64 @@ it so far. Cases C1 to C3 come from a second reading of the plan.
      - medium
      - A supply track on both sides of every read bitline, including at the column edge, and the
        coupling row takes its parasitics from an extraction of abutted columns.
-     - Not built (no layout yet), listed in signoff/pending.
+     - Coupling bench on three abutted columns extracted together (see R3).
+   * - L1
+     - With D on a Metal3 track through the column, 16 abutted columns join the 16 data inputs
+       into one net, and LVS of one column alone passes.
+     - high
+     - D enters on Metal2 from the bottom edge beside DOUT and ends at the write driver. Only the
+       wordlines, WE, PRE_N, STROBE and RST_N run through on Metal3.
+     - rf_column_triple in signoff/rf_column.toml: three abutted columns, extracted together,
+       match three schematic instances in LVS.
+   * - L2
+     - The model's access time added the data column to the replica path, and the model was never
+       simulated.
+     - high
+     - Access time from the series path only, the strobe margin from the data column, and the
+       model run in Icarus.
+     - Model bench. Not built, listed in signoff/pending.
+   * - L3
+     - Removing every wire load once the column is drawn strips the load columns and the replica
+       too, which leaves a load column's wordline with about 0.9 fF instead of 16 fF.
+     - medium
+     - A drawn column brings its own extracted wiring. A column simulated from its schematic (the
+       load columns) carries its share in rf_column_wire, set from the extraction of the drawn
+       column. The replica and the dummy rows keep their own.
+     - ``make layout-caps`` prints the wiring on RWL0 and RBL of the extracted column against the
+       estimate: 1.19 against 1.20 fF a column on RWL0 (19.1 against 19.2 fF over 16 columns)
+       and 16.0 against 16.0 fF on RBL.
+   * - L4
+     - The controller bench had no source for WDONE, RELEASE, RDONE and RWLD, and the flow timed
+       only the typical library.
+     - medium
+     - rf_core_model returns the four signals, and each return is constrained against its own
+       clock at the slow and fast corners.
+     - Controller bench and flow. Not built, listed in signoff/pending.
+   * - L5
+     - The CPU table had no line for several benches, and its total passed 180 minutes.
+     - medium
+     - A budget line for every bench, load columns in the critical-row bench, and a reduced
+       netlist for the sag bench.
+     - Measured single-thread CPU of every CI run, summed in the README.
+   * - D1
+     - The drawn read bitline carries 16.0 fF of wiring against the 10 fF estimated for 50 um of
+       line, which slows the data column against the replica.
+     - medium
+     - Supply tracks start at the top of the periphery and the array's VDD track sits 0.69 um
+       from RBL. The load columns and the replica carry the extracted figure.
+     - column_alone at every corner, and the read-margin rows.
+   * - D2
+     - A flat read of abutted columns merges Via1 cuts that stand 0.22 um apart across the column
+       edge, which shorts one column's WBLB to the next column's WBL.
+     - high
+     - Both write-bitline tracks moved 0.01 um inward, leaving 0.24 um between the cuts.
+     - LVS of rf_column_triple, which signoff extracts flat.
+   * - D3
+     - signoff takes a command bench only when it reads the netlist under test, so the own
+       measure of LU.b and wide-metal spacing on the GDS cannot be a sign-off row.
+     - low
+     - ``make rules`` runs the script in CI and fails past either rule. The two rows stay listed
+       with a reason that starts with "tool:", and the planted layout fault (a cell drawn
+       without its substrate tie) is caught by that command.
+     - ``make rules`` in CI: 4.99 um to the farthest tie, 0 wide-metal violations.
+

@@ -100,3 +100,42 @@ Periphery layout slips found by DRC and LVS
    flip-flop's pSD (pSD.b), and the top N-well tie too close to the precharge PMOS (Act.b,
    pSD.d1), and both were moved. In the assembled column the VSS track came 0.11 um from the
    STROBE and RST_N via stacks (M2.b), so the Via2 was moved to the left of the flip-flop pin.
+
+Dummy rows not found in the benches
+   The device loads of the two dummy wordlines were first placed in subcircuits that only rf_core
+   instantiates. signoff carries only the subcircuits it can reach from a listed cell, so every
+   bench that includes rf_core stopped with an unknown subcircuit. rf_decoder_wdummy and
+   rf_decoder_rdummy are now listed cells of their own.
+
+Read-margin deck too slow
+   The first read-margin deck took 60 s a sample, spent in a slow operating point on the sparse
+   solver and in fourteen whole flip-flops standing for the strobe load. KLU, a pair of kit
+   inverters for each register clock input (2.70 fF against 2.61 fF on the flip-flop's CLK),
+   a shorter window and a 30 ps time step brought it to about 10 s.
+
+Strobe margin lost to the drawn read bitline
+   With the drawn column in the critical-row bench, the data column became about 150 ps slower
+   than its schematic, and the strobe margin at sf, -20 C fell from 0.37 to 0.23 ns. The replica
+   bitline now carries the extracted 16 fF of wire and eight always-off read stacks a row, which
+   brought the margin back to 0.38 ns at sf and 0.50 ns at ss.
+
+Bitline wire counted twice
+   The read-margin deck kept its 10 fF wire load on the drawn column's read bitline after the
+   column became its extraction, which already holds that wire. The deck now adds only the other
+   columns' shares.
+
+Read stopped with an early read clock
+   Moving RCLK to 0.5 ns in the read-margin deck stopped the read at ss, most likely on the reset
+   recovery of the read flip-flops after RST_N rises at 0.4 ns. RCLK was put back at 0.8 ns.
+
+Replica off stacks leaked more than a cell
+   Off stacks made of the select device alone, with its source at VSS, leaked 93 nA in all at ff,
+   85 C against 34 nA for the earlier replica. Each off stack now holds both devices with both
+   gates low, as a cell storing 0 does, which leaks 51.5 nA in all.
+
+Planted read-port fault voided the read-margin runs
+   With the read stack on QB in the schematic of rf_cell, the extracted column no longer matches
+   its schematic, so its nets keep Magic's names and the read-margin deck's initial conditions on
+   the cell nodes name nets that do not exist. ngspice then stops, which is no catch. The fault is
+   aimed at the sag bench instead, whose load columns are built from the schematic cell and
+   which probes no net inside the drawn column.
