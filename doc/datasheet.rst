@@ -4,8 +4,10 @@ Rosmid datasheet
 Rosmid is a 16-word by 16-bit two-port register file for IHP SG13G2. It runs from one supply of
 1.08 to 1.32 V over -20 to 85 C. The write port and the read port each have their own clock, and a
 read and a write can happen in the same cycle as long as they address different words. The figures
-in this datasheet are from the schematic netlists of the first cut, with estimated wire loads.
-No block is drawn yet, so no figure is from an extracted layout.
+in this datasheet name the bench that made them. The column (16 cells, precharge, write driver and
+sense) is drawn, and every bench of the macro uses its extraction. The decoders, the replica, the
+delay line and the controller are simulated from their schematics, with wire loads taken from the
+extraction of the drawn column. The bit-cell figures come from the cell's schematic.
 
 Pins
 ----
@@ -66,6 +68,11 @@ same port is still under way is lost, because the pulse flip-flop is held in res
 signal falls. The shortest cycle has not been characterised yet. Every bench so far ran at 5 ns or
 longer at tt and 6 ns at every corner.
 
+The strobe is set by the replica, which must switch after the slowest data column with room for
+the output register's setup time. Under kit mismatch (40 seeds at ss and sf, -20 C) the sense
+output of a column reading 1 is ahead of STROBE by at least @RM@, against the register's
+setup time of 0.19 ns in the kit's slow Liberty.
+
 Reset and low supply
 --------------------
 
@@ -74,6 +81,11 @@ every wordline is low, the read bitlines are precharged and the write bitlines a
 array only leaks. The supply may sag below 1.08 V with the clocks stopped and return, and RST_N
 must be held low through any such sag, because a controller flip-flop can otherwise wake set and
 write a stale word. A read of the word being written in the same cycle returns an undefined value.
+
+The sag bench writes words 0 and 15 at 1.2 V, stops both clocks with RST_N low, lets the supply
+fall to 0.90 V and back, then to 50 mV above the corner's own critical supply and back, and reads
+both words after RST_N is released. Both words survive at fs, 85 C (floor 0.303 V) and at ss,
+-20 C (floor 0.224 V), on the critical-row netlist with the drawn column.
 
 Characteristics
 ---------------

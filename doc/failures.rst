@@ -139,3 +139,23 @@ Planted read-port fault voided the read-margin runs
    the cell nodes name nets that do not exist. ngspice then stops, which is no catch. The fault is
    aimed at the sag bench instead, whose load columns are built from the schematic cell and
    which probes no net inside the drawn column.
+
+Standby current, attempt 2 of 3
+   Longer channels were tried in scratch copies of every block, at ff, 1.32 V, 85 C. In this kit
+   an off lv NMOS leaks more as its channel gets longer (1.88 nA/um at 0.13 um, 5.41 at 0.20 um,
+   9.91 at 0.30 um, at 1.32 V across it), while an off lv PMOS leaks less (4.26, 1.01 and
+   0.55 nA/um). Only PMOS lengths therefore help. The wordline-driver PMOS at 0.18 um saves
+   90 nA a decoder for 33 ps more wordline rise, the delay line with 0.55 um PMOS and 0.13 um
+   NMOS saves 28 nA, and the sense output PMOS at 0.18 um saves about 22 nA over 16 columns.
+   In the cell, pull-ups of 0.25 um cut a cell storing 1 from 3.45 to 3.06 nA with the critical
+   supply at 0.225 V, the worst hold SNM at 380 mV and the write trip at 274 and 278 mV (ss and
+   sf, -20 C). Pass gates at minimum length would leak least (2.01 nA with 0.25 um pull-ups),
+   but the specification asks for pass gates longer than minimum. A whole-macro standby run with
+   the combined changes (pass gates at 0.13 um included) gave 2.061 uA against 2.633 uA for the
+   product sizes. The controller alone leaks 660 nA, 621 nA of it in its 26 kit flip-flops, and
+   the 16 output registers about 0.43 uA, and no channel length changes a kit cell. With the
+   cell floor of about 0.42 uA for 256 cells, no set of lengths reaches 1 uA. None of the
+   changes was taken into the product, because the column is drawn and the periphery savings
+   (about 0.2 uA) cost access or write time without bringing the row within reach. The third
+   attempt must be structural, for example a supply switch for the periphery and controller in
+   standby, or latches in place of the write-data registers and the output registers.

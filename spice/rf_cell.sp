@@ -7,7 +7,7 @@ XPUR QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u   $ mirror of PUL
 XPDR QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ mirror of PDL
 
 * write port
-XPGL WBL WWL Q VSS sg13_lv_nmos w=0.15u l=0.20u  $ longer than minimum to cut hold leakage and its mismatch
+XPGL WBL WWL Q VSS sg13_lv_nmos w=0.15u l=0.20u  $ longer than minimum as the sizing method asks, for less mismatch (it leaks more than at 0.13 um in this kit)
 XPGR WBLB WWL QB VSS sg13_lv_nmos w=0.15u l=0.20u $ mirror of PGL
 
 * decoupled read port
