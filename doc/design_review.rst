@@ -73,7 +73,8 @@ drawn and the benches were built.
        larger load.
      - Read-margin bench with 40 seeds at ss and sf, -20 C (project rows read_margin and
        read_zero_held), on the read decoder, the drawn column reading 1, a column of the blocks
-       reading 0, the replica and the strobe load.
+       reading 0, the replica and the strobe load. Met: every sample passes, worst 0.282 ns at sf
+       and 0.381 ns at ss against 0.20 ns.
    * - R8
      - The strobe reaches the column next to the decoders last, so timing one far bit misses the
        latest output, and judging one bit passes a wrong word.

@@ -1,8 +1,5 @@
-# rf_periphery: rf_sense, rf_wdriver and rf_precharge of one column, stacked from the bottom edge up
-#
-# draw_rf_periphery takes the column width and the five Metal2 tracks {x width}, WBL VDD RBL VSS
-# WBLB, and returns the height of the cell.  Transistors are turned a quarter, so that each gate
-# runs along x from the PMOS under the VDD track to the NMOS under the VSS track.
+# Transistors are turned a quarter, so that each gate runs along x from the PMOS under the VDD
+# track to the NMOS under the VSS track.
 
 namespace eval periphery {
     variable dff sg13g2_dfrbp_1

@@ -51,7 +51,7 @@ if {[llength $data] == 0} {
 set script [join [list \
     "set terminal pngcairo size 640,400 font ',10'" \
     "set output 'doc/access_corners.png'" \
-    "set title 'Access time, RCLK to the latest RDATA bit (schematic column bench)'" \
+    "set title 'Access time, RCLK to the latest RDATA bit (critical-row bench, extracted column)'" \
     "set ylabel 'ns'" "set yrange \[0:4.5\]" "set style fill solid 0.6" "set boxwidth 0.6" \
     "set xtics rotate by -30" "set grid ytics" \
     "plot '-' using 0:2:xtic(1) with boxes notitle, 4.0 with lines lw 2 title 'limit'" \

@@ -42,7 +42,24 @@ table says "met on the schematic" for rows that hold the extracted column too.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-@ROWS@
+| function_typical | 32 words | 32 words | macro, tt, 1.2 V, 25 C |
+| function_corners | 4 words | 4 words at every corner and both temperatures | column (critical row and column), drawn column 0 with 15 load columns |
+| access_time | at most 4.0 ns | 2.81 ns (ss, 1.08 V, -20 C) | column, every corner, drawn column 0 |
+| critical_supply | at most 0.90 V | 0.253 V | butterfly, fs, 1.08 V, 85 C, cell schematic |
+| retention_match | at most 30 mV | 3.3 mV (retention holds down to 0.25 V) | retention, fs, 85 C, cell schematic |
+| hold_snm | at least 120 mV | 391 mV (worst of 240 samples, fs, 85 C) | snm, ss fs sf at -20 and 85 C, 40 seeds, cell schematic |
+| supply_current | at most 70 uA | 51.9 uA | power, tt, 1.2 V, 20 MHz, drawn columns |
+| standby_leakage (stretch) | at most 1 uA | 2.63 uA, missed | standby, ff, 1.32 V, 85 C, drawn columns |
+| column_alone (rf_column) | 4 reads | 4 reads at every corner and both temperatures | alone, drawn column alone, every corner |
+| release_margin (own row) | above 0 ns | 0.47 ns (ff, -20 C) | column, every corner |
+| reset_during_write (own row) | 15 words | 15 words | reset, ff, 1.32 V, -20 C, drawn columns |
+| sag (own row) | 2 words | 2 words at fs, 85 C (floor 0.303 V) and ss, -20 C (floor 0.224 V) | sag, critical-row netlist with the drawn column |
+| read_margin (own row) | at least 0.20 ns | 0.282 ns (sf, -20 C, worst of 40 seeds; 0.381 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
+| read_zero_held (own row) | at most 100 mV | 0.26 mV | read_margin, as above, column of the blocks reading 0 |
+| writability (own row) | at least 100 mV | 157 mV (sf, -20 C; 198 mV at ss) | writability, cell schematic with 2.5 sigma offsets against the write |
+| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.50, 0.37 and 0.18 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
+| lu_b (own row, make rules) | at most 20 um | 4.99 um | own rule script on the drawn column's GDS |
+| wide_metal_spacing (own row, make rules) | 0 | 0 | own rule script on the drawn column's GDS |
 
 The model, the controller's bench, reset test and flow are not built yet. They are listed in
 signoff/pending, which CI prints, with the two rule rows that signoff cannot run (see below) and
@@ -107,4 +124,30 @@ when it runs without a display, and it is not part of CI.
 
 ## Run times
 
-@RUNTIMES@
+Single-thread CPU time of one run of each bench, measured on this machine with `signoff sim -j 1`
+on the netlists of this change, against the budget of the architecture. The sum is the CPU that one
+CI run spends on simulation.
+
+| Bench | Runs in CI | CPU each | CPU in CI | Budget |
+|---|---|---|---|---|
+| macro | 1 | 14.7 min | 14.7 min | 10 |
+| column (load columns) | 10 | 3.5 to 4.0 min | about 38 min | 25 |
+| alone, DRC, LVS and extraction (rf_column.toml) | 10 and 1 | 9 s | 1.5 min | 5 and 5 |
+| butterfly and retention | 2 | 9 s and 51 s | 1.0 min | 1 |
+| snm | 240 | 0.5 s | 2.0 min | 2 |
+| writability | 2 | 1.1 s | 0.1 min | part of the cell benches |
+| power and standby | 2 | 7.1 and 6.1 min | 13.2 min | 9 |
+| reset | 1 | 14.2 min | 14.2 min | 6 |
+| read_margin | 80 | 10 s | 13.4 min | 15 |
+| sag | 2 | 6.6 and 6.9 min | 13.5 min | 8 |
+| coupling | 15 | 29 s | 7.3 min | 10 |
+| fault read_port_on_qb (sag) | 2 | as sag | 13.5 min | 28 with the other faults |
+| fault cell_without_tie (make layout, make rules) | 1 | 2 s | 0 | |
+| sum | | | about 132 min | 154 |
+
+The whole of `.ci/run` on a clean clone with an empty HOME took 25 min 14 s of wall time on 8 cores,
+and the shell's `times` reported 126.6 min of user and 0.5 min of system CPU for everything it ran
+(the synthesis, the layout, the tests and both sign-off runs). That is under the 180 minutes that
+keep a 2-core machine inside CI's 120-minute limit. The longest single runs are the macro bench
+(14.7 min) and the reset bench (14.2 min). The per-bench figures above and the `times` total come
+from different runs, so they differ by a few percent.
