@@ -114,21 +114,26 @@ proc draw_rf_column {} {
     return $top
 }
 
+# layer and box of a label in the loaded cell
+proc label_place {cell name} {
+    select clear
+    box values -1um -1um -1um -1um
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 == -1 && $y2 == -1} {error "$cell has no label $name"}
+    select area labels
+    set layer [lindex [setlabel layer] 0]
+    select clear
+    return [list $layer $x1 $y1 $x2 $y2]
+}
+
 # labels of rf_periphery: name, layer and box of each
 proc periphery_ports {} {
     set ports {}
     load rf_periphery -silent
     foreach name {D WE PRE_N STROBE RST_N DOUT} {
-        select clear
-        box values -1um -1um -1um -1um
-        findlabel $name
-        lassign [box values] x1 y1 x2 y2
-        if {$x1 == -1 && $y2 == -1} {error "rf_periphery has no label $name"}
-        select area labels
-        set layer [lindex [setlabel layer] 0]
-        lappend ports $name $layer $x1 $y1 $x2 $y2
+        lappend ports $name {*}[label_place rf_periphery $name]
     }
-    select clear
     load rf_column -silent
     return $ports
 }

@@ -26,15 +26,8 @@ regexp -line {^\.subckt rf_column (.*)$} $text -> ports
 load rf_column -silent
 set places {}
 foreach port $ports {
-    select clear
-    box values -1um -1um -1um -1um
-    findlabel $port
-    lassign [box values] x1 y1 x2 y2
-    if {$x1 == -1 && $y2 == -1} {error "rf_column has no label $port"}
-    select area labels
-    lappend places $port [list [lindex [setlabel layer] 0] $x1 $y1 $x2 $y2]
+    lappend places $port [label_place rf_column $port]
 }
-select clear
 
 proc label_columns {places count pitch shared} {
     foreach {port place} $places {
