@@ -50,7 +50,7 @@ lappend lines ".include \"[file join $root benches critical_row.inc]\"" \
     [format "tran 50p %.4fn" [expr {[vectors::edge $vectors 5] + 1.0}]] \
     "wrdata sag_waves.txt rclk [join $outputs]" \
     ".endc" ".end"
-# Floating row-gate nodes at the operating point are resolved by gmin stepping, and every
+# Nodes left floating at the operating point (row gates, latch nodes) are resolved by gmin stepping, and every
 # clock edge must still be found in the waveforms below.
 cellbench::ngspice [cellbench::write sag.sp [join $lines \n]\n] {{^Warning: singular matrix:}}
 
