@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CTRL := build/ctrl
 REDUCED := build/spice/rf_core_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset sag
+BENCHES := macro column power standby reset sag model
 
 .PHONY: all ctrl reduced stimulus test macro signoff clean
 
@@ -88,3 +88,8 @@ layout-png: $(LAYOUT)/rf_column.gds
 
 clean:
 	rm -rf build
+
+# controller through the stock OpenROAD flow, as the ctrl_flow bench runs it
+.PHONY: flow
+flow:
+	$(TCLSH) benches/ctrl_flow.tcl

@@ -129,3 +129,62 @@ proc vectors::edge {vectors index} {
     }
     return $edge
 }
+
+# data and enable pins, in the order of the bench decks
+proc vectors::pins {} {
+    set pins {wen ren}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend pins waddr$bit raddr$bit
+    }
+    for {set bit 15} {$bit >= 0} {incr bit -1} {
+        lappend pins wdata$bit
+    }
+    return $pins
+}
+
+# Pin levels over time as a dict of pin -> {time bit time bit ...} in ns, from time zero. Each
+# cycle's pins change half a period before its edge, and ramp ns is the least time after zero.
+proc vectors::changes {vectors ramp} {
+    set period [dict get $vectors period]
+    set cycles [dict get $vectors cycles]
+    foreach pin [vectors::pins] {
+        set changes($pin) [list 0 0]
+    }
+
+    set state [dict create waddr 0 wdata 0 raddr 0]
+    set index 0
+    foreach cycle $cycles {
+        # a first cycle longer than its lead-in changes its pins just after time zero
+        set change [expr {max([vectors::edge $vectors $index] - $period / 2.0, 2 * $ramp)}]
+        foreach field {waddr wdata raddr} {
+            if {[dict exists $cycle $field]} {
+                dict set state $field [dict get $cycle $field]
+            }
+        }
+        lappend changes(wen) $change [dict get $cycle wen]
+        lappend changes(ren) $change [dict get $cycle ren]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend changes(waddr$bit) $change [expr {([dict get $state waddr] >> $bit) & 1}]
+            lappend changes(raddr$bit) $change [expr {([dict get $state raddr] >> $bit) & 1}]
+        }
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend changes(wdata$bit) $change [expr {([dict get $state wdata] >> $bit) & 1}]
+        }
+        incr index
+    }
+
+    # one clock source for both ports, reset released early in the first cycle
+    set clock [list 0 0]
+    for {set index 0} {$index <= [llength $cycles]} {incr index} {
+        set edge [vectors::edge $vectors $index]
+        lappend clock $edge 1 [expr {$edge + $period / 2.0}] 0
+    }
+    set changes(clk) $clock
+    set changes(rst_n) [list 0 0 [expr {0.4 * [dict get $vectors start]}] 1]
+    foreach reset [dict get $vectors resets] {
+        lassign $reset index offset width
+        set low [expr {[vectors::edge $vectors $index] + $offset}]
+        lappend changes(rst_n) $low 0 [expr {$low + $width}] 1
+    }
+    return [array get changes]
+}

@@ -1,0 +1,110 @@
+namespace eval logicsim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# work folder of a bench, the one signoff gives it or build/NAME
+proc logicsim::folder {name} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder [file normalize $::env(SIGNOFF_DIR)]
+    } else {
+        set folder [file join $root build $name]
+    }
+    file mkdir $folder
+    return $folder
+}
+
+proc logicsim::source_path {path} {
+    variable root
+    set path [file join $root $path]
+    if {![file isfile $path]} {
+        error "missing source $path"
+    }
+    return $path
+}
+
+# Verilog models of the kit's standard cells
+proc logicsim::cell_models {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set models {}
+    foreach name {sg13g2_stdcell.v sg13g2_udp.v} {
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            error "missing cell models $path"
+        }
+        lappend models $path
+    }
+    return $models
+}
+
+# Runs a command with its output in log, and fails on a non-zero exit or a signal.
+proc logicsim::run_logged {log args} {
+    if {[catch {exec {*}$args >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        set tail [logicsim::tail $log]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {error "[lindex $args 0] exited with status [lindex $code 2], see $log\n$tail"}
+            CHILDKILLED {error "[lindex $args 0] was killed by [lindex $code 2], see $log\n$tail"}
+            default {error "[lindex $args 0] failed: $message"}
+        }
+    }
+}
+
+proc logicsim::tail {path {count 10}} {
+    if {![file isfile $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    return [join [lrange $lines end-[expr {$count - 1}] end] \n]
+}
+
+proc logicsim::compile {folder program sources} {
+    set output [file join $folder $program.vvp]
+    file delete $output
+    run_logged [file join $folder $program.compile.log] iverilog -g2012 -o $output {*}$sources
+    if {![file isfile $output]} {
+        error "iverilog wrote no $output"
+    }
+    return $output
+}
+
+# log text of a finished simulation
+proc logicsim::simulate {folder program} {
+    set log [file join $folder $program.log]
+    file delete $log
+    run_logged $log vvp -n [file join $folder $program.vvp]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The count printed once as 'name = N' at the end of a simulation. A log without the
+# line, with it twice or with anything but a count is an error, never zero.
+proc logicsim::figure {text name} {
+    set lines [regexp -all -inline -line "^$name\\s*=.*$" $text]
+    if {[llength $lines] == 0} {
+        error "the log has no '$name' line, so the simulation did not reach its end"
+    }
+    if {[llength $lines] > 1} {
+        error "the log has [llength $lines] '$name' lines"
+    }
+    if {![regexp "^$name = (\[0-9\]+)\\s*$" [lindex $lines 0] -> value]} {
+        error "garbled summary line: [lindex $lines 0]"
+    }
+    return [scan $value %d]
+}
+
+# bench lines worth a look, echoed to stderr so that stdout holds the figure alone
+proc logicsim::report {text pattern} {
+    foreach line [split $text \n] {
+        if {[string match $pattern $line]} {
+            puts stderr $line
+        }
+    }
+}
