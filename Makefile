@@ -93,3 +93,13 @@ clean:
 .PHONY: flow
 flow:
 	$(TCLSH) benches/ctrl_flow.tcl
+
+# shortest cycle at ss, -20 C: the critical-row bench at each period, run by hand and recorded
+CYCLE_PERIODS := 3.5 4.0 4.5 5.0
+.PHONY: cycle
+cycle: $(CYCLE_PERIODS:%=build/cycle/%.txt)
+	cat $^
+
+build/cycle/%.txt: all layout
+	mkdir -p build/cycle
+	$(TCLSH) scripts/cycle.tcl $* > $@

@@ -58,7 +58,9 @@ drawn and the benches were built.
      - Registers that RST_N did not clear stayed unknown until their first clock.
      - medium
      - Every register of rf_ctrl is cleared by RST_N.
-     - Row controller_reset. Not built, listed in signoff/pending.
+     - Row controller_reset: the ctrl_reset bench holds RST_N low from time zero and again in
+       mid-cycle, on the RTL and on the synthesised netlist with the kit's cell models, and
+       counts unknown outputs. Run in CI.
    * - R6
      - A configuration for the drawn column would include a limits file that is not locked.
      - high
@@ -144,7 +146,10 @@ drawn and the benches were built.
      - high
      - Access time from the series path only, the strobe margin from the data column, and the
        model run in Icarus.
-     - Model bench. Not built, listed in signoff/pending.
+     - Row model_agreement: the model bench takes the series delays, the strobe margin, the
+       write times and the critical supply from block runs at each corner, runs the model in
+       Icarus and compares its access time with a transistor deck of the whole read path. Run
+       in CI at every corner. tests/test_model.tcl checks the model's X rules and energy.
    * - L3
      - Removing every wire load once the column is drawn strips the load columns and the replica
        too, which leaves a load column's wordline with about 0.9 fF instead of 16 fF.
@@ -161,7 +166,11 @@ drawn and the benches were built.
      - medium
      - rf_core_model returns the four signals, and each return is constrained against its own
        clock at the slow and fast corners.
-     - Controller bench and flow. Not built, listed in signoff/pending.
+     - Rows controller_bench (ctrl_bench around the model) and controller_route,
+       controller_setup_slack and controller_hold_slack (ctrl_flow, which fails unless OpenSTA
+       reports recovery and removal paths from WDONE, RDONE, RELEASE and RST_N). The return
+       windows in the constraints are the earliest edges of the model bench's block runs at ff
+       and the latest at ss. Run in CI.
    * - L5
      - The CPU table had no line for several benches, and its total passed 180 minutes.
      - medium
@@ -189,4 +198,28 @@ drawn and the benches were built.
        with a reason that starts with "tool:", and the planted layout fault (a cell drawn
        without its substrate tie) is caught by that command.
      - ``make rules`` in CI: 4.99 um to the farthest tie, 0 wide-metal violations.
-
+   * - D4
+     - A reset within about 1 ns of a write clock edge came before the RELEASE tap had risen, so
+       WE fell with the write pulse and the write registers cleared to word 0 while the
+       wordline was closing.
+     - high
+     - RELEASE is the OR of the pulse and the sixth stage of rf_wdelay, so it rises with the pulse
+       and WE and the write address hold until the wordline has closed.
+     - Row controller_bench (resets at eight points of a write, with word 0 checked), and the
+       planted fault that clears the write registers on RST_N alone, which that row catches.
+   * - D5
+     - The model's check of a moving write address depended on the order in which the simulator
+       ran two blocks of rf_ctrl that switch in the same time step.
+     - medium
+     - The model takes the written word 1 ps after the pulse rises and guards the address from
+       then until the decoder delay after the pulse falls.
+     - Row controller_bench, which passes with either block order of rf_ctrl (run outside CI).
+   * - D6
+     - An agreement limit of 15% cannot see a slip that moves the access time by less than that.
+       A narrow output PMOS in rf_sense slowed the transistor read path by 16% at tt and left the
+       model within 15% at four of the five corners.
+     - low
+     - None in the design. The access_time row still bounds the slowed path, and the planted
+       fault of the model bench is a length slip on the same device, which the row catches with
+       a wide step (30.8% at tt) and which CI reruns at every corner.
+     - Model bench with the narrow slip, run by hand at every corner (caught at fs alone, 16.7%).

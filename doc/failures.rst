@@ -159,3 +159,36 @@ Standby current, attempt 2 of 3
    (about 0.2 uA) cost access or write time without bringing the row within reach. The third
    attempt must be structural, for example a supply switch for the periphery and controller in
    standby, or latches in place of the write-data registers and the output registers.
+
+Write address moved while the write wordline was closing
+   The controller bench around the model lost word 0 when RST_N fell within about 1 ns of a write
+   clock edge. The RELEASE tap of rf_wdelay rose six stages after the write pulse, so a reset
+   before that point dropped WE together with the pulse, and the write registers, which hold only
+   while WE is high, cleared to word 0 at the moment the wordline began to close. The transistor
+   row reset_during_write had not shown it, because its reset points fall later in the write.
+   RELEASE is now the OR of the pulse and the sixth stage (a NOR and an inverter in rf_wdelay), so
+   it rises with the pulse and still falls six stages after it, and WE and the write address hold
+   until the wordline has closed wherever the reset lands.
+
+Model lost a word on every write in one evaluation order
+   rf_core_model first took the write address on the rising edge of the pulse and treated any
+   address change while the pulse was high as a second open row. The controller's address and
+   pulse registers switch in the same time step, so the outcome depended on the order in which
+   Icarus ran the two blocks, and with the blocks of rf_ctrl swapped the bench failed 691 checks.
+   The model now takes the word 1 ps after the rising edge and guards the address from then until
+   the decoder delay after the falling edge.
+
+Model output registers unknown under a reset held from time zero
+   The model's output registers cleared on a falling RST_N, so RDATA stayed unknown in the reset
+   test, which holds RST_N low from time zero. As in rf_ctrl, the reset is now copied in an
+   always_comb block, which runs at time zero.
+
+Model-moving fault inside the agreement limit
+   The first planted slip for the model bench entered the output PMOS of rf_sense at 0.15 um in
+   place of 1.20 um. It slowed the transistor read path from 1.622 to 1.873 ns at tt, while the
+   model, characterised on the drawn column, stayed at 1.608 ns. The error was 14.1% at tt,
+   13.8% at ss, 14.8% at ff and 11.7% at sf, inside the 15% of the specification, and 16.7% only
+   at fs, so the row caught the slip at one corner by a small step. An agreement row cannot see a
+   slip that moves the access time by less than its own limit. The planted fault is a length slip
+   on the same device (1.30 um in place of 0.13 um), which the row catches with a wide step
+   (30.8% at tt).

@@ -1,0 +1,45 @@
+# usage: tclsh scripts/cycle.tcl PERIOD
+# Runs the critical-row bench at ss, -20 C with both clocks at PERIOD ns, in a copy of the
+# project under build/cycle, and prints the word checks that passed out of 4.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set period [lindex $argv 0]
+if {![string is double -strict $period] || $period <= 0} {
+    puts stderr "usage: tclsh scripts/cycle.tcl PERIOD"
+    exit 2
+}
+
+proc edit {path pattern replacement} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "$path has no line matching $pattern"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# copy with the built layout, controller and reduced core
+set copy [file join $root build cycle $period]
+file delete -force $copy
+file mkdir $copy
+exec rsync -a --exclude /build --exclude /.git $root/ $copy/
+foreach folder {layout ctrl spice} {
+    file mkdir $copy/build
+    exec rsync -a $root/build/$folder $copy/build/
+}
+
+# the same cycles at the new period, simulated to one period past the last edge
+edit $copy/tests/cases/column.vec {^period .*$} "period $period"
+set length [expr {6.0 + 10 * $period}]
+edit $copy/benches/column.sp {^tran 20p .*$} [format "tran 20p %.2fn" $length]
+
+cd $copy
+exec make --no-print-directory stimulus >@ stdout
+set status [catch {exec signoff sim signoff/rosmid.toml column --corner ss --at temp=-20 2>@1} log]
+if {![regexp {words_passed=([0-9]+)} $log -> words]} {
+    puts stderr $log
+    error "the run at $period ns gave no word count"
+}
+puts "period $period ns: $words of 4 words"

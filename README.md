@@ -60,10 +60,38 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.50, 0.37 and 0.18 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
 | lu_b (own row, make rules) | at most 20 um | 4.99 um | own rule script on the drawn column's GDS |
 | wide_metal_spacing (own row, make rules) | 0 | 0 | own rule script on the drawn column's GDS |
+| model_agreement | at most 15% | 1.58% (sf, -20 C) | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
+| controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl RTL around the model in Icarus |
+| controller_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlist on the kit's cell models in Icarus |
+| controller_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow, detailed route and antennas |
+| controller_setup_slack | at least 0 ns | 0.146 ns | ctrl_flow, slow and fast Liberty, 5% derate, recovery included |
+| controller_hold_slack | at least 0 ns | 0.109 ns | ctrl_flow, as above, removal included |
 
-The model, the controller's bench, reset test and flow are not built yet. They are listed in
-signoff/pending, which CI prints, with the two rule rows that signoff cannot run (see below) and
+signoff/pending, which CI prints, lists the two rule rows that signoff cannot run (see below) and
 the standby stretch.
+
+## Model
+
+model/rosmid_model.sv is a timed real-number model of the macro: the controller's own RTL with
+model/rf_core_model.sv in place of the array and its periphery. Its parameters (the controller,
+decoder, replica and output delays, the write delay line, the strobe margin, the read and write
+energies and the critical supply) are measured at each corner by the model bench, which then runs
+the model in Icarus and a transistor deck of the whole read path on the same cycles and prints the
+error of the model's access time. The datasheet tells how to use it.
+
+The controller's own benches run it around the model: ctrl_bench checks random reads and writes,
+back-to-back accesses, asynchronous clocks and resets inside writes and reads, and ctrl_reset
+holds RST_N low from time zero on the RTL and on the synthesised netlist. ctrl_flow runs it
+through the kit's stock OpenROAD flow.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| read_port_on_qb | the cell's read stack on QB | sag row (load columns from the cell schematic) |
+| output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement (30.8% at tt) |
+| ctrl_write_regs_reset | write registers cleared by RST_N while WE is high | controller_bench |
+| cell_without_tie (rf_column.toml) | the cell drawn without its substrate tie | `make rules` (LU.b) |
 
 ## Layout
 
@@ -100,11 +128,14 @@ pending list.
 | `make rules` | LU.b and wide-metal spacing on the drawn column, failing past either rule |
 | `make layout-caps` | wiring of the extracted column against the schematic wire loads |
 | `make layout-png` | redraws doc/rf_column_layout.png with KLayout's Python module |
-| `make test` | runs the tests of the project's own measurement code (last line 'N passed, N failed') |
+| `make flow` | runs rf_ctrl through the stock OpenROAD flow as the ctrl_flow bench does |
+| `make cycle` | shortest cycle at ss, -20 C: the critical-row bench at four periods, outside CI |
+| `make test` | runs the tests of the project's own measurement code and of the model (last line 'N passed, N failed') |
 | `make signoff` | runs `signoff run signoff/rosmid.toml` |
 | `bash .ci/run` | what CI runs: build, own checks, tests, pending list, sign-off of both configurations |
 
-The build needs Yosys, ngspice 45, Magic, Netgen, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
+The build needs Yosys, ngspice 45, Magic, Netgen, Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
 The layout plot alone needs KLayout's Python module, because Magic's plot draws only the contacts
 when it runs without a display, and it is not part of CI.
 
@@ -115,8 +146,10 @@ when it runs without a display, and it is not part of CI.
 | spice | one SPICE subcircuit a block |
 | layout | the Magic scripts of the cell, the periphery, the column and the abutted columns, and the wiring report |
 | rtl | rf_ctrl in SystemVerilog |
-| scripts | controller synthesis, its SPICE writer, the stimulus writer, the reduced core writer |
-| tcl | measurement code: bit-cell derivation, butterfly, retention, writability, waveform read-out, GDS reader and rule measures |
+| model | the timed real-number model, rf_core_model and rosmid_model |
+| flow | the OpenROAD flow configuration and constraints of rf_ctrl |
+| scripts | controller synthesis, its SPICE writer, the stimulus writer, the reduced core writer, the cycle sweep, the datasheet plots |
+| tcl | measurement code: bit-cell derivation, butterfly, retention, writability, waveform read-out, GDS reader and rule measures, model bench and logic simulation helpers |
 | benches | ngspice decks and command benches |
 | tests | tests of the measurement code, their cases and the planted faults |
 | signoff | the two configurations, the copies of the locked limits and the pending list |
