@@ -91,20 +91,24 @@ loaded by a kit inverter and 20 fF.
      - 2.81 ns (limit 4.0 ns)
      - column bench, extracted column
    * - Access time
-     - sf, 1.08 V, -20 C
-     - 2.15 ns
-     - model bench, transistor read path, extracted column
+     - ss, 1.08 V, 85 C
+     - 2.73 ns
+     - column bench, extracted column
    * - Access time
-     - fs, 1.08 V, 85 C
-     - 2.08 ns
-     - model bench, transistor read path, extracted column
+     - sf, 1.08 V, -20 and 85 C
+     - 2.15 and 2.10 ns
+     - column bench, extracted column
    * - Access time
-     - tt, 1.2 V, 25 C
-     - 1.60 ns
-     - macro bench, extracted columns
+     - fs, 1.08 V, -20 and 85 C
+     - 2.11 and 2.08 ns
+     - column bench, extracted column
    * - Access time
-     - ff, 1.32 V, 85 C
-     - 1.13 ns
+     - tt, 1.2 V, -20 and 85 C
+     - 1.62 and 1.65 ns
+     - column bench, extracted column
+   * - Access time
+     - ff, 1.32 V, -20 and 85 C
+     - 1.06 and 1.13 ns
      - column bench, extracted column
    * - Shortest read cycle
      - ss, 1.08 V, -20 C
@@ -123,15 +127,15 @@ loaded by a kit inverter and 20 fF.
      - -0.16 ns
      - ctrl_flow, routed controller
 
-The access time at every corner and both ends of the temperature range is plotted below. The
-shortest cycles come from ``make cycle``, which runs the critical-row bench at ss, 1.08 V, -20 C
+The access time at every corner and both ends of the temperature range is also plotted below.
+The shortest cycles come from ``make cycle``, which runs the critical-row bench at ss, 1.08 V, -20 C
 with both clocks at 3.5, 4.0, 4.5 and 5.0 ns and was run once outside CI. At 5.0 ns every word
 check passed. At 4.5 ns the third of three back-to-back reads was lost and every write was right.
 A read clock edge that arrives while the previous read is still under way is lost, because the
 read pulse flip-flop is held in reset until the replica output has fallen again. That happens
 4.22 ns after RCLK at ss (model bench block run), and the write port's done signal falls 4.07 ns
-after WCLK. At 4.0 ns and below reads were lost from the second one on. Every clock must therefore
-stay at or above 5.0 ns at the slow corner.
+after WCLK. At 4.0 and 3.5 ns RDATA stayed at the first word read. Every clock must therefore stay
+at or above 5.0 ns at the slow corner.
 
 The input setup and hold times are those of the controller as routed by the stock OpenROAD flow
 (the ctrl_flow bench), with zero input delay against the clock at the pin. The flow places hold
@@ -193,7 +197,7 @@ Characteristics
      - writability bench, cell schematic
    * - Core supply current, one read and one write a cycle
      - tt, 1.2 V, 20 MHz
-     - 51.9 uA
+     - 52.0 uA
      - at most 70 uA
      - power bench, extracted columns
    * - Standby current, whole macro, clocks stopped
@@ -267,18 +271,18 @@ read path with the extracted column, on the same cycles.
      - 0.196 V
    * - fs, 1.08 V, 85 C
      - 2.12 pJ
-     - 1.54 pJ
+     - 1.55 pJ
      - 2.062 ns
-     - 2.079 ns
-     - 0.81%
+     - 2.080 ns
+     - 0.85%
      - 0.378 ns
      - 0.253 V
    * - sf, 1.08 V, -20 C
-     - 2.12 pJ
-     - 1.52 pJ
+     - 2.11 pJ
+     - 1.53 pJ
      - 2.112 ns
-     - 2.146 ns
-     - 1.58%
+     - 2.147 ns
+     - 1.62%
      - 0.375 ns
      - 0.187 V
 

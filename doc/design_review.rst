@@ -220,6 +220,6 @@ drawn and the benches were built.
        model within 15% at four of the five corners.
      - low
      - None in the design. The access_time row still bounds the slowed path, and the planted
-       fault of the model bench is a length slip on the same device, which the row catches with
-       a wide step (30.8% at tt) and which CI reruns at every corner.
+       fault of the model bench is a length slip on the same device, which the row catches at
+       every corner (23.5 to 36.3% in CI).
      - Model bench with the narrow slip, run by hand at every corner (caught at fs alone, 16.7%).

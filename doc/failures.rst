@@ -192,3 +192,16 @@ Model-moving fault inside the agreement limit
    slip that moves the access time by less than its own limit. The planted fault is a length slip
    on the same device (1.30 um in place of 0.13 um), which the row catches with a wide step
    (30.8% at tt).
+
+Standby current, attempt 3 of 3
+   The structural remedy that needs no new pin is a supply switch for the controller, opened
+   while RST_N holds it in reset, with the chip holding RST_N low in standby. Its gain was
+   measured by giving the controller a supply of its own in a scratch copy of the standby bench
+   at ff, 1.32 V, 85 C, with the drawn columns: the controller drew 0.655 uA and the rest of the
+   macro 1.982 uA, so even a controller switched off entirely leaves the macro at about 2 uA. Of
+   that, the 256 cells at the sizes of the critical-voltage sizing take 0.88 uA and the 16 output
+   registers, which must hold RDATA and are kit flip-flops, about 0.43 uA, already above the 1 uA
+   limit together. A switch on the periphery would need a sleep pin, which the pin list does not
+   have, and would still leave those two. The stretch row is therefore out of reach for this cell
+   on sg13_lv devices. Its best product figure is 2.64 uA, and the best scratch figure 2.06 uA
+   (attempt 2). Nothing was taken into the product.

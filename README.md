@@ -48,10 +48,10 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | critical_supply | at most 0.90 V | 0.253 V | butterfly, fs, 1.08 V, 85 C, cell schematic |
 | retention_match | at most 30 mV | 3.3 mV (retention holds down to 0.25 V) | retention, fs, 85 C, cell schematic |
 | hold_snm | at least 120 mV | 391 mV (worst of 240 samples, fs, 85 C) | snm, ss fs sf at -20 and 85 C, 40 seeds, cell schematic |
-| supply_current | at most 70 uA | 51.9 uA | power, tt, 1.2 V, 20 MHz, drawn columns |
-| standby_leakage (stretch) | at most 1 uA | 2.63 uA, missed | standby, ff, 1.32 V, 85 C, drawn columns |
+| supply_current | at most 70 uA | 52.0 uA | power, tt, 1.2 V, 20 MHz, drawn columns |
+| standby_leakage (stretch) | at most 1 uA | 2.64 uA, missed (out of reach, three attempts in doc/failures.rst) | standby, ff, 1.32 V, 85 C, drawn columns |
 | column_alone (rf_column) | 4 reads | 4 reads at every corner and both temperatures | alone, drawn column alone, every corner |
-| release_margin (own row) | above 0 ns | 0.47 ns (ff, -20 C) | column, every corner |
+| release_margin (own row) | above 0 ns | 0.48 ns (ff, -20 C) | column, every corner |
 | reset_during_write (own row) | 15 words | 15 words | reset, ff, 1.32 V, -20 C, drawn columns |
 | sag (own row) | 2 words | 2 words at fs, 85 C (floor 0.303 V) and ss, -20 C (floor 0.224 V) | sag, critical-row netlist with the drawn column |
 | read_margin (own row) | at least 0.20 ns | 0.282 ns (sf, -20 C, worst of 40 seeds; 0.381 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
@@ -60,15 +60,16 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.50, 0.37 and 0.18 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
 | lu_b (own row, make rules) | at most 20 um | 4.99 um | own rule script on the drawn column's GDS |
 | wide_metal_spacing (own row, make rules) | 0 | 0 | own rule script on the drawn column's GDS |
-| model_agreement | at most 15% | 1.58% (sf, -20 C) | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
+| model_agreement | at most 15% | 1.62% (sf, -20 C), 0.30 to 1.62% over the five corners | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
 | controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl RTL around the model in Icarus |
 | controller_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlist on the kit's cell models in Icarus |
 | controller_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow, detailed route and antennas |
 | controller_setup_slack | at least 0 ns | 0.146 ns | ctrl_flow, slow and fast Liberty, 5% derate, recovery included |
 | controller_hold_slack | at least 0 ns | 0.109 ns | ctrl_flow, as above, removal included |
 
-signoff/pending, which CI prints, lists the two rule rows that signoff cannot run (see below) and
-the standby stretch.
+In that run signoff/rosmid.toml ended SIGNOFF PASS, with the standby stretch printed as missed, and
+signoff/rf_column.toml ended SIGNOFF OPEN on the two rule rows that signoff cannot run (see below).
+signoff/pending, which CI prints, lists those two rows and the standby stretch.
 
 ## Model
 
@@ -88,9 +89,9 @@ through the kit's stock OpenROAD flow.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| read_port_on_qb | the cell's read stack on QB | sag row (load columns from the cell schematic) |
-| output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement (30.8% at tt) |
-| ctrl_write_regs_reset | write registers cleared by RST_N while WE is high | controller_bench |
+| read_port_on_qb | the cell's read stack on QB | sag row, 0 words at fs and ss (load columns from the cell schematic) |
+| output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement (23.5 to 36.3% at the five corners) |
+| ctrl_write_regs_reset | write registers cleared by RST_N while WE is high | controller_bench (11 failures) |
 | cell_without_tie (rf_column.toml) | the cell drawn without its substrate tie | `make rules` (LU.b) |
 
 ## Layout
@@ -157,30 +158,38 @@ when it runs without a display, and it is not part of CI.
 
 ## Run times
 
-Single-thread CPU time of one run of each bench, measured on this machine with `signoff sim -j 1`
-on the netlists of this change, against the budget of the architecture. The sum is the CPU that one
-CI run spends on simulation.
+CPU time of each bench in the sign-off run of CI, taken from the first and last file of each run
+folder. signoff ran eight jobs at once on the eight cores, so each run shared the machine and these
+figures are about a fifth above those of the same runs alone (the macro bench took 14.7 min alone
+and 18.5 min here). The budget is that of the architecture.
 
-| Bench | Runs in CI | CPU each | CPU in CI | Budget |
-|---|---|---|---|---|
-| macro | 1 | 14.7 min | 14.7 min | 10 |
-| column (load columns) | 10 | 3.5 to 4.0 min | about 38 min | 25 |
-| alone, DRC, LVS and extraction (rf_column.toml) | 10 and 1 | 9 s | 1.5 min | 5 and 5 |
-| butterfly and retention | 2 | 9 s and 51 s | 1.0 min | 1 |
-| snm | 240 | 0.5 s | 2.0 min | 2 |
-| writability | 2 | 1.1 s | 0.1 min | part of the cell benches |
-| power and standby | 2 | 7.1 and 6.1 min | 13.2 min | 9 |
-| reset | 1 | 14.2 min | 14.2 min | 6 |
-| read_margin | 80 | 10 s | 13.4 min | 15 |
-| sag | 2 | 6.6 and 6.9 min | 13.5 min | 8 |
-| coupling | 15 | 29 s | 7.3 min | 10 |
-| fault read_port_on_qb (sag) | 2 | as sag | 13.5 min | 28 with the other faults |
-| fault cell_without_tie (make layout, make rules) | 1 | 2 s | 0 | |
-| sum | | | about 132 min | 154 |
+| Bench | Runs in CI | CPU in CI | Budget |
+|---|---|---|---|
+| macro | 1 | 18.5 min | 10 |
+| column (load columns) | 10 | 48.8 min | 25 |
+| alone, DRC, LVS and extraction (rf_column.toml) | 10 and 1 | 0.4 min | 5 and 5 |
+| butterfly and retention | 2 | 0.9 min | 1 |
+| snm | 240 | 1.4 min | 2 |
+| writability | 2 | 0.0 min | part of the cell benches |
+| power and standby | 2 | 14.2 min | 9 |
+| reset | 1 | 16.6 min | 6 |
+| read_margin | 80 | 13.0 min | 15 |
+| sag | 2 | 14.3 min | 8 |
+| coupling | 15 | 9.2 min | 10 |
+| model | 5 | 14.4 min | 20 |
+| ctrl_bench, ctrl_reset, ctrl_flow | 3 | 0.9 min | 10 |
+| fault read_port_on_qb (sag) | 2 | 15.5 min | 28 with the other faults |
+| fault output_driver_long (model) | 5 | 15.3 min | |
+| fault ctrl_write_regs_reset (ctrl_bench) and cell_without_tie (make rules) | 2 | 0.0 min | |
+| sum | | about 183 min | 154 |
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 25 min 14 s of wall time on 8 cores,
-and the shell's `times` reported 126.6 min of user and 0.5 min of system CPU for everything it ran
-(the synthesis, the layout, the tests and both sign-off runs). That is under the 180 minutes that
-keep a 2-core machine inside CI's 120-minute limit. The longest single runs are the macro bench
-(14.7 min) and the reset bench (14.2 min). The per-bench figures above and the `times` total come
-from different runs, so they differ by a few percent.
+The whole of `.ci/run` on a clean clone with an empty HOME took 36 min 13 s of wall time on 8
+cores. The shell's `times` reported 177.6 min of user and 1.0 min of system CPU for everything it
+ran (the synthesis, the layout, the flow, the tests and both sign-off runs), 178.6 min in all,
+against the limit of 180 minutes that keeps a 2-core machine inside CI's 120-minute limit. The sum
+of the table, which is read from file times under load, comes out a little above the measured
+total. The earlier benches took about 132 min when each run was measured alone, and the model
+bench takes 2.5 to 2.7 min a run alone (ten runs with its fault) and the flow 1.2 min, which gives
+about 160 min for runs that do not share the machine. The margin is still thin, so any new bench
+must come with a saving elsewhere. The longest
+single runs are the macro bench and the reset bench.
