@@ -6,9 +6,6 @@ source [file join $root tcl modelbench.tcl]
 set supply [cellbench::setting VDD]
 set header [cellbench::setting HEADER]
 set netlist [cellbench::setting NETLIST]
-set handle [open $netlist]
-set cells [read $handle]
-close $handle
 set work [cellbench::setting DIR]
 
 proc deck {name title body measures} {
@@ -27,6 +24,7 @@ proc include {path} {
     close $handle
     return $text
 }
+set cells [include $netlist]
 
 # critical supply of this corner's cell, from its own butterfly
 set critical [lindex [butterfly::worse [cellbench::critical_supplies [cellbench::cell]]] 1]
@@ -160,6 +158,7 @@ cd $here
 if {$status} {
     error "Icarus failed on the model: $message"
 }
+# the model run must have reached its end
 modelbench::figures [include [file join $work model_read.log]] energy_pj
 set model_waves [wave::read [file join $work model_waves.txt]]
 set passed [readout::words_passed $vectors $model_waves $supply]

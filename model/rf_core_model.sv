@@ -32,6 +32,7 @@ module rf_core_model #(
 );
 
   localparam real V_ACCESS = 1.08;
+  localparam real T_SETTLE = 0.001;  // registers switching in the same time step as the pulse
 
   logic [15:0] array [16];
   logic [15:0] captured;
@@ -44,10 +45,10 @@ module rf_core_model #(
   logic        reset_n;
 
   initial begin
-    WDONE       = 1'b0;
-    RELEASE     = 1'b0;
-    RDONE       = 1'b0;
-    RWLD        = 1'b0;
+    WDONE         = 1'b0;
+    RELEASE       = 1'b0;
+    RDONE         = 1'b0;
+    RWLD          = 1'b0;
     ENERGY        = 0.0;
     wordline_open = 1'b0;
   end
@@ -74,12 +75,12 @@ module rf_core_model #(
   // decoder's enable waits for them, so the word is taken just after the rising edge.
   always @(WPULSE)
     if (WPULSE === 1'b1)
-      wordline_open <= #(0.001) 1'b1;
+      wordline_open <= #(T_SETTLE) 1'b1;
     else
       wordline_open <= #(T_DECODE) 1'b0;
 
   always @(posedge WPULSE) begin
-    #(0.001);
+    #(T_SETTLE);
     write_word = WA;
     write_data = WD;
     write_low  = VDD < V_ACCESS;

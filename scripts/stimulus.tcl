@@ -9,7 +9,7 @@ if {$output eq ""} {
     exit 2
 }
 set vectors [vectors::read $input]
-set ramp 0.05
+set ramp $vectors::ramp
 
 # pin levels a cycle, held from half a period before its edge
 proc level {bit} {

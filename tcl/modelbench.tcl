@@ -32,7 +32,7 @@ proc modelbench::parameters {values} {
 # Timed pin changes of a cycle file as one initial block, at the same times as the
 # SPICE stimulus, ending one period after the last edge.
 proc modelbench::stimulus {vectors supply} {
-    set changes [vectors::changes $vectors 0.05]
+    set changes [vectors::changes $vectors $vectors::ramp]
     set events {}
     dict for {pin list} $changes {
         switch -regexp -matchvar match -- $pin {

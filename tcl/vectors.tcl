@@ -1,4 +1,7 @@
-namespace eval vectors {}
+namespace eval vectors {
+    # rise and fall time of every pin source, in ns
+    variable ramp 0.05
+}
 
 # Reads a cycle file: 'period NS', 'start NS', one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle,
 # optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge,
