@@ -158,38 +158,38 @@ when it runs without a display, and it is not part of CI.
 
 ## Run times
 
-CPU time of each bench in the sign-off run of CI, taken from the first and last file of each run
-folder. signoff ran eight jobs at once on the eight cores, so each run shared the machine and these
-figures are about a fifth above those of the same runs alone (the macro bench took 14.7 min alone
-and 18.5 min here). The budget is that of the architecture.
+Single-thread CPU of each bench. "Alone" is one run measured by itself on an idle machine with
+`signoff sim -j 1` (the model bench at tt and ss in this change, the rest in the change before,
+whose netlists differ only by the release tap of rf_wdelay). "In CI" is read from the first and
+last file of each run folder of the sign-off run of CI, where signoff ran eight jobs at once on the
+eight cores, so each run shared the machine and took about a fifth longer. The budget is that of
+the architecture.
 
-| Bench | Runs in CI | CPU in CI | Budget |
-|---|---|---|---|
-| macro | 1 | 18.5 min | 10 |
-| column (load columns) | 10 | 48.8 min | 25 |
-| alone, DRC, LVS and extraction (rf_column.toml) | 10 and 1 | 0.4 min | 5 and 5 |
-| butterfly and retention | 2 | 0.9 min | 1 |
-| snm | 240 | 1.4 min | 2 |
-| writability | 2 | 0.0 min | part of the cell benches |
-| power and standby | 2 | 14.2 min | 9 |
-| reset | 1 | 16.6 min | 6 |
-| read_margin | 80 | 13.0 min | 15 |
-| sag | 2 | 14.3 min | 8 |
-| coupling | 15 | 9.2 min | 10 |
-| model | 5 | 14.4 min | 20 |
-| ctrl_bench, ctrl_reset, ctrl_flow | 3 | 0.9 min | 10 |
-| fault read_port_on_qb (sag) | 2 | 15.5 min | 28 with the other faults |
-| fault output_driver_long (model) | 5 | 15.3 min | |
-| fault ctrl_write_regs_reset (ctrl_bench) and cell_without_tie (make rules) | 2 | 0.0 min | |
-| sum | | about 183 min | 154 |
+| Bench | Runs in CI | CPU each, alone | CPU in CI, alone | CPU in CI, under load | Budget |
+|---|---|---|---|---|---|
+| macro | 1 | 14.7 min | 14.7 min | 18.5 min | 10 |
+| column (load columns) | 10 | 3.5 to 4.0 min | about 38 min | 48.8 min | 25 |
+| alone, DRC, LVS and extraction (rf_column.toml) | 10 and 1 | 9 s | 1.5 min | 0.4 min | 5 and 5 |
+| butterfly and retention | 2 | 9 s and 51 s | 1.0 min | 0.9 min | 1 |
+| snm | 240 | 0.5 s | 2.0 min | 1.4 min | 2 |
+| writability | 2 | 1.1 s | 0.1 min | 0.0 min | part of the cell benches |
+| power and standby | 2 | 7.1 and 6.1 min | 13.2 min | 14.2 min | 9 |
+| reset | 1 | 14.2 min | 14.2 min | 16.6 min | 6 |
+| read_margin | 80 | 10 s | 13.4 min | 13.0 min | 15 |
+| sag | 2 | 6.6 and 6.9 min | 13.5 min | 14.3 min | 8 |
+| coupling | 15 | 29 s | 7.3 min | 9.2 min | 10 |
+| model | 5 | 2.5 to 2.7 min | about 13 min | 14.4 min | 20 |
+| ctrl_bench, ctrl_reset, ctrl_flow | 3 | 1 s, 1 s, 1.2 min | 1.2 min | 0.9 min | 10 |
+| fault read_port_on_qb (sag) | 2 | as sag | 13.5 min | 15.5 min | 28 with the other faults |
+| fault output_driver_long (model) | 5 | as model | about 13 min | 15.3 min | |
+| faults ctrl_write_regs_reset (ctrl_bench) and cell_without_tie (make rules) | 2 | 1 s and 2 s | 0 | 0.0 min | |
+| sum | | | about 160 min | about 183 min | 154 |
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 36 min 13 s of wall time on 8
-cores. The shell's `times` reported 177.6 min of user and 1.0 min of system CPU for everything it
-ran (the synthesis, the layout, the flow, the tests and both sign-off runs), 178.6 min in all,
-against the limit of 180 minutes that keeps a 2-core machine inside CI's 120-minute limit. The sum
-of the table, which is read from file times under load, comes out a little above the measured
-total. The earlier benches took about 132 min when each run was measured alone, and the model
-bench takes 2.5 to 2.7 min a run alone (ten runs with its fault) and the flow 1.2 min, which gives
-about 160 min for runs that do not share the machine. The margin is still thin, so any new bench
-must come with a saving elsewhere. The longest
-single runs are the macro bench and the reset bench.
+The model runs at ff, fs and sf and the fault runs were not measured alone, and the figure for
+them is that of the tt and ss runs. The whole of `.ci/run` on a clean clone with an empty HOME took
+36 min 13 s of wall time on 8 cores. The shell's `times` reported 177.6 min of user and 1.0 min of
+system CPU for everything it ran (the synthesis, the layout, the flow, the tests and both sign-off
+runs), 178.6 min in all, against the limit of 180 minutes that keeps a 2-core machine inside CI's
+120-minute limit. The under-load column is read from file times and comes out a little above that
+measured total. The margin is thin, so any new bench must come with a saving elsewhere. The
+longest single runs are the macro bench and the reset bench.
