@@ -165,7 +165,7 @@ last file of each run folder of the sign-off run of CI, where signoff ran eight 
 eight cores, so each run shared the machine and took about a fifth longer. The budget is that of
 the architecture.
 
-| Bench | Runs in CI | CPU each, alone | CPU in CI, alone | CPU in CI, under load | Budget |
+| Bench | Runs in CI | CPU each, alone | CPU in CI, from the alone figures | CPU in CI, under load | Budget |
 |---|---|---|---|---|---|
 | macro | 1 | 14.7 min | 14.7 min | 18.5 min | 10 |
 | column (load columns) | 10 | 3.5 to 4.0 min | about 38 min | 48.8 min | 25 |
