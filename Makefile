@@ -15,14 +15,17 @@ BENCHES := macro column power standby reset sag model
 
 all: ctrl reduced stimulus
 
-ctrl: $(CTRL)/rf_ctrl.sp
+LOGIC := rf_ctrl rf_ctrl32 rf_outmux
+.SECONDARY: $(LOGIC:%=$(CTRL)/%.json)
+
+ctrl: $(LOGIC:%=$(CTRL)/%.sp)
 
 # abc can hang under a long TMPDIR or a dumb terminal
-$(CTRL)/rf_ctrl.json: rtl/rf_ctrl.sv scripts/synth_ctrl.tcl
+$(CTRL)/%.json: rtl/%.sv scripts/synth_ctrl.tcl
 	mkdir -p $(CTRL)
-	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l $(CTRL)/synth.log -c scripts/synth_ctrl.tcl
+	TOP=$* TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l $(CTRL)/$*.log -c scripts/synth_ctrl.tcl
 
-$(CTRL)/rf_ctrl.sp: $(CTRL)/rf_ctrl.json scripts/ctrl_spice.tcl
+$(CTRL)/%.sp: $(CTRL)/%.json scripts/ctrl_spice.tcl
 	$(TCLSH) scripts/ctrl_spice.tcl $< $@
 
 reduced: $(REDUCED)

@@ -90,18 +90,13 @@ if {[llength $argv] >= 1} {
 if {[llength $argv] == 2} {
     set spice_file [file normalize [lindex $argv 1]]
 }
+# the top module takes the netlist's name
+set top [file rootname [file tail $netlist_file]]
 if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
 set kit_file $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set supplies {VDD VSS}
-set top rf_ctrl
-
-# subcircuit pin order, buses most significant bit first
-set port_order {
-    WCLK WEN WADDR WDATA RCLK REN RADDR RST_N WDONE RELEASE RDONE RWLD
-    WA WD WPULSE WE RA RPULSE PRE_N
-}
 
 foreach file [list $netlist_file $kit_file] {
     if {![file readable $file]} {
@@ -166,9 +161,11 @@ foreach supply $supplies {
 }
 claim 0
 
+# subcircuit pins in the order the RTL declares them, buses most significant bit first
 set ports [dict get $module ports]
-if {[lsort [dict keys $ports]] ne [lsort $port_order]} {
-    fail "ports of $top are [lsort [dict keys $ports]], expected [lsort $port_order]"
+set port_order [dict keys $ports]
+if {[llength $port_order] == 0} {
+    fail "$top has no ports"
 }
 
 set port_bits {}

@@ -1,16 +1,20 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out $root/build/ctrl
+set top rf_ctrl
+if {[info exists ::env(TOP)] && $::env(TOP) ne ""} {
+    set top $::env(TOP)
+}
 
 file mkdir $out
 
 # read, the Liberty cells also give the JSON its pin directions
 yosys read_liberty -lib $liberty
-yosys read_slang $root/rtl/rf_ctrl.sv
-yosys hierarchy -check -top rf_ctrl
+yosys read_slang $root/rtl/$top.sv
+yosys hierarchy -check -top $top
 
 # generic synthesis
-yosys synth -top rf_ctrl -flatten
+yosys synth -top $top -flatten
 
 # map to the kit cells
 yosys dfflibmap -liberty $liberty
@@ -24,5 +28,5 @@ yosys check -assert -mapped
 yosys stat -liberty $liberty
 
 # write
-yosys write_verilog -noattr -noexpr $out/rf_ctrl.v
-yosys write_json $out/rf_ctrl.json
+yosys write_verilog -noattr -noexpr $out/$top.v
+yosys write_json $out/$top.json
