@@ -43,11 +43,12 @@ $(STIM)/%.sp: tests/cases/%.vec scripts/stimulus.tcl tcl/vectors.tcl
 test:
 	$(TCLSH) tests/run.tcl
 
-macro: all
+# every run reads the drawn column, and the coupling bench and rf_column.toml the three abutted ones
+macro: all layout
 	signoff sim signoff/rosmid.toml macro --corner tt
 
-signoff: all
-	signoff run signoff/rosmid.toml
+signoff: all layout layout-triple
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # drawn column: Magic stops at a script error without an exit code, so the GDS is removed first
 LAYOUT := build/layout
