@@ -15,7 +15,7 @@ BENCHES := macro column power standby reset sag model
 
 all: ctrl reduced stimulus
 
-LOGIC := rf_ctrl rf_ctrl32 rf_outmux
+LOGIC := rf_ctrl rf_ctrl32 rf_outmux rf_bist
 .SECONDARY: $(LOGIC:%=$(CTRL)/%.json)
 
 ctrl: $(LOGIC:%=$(CTRL)/%.sp)
