@@ -540,7 +540,8 @@ module bist_bench;
         caught[list_class[index]]++;
         caught_total++;
       end else begin
-        $display("MISS %s: %s, BIST_FAIL %b", class_names[list_class[index]], describe(index), BIST_FAIL);
+        $display("MISS %s: %s, BIST_FAIL %b, not expected because March C- detects every fault of this class",
+                 class_names[list_class[index]], describe(index), BIST_FAIL);
       end
       fault_active = 1'b0;
       BIST_EN = 1'b0;

@@ -108,3 +108,30 @@ proc logicsim::report {text pattern} {
         }
     }
 }
+
+# Fault coverage of a bench as a dict of class to {caught injected}, from the lines
+# caught_CLASS and injected_CLASS and their totals. A class without faults, a count
+# above its injected faults or totals that are not the sums are errors.
+proc logicsim::coverage {text classes} {
+    set result [dict create]
+    set caught_sum 0
+    set injected_sum 0
+    foreach class $classes {
+        set caught [figure $text caught_$class]
+        set injected [figure $text injected_$class]
+        if {$injected == 0} {
+            error "no fault of class $class was injected"
+        }
+        if {$caught > $injected} {
+            error "$caught faults of class $class caught of $injected injected"
+        }
+        dict set result $class [list $caught $injected]
+        incr caught_sum $caught
+        incr injected_sum $injected
+    }
+    if {[figure $text caught_total] != $caught_sum || [figure $text injected_total] != $injected_sum} {
+        error "the totals are not the sums of the classes"
+    }
+    dict set result total [list $caught_sum $injected_sum]
+    return $result
+}
