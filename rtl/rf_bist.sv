@@ -39,7 +39,6 @@ module rf_bist (
   logic       data_even;
 
   // compare pipeline, one stage for the controller and one for the array
-  logic        issued_read;
   logic        issued_inverse;
   logic        issued_checkerboard;
   logic        pending_read;
@@ -129,21 +128,18 @@ module rf_bist (
       access_address <= '0;
       data_odd       <= 1'b0;
       data_even      <= 1'b0;
-      issued_read    <= 1'b0;
     end else if (!BIST_EN || ended) begin
       BIST_WEN       <= 1'b0;
       BIST_REN       <= 1'b0;
       access_address <= '0;
       data_odd       <= 1'b0;
       data_even      <= 1'b0;
-      issued_read    <= 1'b0;
     end else begin
       BIST_WEN       <= writing;
       BIST_REN       <= reading;
       access_address <= address;
       data_odd       <= inverse;
       data_even      <= inverse ^ checkerboard;
-      issued_read    <= reading;
     end
 
   always_ff @(posedge WCLK or negedge reset_n)
@@ -156,7 +152,7 @@ module rf_bist (
     end else begin
       issued_inverse       <= inverse;
       issued_checkerboard  <= checkerboard;
-      pending_read         <= issued_read & BIST_EN;
+      pending_read         <= BIST_REN & BIST_EN;
       pending_inverse      <= issued_inverse;
       pending_checkerboard <= issued_checkerboard;
     end
