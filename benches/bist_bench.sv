@@ -265,7 +265,6 @@ module bist_bench;
 
   // one fault: its class, the victim word and bit, the aggressor or second address, the
   // trigger (the aggressor's new value) and the value it leaves or forces
-  int        fault_class;
   fault_kind fault;
   int        fault_word;
   int        fault_bit;
@@ -413,7 +412,6 @@ module bist_bench;
   // A fault starts in a filled array, so that its first transition is a real one.
   task automatic inject(input int index);
     logic [15:0] value;
-    fault_class   = list_class[index];
     fault         = list_kind[index];
     fault_word    = list_word[index];
     fault_bit     = list_bit[index];
