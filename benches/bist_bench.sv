@@ -263,7 +263,7 @@ module bist_bench;
       "transition_falling", "inversion_upward", "inversion_downward", "idempotent_upward",
       "idempotent_downward", "aliased_address", "open_address"};
 
-  // one fault: its class, the victim word and bit, the aggressor or second address, the
+  // one fault: its kind, the victim word and bit, the aggressor or second address, the
   // trigger (the aggressor's new value) and the value it leaves or forces
   fault_kind fault;
   int        fault_word;
