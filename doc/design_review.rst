@@ -6,7 +6,8 @@ plan alone. Each finding below is a failing case worked through by hand. The pla
 each one, and every fix is in the netlists or the layout. The last column says what has been run
 against it so far. Cases C1 to C3 come from a second reading of the plan, L1 to L5 from a reading of
 its column layout, model and controller sections, and D1 onwards were met while the column was
-drawn and the benches were built.
+drawn and the benches were built. B1 to B8 come from a reading of the plan for Rosmid32, the
+banked 32-word macro with its march self-test, against the built 16-word design.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,70 @@ drawn and the benches were built.
        fault of the model bench is a length slip on the same device, which the row catches at
        every corner (23.5 to 36.3% in CI).
      - Model bench with the narrow slip, run by hand at every corner (caught at fs alone, 16.7%).
+   * - B1
+     - The march read word a+1 in the cycle that wrote word a. The read captures about 1.3 ns after
+       the edge and the write lands about 1.4 ns after it, so a coupling from a into a+1 was read
+       before it happened and then hidden by the next write of a+1. Half of the neighbour
+       coupling classes and the aliased addresses went unseen.
+     - high
+     - In the four read-write elements each word takes two cycles, a read and then a write, so
+       the read of a+1 comes one cycle after the write of a. Elements run one after the other,
+       with no overlap where the direction reverses. The march is 640 cycles long.
+     - bist_bench: every access of the march checked for order, address and data, then array
+       faults injected one at a time into the model. STATE_B1
+   * - B2
+     - The CPU lines of Rosmid32 were about half of what its netlists cost, so CI would have
+       taken 220 to 265 CPU minutes against 180, and one macro run over 10 minutes.
+     - high
+     - The run-time table is rebuilt from a measured column run at ss and macro run at tt of the
+       first Rosmid32 netlist. The macro bench runs once a bank, and the decks that keep
+       BIST_EN low hold rf_bist as tie cells.
+     - STATE_B2
+   * - B3
+     - The budget started from 146 CPU minutes, though a clean-clone run had measured 179, and
+       it counted on a 100 ps maximum step that moves the access time by 3.2%.
+     - medium
+     - The maximum step of every long deck comes from a convergence study against a run at a
+       fifth of it (word counts exact, times within 1%), and the period, sequence and saved
+       nodes of each long deck were cut.
+     - STATE_B3
+   * - B4
+     - One read pulse register gated by the bank bit and cleared by either bank's return put an
+       AND and an OR inside each self-timed loop, which at ss, -20 C would have ended the read
+       pulse 0.5 to 1 ns later and lost reads at a 5.0 ns cycle.
+     - medium
+     - Each bank has its own write and read pulse registers, with the bank bit decoded ahead of
+       their D inputs and each cleared by its own bank's return, so each loop is the one of
+       rf_ctrl. The ORed returns only clock the output select and hold WA and WD.
+     - STATE_B4
+   * - B5
+     - The output select took RADDR[4] from the pin at the strobe, so an address moved within the
+       hold time turned RDATA to the other bank's old word. The select and data paths had no
+       fixed order, so RDATA could change twice in one read.
+     - medium
+     - The select register is clocked by RDONE0 or RDONE1 and loaded from the registered RA[4],
+       and it must change after the new bank's data.
+     - STATE_B5
+   * - B6
+     - rf_outmux, synthesised with the controller, would have been fed from the controller's
+       supply and dropped its own current and that of the RDATA loads from the supply-current
+       row.
+     - low
+     - rf_outmux is its own netlist and sits on the core supply with the RDATA loads.
+     - STATE_B6
+   * - B7
+     - With the two clocks asynchronous in the flow, the paths from rf_bist to the read port and
+       from RDATA into its compare register were cut, and the select register's clock was
+       taken as data.
+     - low
+     - A second constraint mode with one clock on both pins, and the returns as generated clocks
+       of the select register. The slack rows take the worst of both modes.
+     - STATE_B7
+   * - B8
+     - BIST_EN is registered, so the pins still act at the first WCLK edge after it rises, and
+       rf_bist issued one more access at the first edge after it fell.
+     - low
+     - The latency of one WCLK edge at both ends is stated in the datasheet, WCLK and RCLK stay
+       one clock until one edge after BIST_EN falls, and rf_bist drives WEN and REN low
+       whenever no march runs.
+     - bist_bench checks the first access from the pins after BIST_EN falls. STATE_B8
