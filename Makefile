@@ -107,3 +107,8 @@ cycle: $(CYCLE_PERIODS:%=build/cycle/%.txt)
 build/cycle/%.txt: all layout
 	mkdir -p build/cycle
 	$(TCLSH) scripts/cycle.tcl $* > $@
+
+# 32-word controller, self-test and output multiplexer in both constraint modes
+.PHONY: flow32
+flow32:
+	$(TCLSH) benches/ctrl_flow.tcl rosmid32_logic mission selftest

@@ -11,6 +11,7 @@ export SDC_FILE = $(CTRL_DIR)/constraint.sdc
 
 # the flow unsets SDC_FILE before CTS, so the post-CTS repair finds the SDC here
 export CTRL_SDC_FILE = $(SDC_FILE)
+export CTRL_COMMON_SDC = $(CTRL_DIR)/common.sdc
 
 # timing at the slow and fast corners of the platform
 export CORNERS = slow fast

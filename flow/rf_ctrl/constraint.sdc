@@ -1,11 +1,3 @@
-# self-timed returns from the array, {min max} in ns after the clock edge at the pin
-# The minimum is the earliest edge of the return in the model bench's block runs at ff and
-# the maximum its latest edge at ss.
-set wdone_delay {1.24 4.07}
-set release_delay {0.22 3.44}
-set rdone_delay {0.91 4.22}
-set rwld_delay {0.42 3.12}
-
 set clk_period 6.0
 set input_max [expr {0.3 * $clk_period}]
 set output_budget 1.5
@@ -15,17 +7,9 @@ set loop_budget 0.8
 create_clock -name WCLK -period $clk_period [get_ports WCLK]
 create_clock -name RCLK -period $clk_period [get_ports RCLK]
 set_clock_groups -asynchronous -group WCLK -group RCLK
-set_clock_uncertainty -setup 0.15 [all_clocks]
-set_clock_uncertainty -hold 0.05 [all_clocks]
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set_propagated_clock [all_clocks]
-}
 
-# derates
-set_timing_derate -early -cell_delay -net_delay 0.95
-set_timing_derate -late -cell_delay -net_delay 1.05
-
-set_input_transition 0.15 [all_inputs]
+# returns, margins and derates shared with the 32-word controller
+source $::env(CTRL_COMMON_SDC)
 
 # data inputs
 set write_inputs [get_ports {WEN WADDR[*] WDATA[*]}]
