@@ -205,3 +205,21 @@ Standby current, attempt 3 of 3
    have, and would still leave those two. The stretch row is therefore out of reach for this cell
    on sg13_lv devices. Its best product figure is 2.64 uA, and the best scratch figure 2.06 uA
    (attempt 2). Nothing was taken into the product.
+
+Read clear of the 32-word controller timed from the return's clock waveform
+   The output select register of rf_ctrl32 is clocked by RDONE0 or RDONE1. With the two returns
+   declared as generated clocks on their own ports, OpenSTA took each port as a clock also where
+   it clears the read pulse register, and timed that clear from the clock's falling edge at half
+   the period plus its source latency. At the 5.0 ns cycle this gave a recovery miss of 0.33 ns
+   that no return can cause, and it hid the path from the return's input delay. The clocks are
+   now declared on the two inputs of the gate that joins the returns ahead of the select
+   register, so the ports stay data and each clear is timed from its own input delay (0.44 ns of
+   slack when routed).
+
+Select register's multicycle path on its clear
+   The select register takes the bank bit that RCLK launched in the same read, so its setup is
+   checked against the RDONE edge of that cycle, by a multicycle path of zero cycles. Given
+   against the whole register, the path also moved the recovery check of RST_N onto that edge and
+   gave -1.00 ns before placement. It now ends at the data pin alone. The removal check of the
+   clear against the same edge (-2.25 ns) is declared false, because no read runs while RST_N is
+   low and the first RDONE after its release follows a later RCLK edge.
