@@ -8,41 +8,38 @@ set access_limit 4.0
 set rdone_rise {0.91 2.29}
 
 # The output select register is clocked by RDONE0 or RDONE1 through one gate, so each
-# return is a clock derived from RCLK on its input of that gate. The ports themselves also
-# clear the read pulse registers and stay data, because a clock there is timed as data at
-# its waveform's edges. The path from RCLK runs through the bank outside the block, so
-# the latency is given as source latency.
-set select_clock [get_pins ctrl.SEL*/CLK]
-if {[llength $select_clock] != 1} {
-  error "no single clock pin of the output select register"
-}
+# return is a clock derived from RCLK on its input of that gate. The ports themselves stay
+# data, because they also clear the read pulse registers, and a clock there would be timed
+# as data from its waveform's edges. The path from RCLK runs through the bank outside the
+# block, so the latency is given as source latency, and OpenSTA's warning that the clocks
+# have no path from their master is expected.
+set select_clock [get_full_name [get_pins ctrl.SEL*/CLK]]
 foreach port {RDONE0 RDONE1} {
-  set reach($port) {}
-  foreach pin [get_fanout -from [get_ports $port] -flat -trace_arcs all] {
-    lappend reach($port) [get_full_name $pin]
+  set reach($port) [lmap pin [get_fanout -from [get_ports $port] -flat -trace_arcs all] {get_full_name $pin}]
+  if {[llength $select_clock] != 1 || $select_clock ni $reach($port)} {
+    error "$port does not reach the clock pin of the output select register"
   }
 }
-set select_inputs {}
+set join_inputs {}
 foreach port {RDONE0 RDONE1} other {RDONE1 RDONE0} {
   foreach name $reach($port) {
     set pin [get_pins -quiet $name]
-    if {$pin eq {} || [get_property $pin direction] ne "input" || $name in $reach($other)} {
+    if {[llength $pin] == 0 || [get_property $pin direction] ne "input" || $name in $reach($other)} {
       continue
     }
-    set cell [get_cells -of_objects $pin]
-    foreach output [get_pins -of_objects $cell -filter "direction == output"] {
+    foreach output [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction == output"] {
       if {[get_full_name $output] in $reach($other)} {
-        dict set select_inputs $port $pin
+        dict set join_inputs $port $pin
       }
     }
   }
 }
 foreach port {RDONE0 RDONE1} {
-  if {![dict exists $select_inputs $port]} {
+  if {![dict exists $join_inputs $port]} {
     error "no gate joins RDONE0 and RDONE1 ahead of the output select register"
   }
   create_generated_clock -name $port -source [get_ports RCLK] -master_clock $read_clock \
-    -divide_by 1 [dict get $select_inputs $port]
+    -divide_by 1 [dict get $join_inputs $port]
   set_clock_latency -source -early [lindex $rdone_rise 0] [get_clocks $port]
   set_clock_latency -source -late [lindex $rdone_rise 1] [get_clocks $port]
 }
@@ -70,8 +67,8 @@ foreach bank {0 1} {
   }
 }
 
-# Each bank's output registers change between the fastest access at ff and the slowest
-# at ss, the latter with bank 1's longer wire to the multiplexer.
+# DOUT of either bank changes between rosmid's access at ff (1.06 ns) and its access at ss
+# (2.81 ns) with bank 1's longer wire to the multiplexer (0.10 ns)
 set dout_delay {1.06 2.91}
 set douts [get_ports {DOUT0[*] DOUT1[*]}]
 set_input_delay -clock $read_clock -min [lindex $dout_delay 0] $douts
