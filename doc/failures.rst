@@ -136,9 +136,11 @@ Replica off stacks leaked more than a cell
 Planted read-port fault voided the read-margin runs
    With the read stack on QB in the schematic of rf_cell, the extracted column no longer matches
    its schematic, so its nets keep Magic's names and the read-margin deck's initial conditions on
-   the cell nodes name nets that do not exist. ngspice then stops, which is no catch. The fault is
-   aimed at the sag bench instead, whose load columns are built from the schematic cell and
-   which probes no net inside the drawn column.
+   the cell nodes name nets that do not exist. ngspice then stops, which is no catch. The fault was
+   first aimed at the sag bench, whose load columns are built from the schematic cell, and cost
+   about 13 CPU minutes a sign-off run there. The patch now changes the layout script of the cell
+   alike, joining the RD gate in poly to the gate of the left inverter, so the drawn column still
+   passes DRC and LVS, and the fault is aimed at column_alone, which reads 0 of 4 at every corner.
 
 Standby current, attempt 2 of 3
    Longer channels were tried in scratch copies of every block, at ff, 1.32 V, 85 C. In this kit
