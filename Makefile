@@ -103,3 +103,13 @@ cycle: $(CYCLE_PERIODS:%=build/cycle/%.txt)
 build/cycle/%.txt: all layout
 	mkdir -p build/cycle
 	$(TCLSH) scripts/cycle.tcl $* > $@
+
+# maximum step of each long deck against a fifth of it, run by hand outside CI
+STEP_RUNS := column macro reset power standby sag_fs sag_ss coupling model
+.PHONY: step-study
+step-study: $(foreach run,$(STEP_RUNS),build/step/$(run)-1.txt build/step/$(run)-5.txt)
+	$(TCLSH) scripts/step_study.tcl table $^
+
+build/step/%.txt: all layout layout-triple
+	mkdir -p build/step
+	$(TCLSH) scripts/step_study.tcl run $(subst -, ,$*) > $@

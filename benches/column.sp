@@ -12,7 +12,7 @@ vdrv vdrv 0 {vdd}
 set wr_vecnames
 set wr_singlescale
 save rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15 xcore.wwl0 xcore.wwl15 xcore.wbl0 xcore.wblb0 xcore.wbl15 xcore.wblb15
-tran 20p 66n
+tran 20p 66n 0 25p
 wrdata waves.txt rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15 xcore.wwl0 xcore.wwl15 xcore.wbl0 xcore.wblb0 xcore.wbl15 xcore.wblb15
 .endc
 .end

@@ -32,7 +32,7 @@ set critical [lindex [butterfly::worse [cellbench::critical_supplies [cellbench:
 # read block: controller clock to rpulse, decoder, replica to STROBE, register and driver
 set log [deck read_block "read block of row 15" [include [file join $root benches read_block.inc]] {
 save vdd rclk rpulse rwl15 rwld strobe rdone pre_n dout_one xone.xsns.so
-tran 10p 7n
+tran 10p 7n 0 10p
 let half = v(vdd)[0] / 2
 meas tran t_clock when v(rclk)=$&half rise=1
 meas tran t_rpulse when v(rpulse)=$&half rise=1
@@ -70,7 +70,7 @@ set read [modelbench::figures $log {rcontrol decode bitline output margin restor
 # write block: controller clock to wpulse, delay line taps, cell flip
 set log [deck write_block "write block of row 15" [include [file join $root benches write_block.inc]] {
 save vdd wclk wpulse wdone release wwl15 xone.xc15.q
-tran 10p 7n
+tran 10p 7n 0 10p
 let half = v(vdd)[0] / 2
 meas tran t_clock when v(wclk)=$&half rise=1
 meas tran t_wpulse when v(wpulse)=$&half rise=1
@@ -114,7 +114,7 @@ set body [join [list ".include \"[file join $root benches critical_row.inc]\"" \
     ".include \"[file join $root build stim model.sp]\"" "vdd vdd 0 {vdd}" "vdrv vdrv 0 {vdd}"] \n]
 set log [deck read_path "whole read path, controller to RDATA" $body [format {
 save vdd rclk %s vdd#branch
-tran 20p %.4fn
+tran 20p %.4fn 0 100p
 wrdata read_path_waves.txt rclk %s
 meas tran q_write integ vdd#branch from=%.4fn to=%.4fn
 meas tran q_read integ vdd#branch from=%.4fn to=%.4fn

@@ -51,7 +51,7 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vcore#branch rclk
-tran 50p 256n
+tran 50p 256n 0 250p
 * two whole cycles after the words are written and the read pattern is under way
 meas tran core_current avg i(vcore) from=155n to=255n
 let idd_ua = -1e6 * core_current

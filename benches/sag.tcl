@@ -47,7 +47,7 @@ lappend lines ".include \"[file join $root benches critical_row.inc]\"" \
     ".options method=gear reltol=1e-4 klu" \
     ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale" \
     "save rclk [join $outputs]" \
-    [format "tran 50p %.4fn" [expr {[vectors::edge $vectors 5] + 1.0}]] \
+    [format "tran 50p %.4fn 0 250p" [expr {[vectors::edge $vectors 5] + 1.0}]] \
     "wrdata sag_waves.txt rclk [join $outputs]" \
     ".endc" ".end"
 # Nodes left floating at the operating point (row gates, latch nodes) are resolved by gmin stepping, and every

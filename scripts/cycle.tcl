@@ -33,7 +33,7 @@ foreach folder {layout ctrl spice} {
 # the same cycles at the new period, simulated to one period past the last edge
 edit $copy/tests/cases/column.vec {^period .*$} "period $period"
 set length [expr {6.0 + 10 * $period}]
-edit $copy/benches/column.sp {^tran 20p .*$} [format "tran 20p %.2fn" $length]
+edit $copy/benches/column.sp {^(tran \S+) \S+} [format {\1 %.2fn} $length]
 
 cd $copy
 exec make --no-print-directory stimulus >@ stdout
