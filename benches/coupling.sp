@@ -279,7 +279,7 @@ xcstrobe strobe 0 cparasitic c=13f
 .options method=gear
 .control
 save vdd strobe dout1 xdut.x1.xsns.so
-tran 20p 19n 0 100p
+tran 20p 19n 0 50p
 let supply = v(vdd)[0]
 let half = supply / 2
 let ta = 9n

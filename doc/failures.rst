@@ -207,3 +207,13 @@ Standby current, attempt 3 of 3
    have, and would still leave those two. The stretch row is therefore out of reach for this cell
    on sg13_lv devices. Its best product figure is 2.64 uA, and the best scratch figure 2.06 uA
    (attempt 2). Nothing was taken into the product.
+
+Runs at a 4 ps maximum step stopped
+   The step study runs each long deck again at a fifth of its maximum step. At 4 ps, the fifth
+   of the 20 ps that the column, macro and reset decks used, all three stopped with a time step
+   too small at vdrv, between 31.95 and 33.95 ns, each at the start of a pin ramp. The most
+   likely cause is the time resolution of a double near 33 ns (about 7e-24 s) against the
+   smallest step that ngspice allows, 1e-11 of the maximum step (4e-23 s), so that a breakpoint
+   a few resolution steps from a time point can no longer be reached. The column deck takes
+   25 ps, whose fifth (5 ps) runs through, and the reset deck 100 ps, whose fifth is the old
+   20 ps. The macro deck keeps 20 ps, because 100 ps moved its access time by 1.7%.

@@ -1,10 +1,14 @@
-# usage: tclsh scripts/cycle.tcl PERIOD
-# Runs the critical-row bench at ss, -20 C with both clocks at PERIOD ns, in a copy of the
-# project under build/cycle, and prints the word checks that passed out of 4.
+# usage: tclsh scripts/cycle.tcl PERIOD [CORNER TEMP]
+# Runs the critical-row bench at ss, -20 C, or at CORNER and TEMP, with both clocks at PERIOD ns,
+# in a copy of the project under build/cycle, and prints the word checks that passed out of 4.
 set root [file dirname [file dirname [file normalize [info script]]]]
-set period [lindex $argv 0]
-if {![string is double -strict $period] || $period <= 0} {
-    puts stderr "usage: tclsh scripts/cycle.tcl PERIOD"
+lassign $argv period corner temp
+if {$corner eq ""} {
+    set corner ss
+    set temp -20
+}
+if {![string is double -strict $period] || $period <= 0 || ![string is double -strict $temp]} {
+    puts stderr "usage: tclsh scripts/cycle.tcl PERIOD \[CORNER TEMP\]"
     exit 2
 }
 
@@ -21,7 +25,7 @@ proc edit {path pattern replacement} {
 }
 
 # copy with the built layout, controller and reduced core
-set copy [file join $root build cycle $period]
+set copy [file join $root build cycle [expr {$corner eq "ss" && $temp == -20 ? $period : "$corner$temp-$period"}]]
 file delete -force $copy
 file mkdir $copy
 exec rsync -a --exclude /build --exclude /.git $root/ $copy/
@@ -37,9 +41,9 @@ edit $copy/benches/column.sp {^(tran \S+) \S+} [format {\1 %.2fn} $length]
 
 cd $copy
 exec make --no-print-directory stimulus >@ stdout
-set status [catch {exec signoff sim signoff/rosmid.toml column --corner ss --at temp=-20 2>@1} log]
+set status [catch {exec signoff sim signoff/rosmid.toml column --corner $corner --at temp=$temp 2>@1} log]
 if {![regexp {words_passed=([0-9]+)} $log -> words]} {
     puts stderr $log
     error "the run at $period ns gave no word count"
 }
-puts "period $period ns: $words of 4 words"
+puts "period $period ns at $corner, $temp C: $words of 4 words"

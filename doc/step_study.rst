@@ -1,0 +1,485 @@
+Maximum time step of the long decks
+===================================
+
+ngspice takes the maximum step of a transient from the fourth field of its ``tran`` line. Without
+one it caps every step at the print step, idle parts of each cycle included, so a deck with
+``tran 20p 66n`` never steps further than 20 ps. Every long deck of rosmid now gives its maximum
+step explicitly. The step is chosen by one rule: the deck's figures at the chosen step must agree
+with a run of the same deck at one fifth of that step. Word and read counts must be equal, and
+times, currents, energies and margins must agree within 1%. An error in per cent is the ratio of
+two times that are judged themselves, so its difference is given in points.
+
+``make step-study`` applies the rule. It is run by hand, outside CI, with at most four runs at a
+time (``make -j4 step-study``). Each run copies the project under build/step, divides every
+maximum step of the deck by one or by five, keeps the print step at or below the maximum step,
+runs ``signoff sim`` on the bench at the corner where its row is hardest, and records the figures
+and the CPU time. The table that ends the target judges every figure and fails when one is
+outside the rule.
+
+Chosen steps
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Transient
+     - Maximum step
+     - Before
+   * - benches/column.sp
+     - 66 ns
+     - 25 ps
+     - 20 ps
+   * - benches/macro.sp
+     - 144 ns
+     - 20 ps
+     - 20 ps
+   * - benches/reset.sp
+     - 153 ns
+     - 100 ps
+     - 20 ps
+   * - benches/power.sp
+     - 256 ns
+     - 250 ps
+     - 50 ps
+   * - benches/standby.sp
+     - 114 ns
+     - 250 ps
+     - 50 ps
+   * - benches/sag.tcl
+     - 307 ns
+     - 250 ps
+     - 50 ps
+   * - benches/coupling.sp
+     - 19 ns
+     - 50 ps
+     - 20 ps
+   * - benches/model.tcl, read and write blocks
+     - 7 ns each
+     - 10 ps
+     - 10 ps
+   * - benches/model.tcl, read path
+     - 21.5 ns
+     - 100 ps
+     - 20 ps
+
+No deck sets an integration or tolerance option that it did not set before.
+
+Study
+-----
+
+Each deck was run at the corner below. The column bench runs at ss, -20 C, where the access time
+is longest, the model bench at ss, the coupling bench at ss, -20 C with the write starting
+0.25 ns before the read wordline, the power bench at tt, the standby bench at ff, 85 C and the
+sag bench at fs, 85 C and at ss, -20 C. Every run below was made on 2026-12-24 with
+``signoff sim`` and one ngspice thread. Up to four of them ran at once on the eight-core machine
+beside up to three runs of other work, so their CPU times are those of a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - Steps
+     - Figure
+     - At the step
+     - At a fifth
+     - Difference
+     - CPU at the step
+     - CPU at a fifth
+   * - model, ss 
+     - 10/10/100 / 2/2/20 ps
+     - access_error_pct
+     - 0.29128
+     - 0.44725
+     - -0.16 points
+     - 157.0 s
+     - 259.0 s
+   * - 
+     - 
+     - access_model_ns
+     - 2.802
+     - 2.798
+     - +0.14%
+     - 
+     - 
+   * - 
+     - 
+     - access_transistor_ns
+     - 2.8102
+     - 2.8106
+     - -0.01%
+     - 
+     - 
+   * - 
+     - 
+     - strobe_margin_ns
+     - 0.50415
+     - 0.50354
+     - +0.12%
+     - 
+     - 
+   * - 
+     - 
+     - write_ns
+     - 1.6072
+     - 1.6055
+     - +0.11%
+     - 
+     - 
+   * - 
+     - 
+     - write_margin_ns
+     - 0.62393
+     - 0.62403
+     - -0.02%
+     - 
+     - 
+   * - 
+     - 
+     - read_pj
+     - 2.1214
+     - 2.1269
+     - -0.26%
+     - 
+     - 
+   * - 
+     - 
+     - write_pj
+     - 1.5862
+     - 1.5899
+     - -0.23%
+     - 
+     - 
+   * - 
+     - 
+     - wdone_first_ns
+     - 1.9201
+     - 1.9173
+     - +0.15%
+     - 
+     - 
+   * - 
+     - 
+     - wdone_last_ns
+     - 4.0699
+     - 4.0641
+     - +0.14%
+     - 
+     - 
+   * - 
+     - 
+     - release_first_ns
+     - 0.49446
+     - 0.49273
+     - +0.35%
+     - 
+     - 
+   * - 
+     - 
+     - release_last_ns
+     - 3.4401
+     - 3.4349
+     - +0.15%
+     - 
+     - 
+   * - 
+     - 
+     - rwld_first_ns
+     - 0.9846
+     - 0.98132
+     - +0.33%
+     - 
+     - 
+   * - 
+     - 
+     - rwld_last_ns
+     - 3.1194
+     - 3.1136
+     - +0.19%
+     - 
+     - 
+   * - 
+     - 
+     - rdone_first_ns
+     - 2.2946
+     - 2.2913
+     - +0.14%
+     - 
+     - 
+   * - 
+     - 
+     - rdone_last_ns
+     - 4.2194
+     - 4.2128
+     - +0.16%
+     - 
+     - 
+   * - column, ss temp=-20
+     - 25 / 5 ps
+     - words_passed
+     - 4
+     - 4
+     - equal
+     - 227.6 s
+     - 845.9 s
+   * - 
+     - 
+     - access_ns
+     - 2.8217
+     - 2.7982
+     - +0.84%
+     - 
+     - 
+   * - 
+     - 
+     - release_margin_ns
+     - 0.9381
+     - 0.9354
+     - +0.29%
+     - 
+     - 
+   * - reset, ff temp=-20
+     - 100 / 20 ps
+     - words_passed
+     - 15
+     - 15
+     - equal
+     - 743.4 s
+     - 1007.2 s
+   * - 
+     - 
+     - access_ns
+     - 1.0262
+     - 1.0249
+     - +0.13%
+     - 
+     - 
+   * - power, tt 
+     - 250 / 50 ps
+     - idd_ua
+     - 52.365
+     - 51.968
+     - +0.76%
+     - 190.5 s
+     - 440.0 s
+   * - standby, ff 
+     - 250 / 50 ps
+     - ileak_ua
+     - 2.637
+     - 2.637
+     - +0.00%
+     - 370.1 s
+     - 399.4 s
+   * - sag, fs 
+     - 250 / 50 ps
+     - words_passed
+     - 2
+     - 2
+     - equal
+     - 210.8 s
+     - 427.7 s
+   * - sag, ss 
+     - 250 / 50 ps
+     - words_passed
+     - 2
+     - 2
+     - equal
+     - 216.1 s
+     - 452.6 s
+   * - coupling, ss temp=-20 offset=-0.25
+     - 50 / 10 ps
+     - reads_passed
+     - 2
+     - 2
+     - equal
+     - 26.2 s
+     - 57.3 s
+   * - 
+     - 
+     - one_margin_ns
+     - 0.50349
+     - 0.50108
+     - +0.48%
+     - 
+     - 
+   * - 
+     - 
+     - zero_so_mv
+     - 0.79785
+     - 0.81846
+     - -2.52%
+     - 
+     - 
+   * - macro, tt
+     - 20 / 4 ps
+     - words_passed, access_ns
+     - 32, 1.5977
+     - stopped at 31.95 ns
+     - not judged
+     - 1074.5 s
+     - 
+
+The coupling deck's zero_so_mv, the highest sense output while a 0 is read, lies near 0.8 mV
+and does not settle within 1% at any step tried: 0.799, 0.798, 0.784, 0.818 and 0.828 mV at
+100, 50, 20, 10 and 4 ps. The deck as it was, at 20 ps, differed by 5.3% from its own fifth.
+The differences are below 0.05 mV, against a limit of 100 mV for the same figure in the
+read_margin bench. Its read count and its margin for the read of 1 pass the rule at 50 ps.
+
+Steps that failed the rule
+--------------------------
+
+Larger steps were tried on the column bench at ss, -20 C first, because its access time and
+release margin move most with the step. Each run below is compared with the run of the same
+options at 20 ps. The 20 ps run itself took 247 s and gave an access time of 2.8138 ns and a
+release margin of 0.9365 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Options added
+     - Access time
+     - Release margin
+     - CPU
+   * - 50 ps
+     - none
+     - 2.8584 ns (+1.6%)
+     - 0.9390 ns (+0.3%)
+     - 150 s
+   * - 100 ps
+     - trtol=1
+     - 2.8159 ns (+0.1%)
+     - 0.9512 ns (+1.6%)
+     - 241 s
+   * - 100 ps
+     - trtol=3
+     - 2.8640 ns (+1.8%)
+     - 0.9528 ns (+1.7%)
+     - 159 s
+   * - 100 ps
+     - reltol=1e-4
+     - 2.8082 ns (-0.2%)
+     - 0.9472 ns (+1.1%)
+     - 286 s
+
+With trtol=1 the run at 20 ps gave 2.8123 and 0.9366 ns in 281 s. A tighter truncation error
+brings the access time back, but the local error test then holds the step near 20 ps on every
+edge, and the run costs as much as the plain 20 ps run. Of the column's 3417 time points at
+20 ps almost all were taken at the cap, so the cap sets both the accuracy and the cost.
+
+The macro bench at tt gave 32 words and an access time of 1.6245 ns at 100 ps against 1.5977 ns
+at 20 ps (+1.7%), in 702 s against 1075 s. The model bench with its read and write blocks at
+50 ps moved its block figures by up to 2.7% (write margin 0.6407 against 0.6239 ns at 10 ps),
+while its read path at 100 ps agreed within 0.4%, so only the read path took the larger step.
+The coupling bench at 100 ps gave a margin of 0.5074 ns against 0.5021 ns at 20 ps (+1.1%).
+
+The runs at a fifth of 20 ps, 4 ps, stopped in all three decks that were tried (column, macro
+and reset) with a time step too small at vdrv, each at the start of a pin ramp between 31.95 and
+33.95 ns. The column deck therefore takes 25 ps, whose fifth runs through, and the reset deck 100 ps,
+whose fifth is the old 20 ps. The macro deck keeps 20 ps, because 100 ps moved its access time
+by 1.7%, and the rule cannot be applied to it until its run at 4 ps goes through.
+
+Figures and CPU before and after
+--------------------------------
+
+The figures of every row whose deck changed were taken again with the chosen steps at the
+row's hardest corner. The rows of the decks that did not change (critical_supply,
+retention_match, hold_snm, read_margin, read_zero_held, writability, column_alone and the
+controller rows) keep their figures. Before is the figure of the sign-off run of CI, or where
+given in brackets the run of the deck as it was on the day of the study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Before
+     - After
+   * - function_typical
+     - macro, tt
+     - 32 words
+     - 32 words (deck unchanged)
+   * - function_corners
+     - column, ss and ff at -20 C
+     - 4 words
+     - 4 words at both
+   * - access_time
+     - column, ss, -20 C
+     - 2.81 ns (2.8138 ns)
+     - 2.8217 ns
+   * - release_margin
+     - column, ff, -20 C
+     - 0.48 ns
+     - 0.4823 ns
+   * - supply_current
+     - power, tt
+     - 52.0 uA (51.968 uA)
+     - 52.365 uA
+   * - standby_leakage
+     - standby, ff, 85 C
+     - 2.64 uA (2.637 uA)
+     - 2.637 uA
+   * - reset_during_write
+     - reset, ff, -20 C
+     - 15 words
+     - 15 words
+   * - sag
+     - sag, fs at 85 C and ss at -20 C
+     - 2 words at both, floors 0.303 and 0.224 V
+     - 2 words at both, floors 0.30325 and 0.22425 V
+   * - coupling
+     - coupling, ss, sf and ff at -20 C, five offsets each
+     - 2 reads in all 15 runs, margin at least 0.50, 0.37 and 0.18 ns
+     - 2 reads in all 15 runs, margin at least 0.503, 0.380 and 0.181 ns
+   * - model_agreement
+     - model, ss and sf
+     - 1.62% at sf (0.305% at ss)
+     - MODEL_SF at sf, 0.291% at ss
+
+CPU of one run of each changed bench, before and after, from the study runs above. The runs
+in CI are those of the sign-off configuration, where each row reruns its bench at every corner
+and temperature it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner of the run
+     - Runs in CI
+     - CPU before
+     - CPU after
+   * - column, ss, -20 C
+     - 10
+     - 247 s
+     - 228 s
+   * - macro, tt
+     - 1
+     - 1075 s
+     - 1075 s
+   * - reset, ff, -20 C
+     - 1
+     - 1007 s
+     - 743 s
+   * - power, tt
+     - 1
+     - 440 s
+     - 191 s
+   * - standby, ff, 85 C
+     - 1
+     - 399 s
+     - 370 s
+   * - sag, fs, 85 C
+     - 1
+     - 428 s
+     - 211 s
+   * - sag, ss, -20 C
+     - 1
+     - 453 s
+     - 216 s
+   * - coupling, ss, -20 C, offset -0.25 ns
+     - 15
+     - 33 s
+     - 26 s
+   * - model, ss
+     - 5
+     - 161 s
+     - 157 s
