@@ -112,3 +112,13 @@ build/cycle/%.txt: all layout
 .PHONY: flow32
 flow32:
 	$(TCLSH) benches/ctrl_flow.tcl rosmid32_logic mission selftest
+
+# maximum step of each long deck against a fifth of it, run by hand outside CI
+STEP_RUNS := column macro reset power standby sag_fs sag_ss coupling model
+.PHONY: step-study
+step-study: $(foreach run,$(STEP_RUNS),build/step/$(run)-1.txt build/step/$(run)-5.txt)
+	$(TCLSH) scripts/step_study.tcl table $^
+
+build/step/%.txt: all layout layout-triple
+	mkdir -p build/step
+	$(TCLSH) scripts/step_study.tcl run $(subst -, ,$*) > $@

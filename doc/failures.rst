@@ -136,9 +136,11 @@ Replica off stacks leaked more than a cell
 Planted read-port fault voided the read-margin runs
    With the read stack on QB in the schematic of rf_cell, the extracted column no longer matches
    its schematic, so its nets keep Magic's names and the read-margin deck's initial conditions on
-   the cell nodes name nets that do not exist. ngspice then stops, which is no catch. The fault is
-   aimed at the sag bench instead, whose load columns are built from the schematic cell and
-   which probes no net inside the drawn column.
+   the cell nodes name nets that do not exist. ngspice then stops, which is no catch. The fault was
+   first aimed at the sag bench, whose load columns are built from the schematic cell, and cost
+   about 13 CPU minutes a sign-off run there. The patch now changes the layout script of the cell
+   alike, joining the RD gate in poly to the gate of the left inverter, so the drawn column still
+   passes DRC and LVS, and the fault is aimed at column_alone, which reads 0 of 4 at every corner.
 
 Standby current, attempt 2 of 3
    Longer channels were tried in scratch copies of every block, at ff, 1.32 V, 85 C. In this kit
@@ -223,3 +225,13 @@ Select register's multicycle path on its clear
    gave -1.00 ns before placement. It now ends at the data pin alone. The removal check of the
    clear against the same edge (-2.25 ns) is declared false, because no read runs while RST_N is
    low and the first RDONE after its release follows a later RCLK edge.
+
+Runs at a 4 ps maximum step stopped
+   The step study runs each long deck again at a fifth of its maximum step. At 4 ps, the fifth
+   of the 20 ps that the column, macro and reset decks used, all three stopped with a time step
+   too small at vdrv, between 31.95 and 33.95 ns, each at the start of a pin ramp. The most
+   likely cause is the time resolution of a double near 33 ns (about 7e-24 s) against the
+   smallest step that ngspice allows, 1e-11 of the maximum step (4e-23 s), so that a breakpoint
+   a few resolution steps from a time point can no longer be reached. The column deck takes
+   25 ps, whose fifth (5 ps) runs through, and the reset deck 100 ps, whose fifth is the old
+   20 ps. The macro deck keeps 20 ps, because 100 ps moved its access time by 1.7%.
