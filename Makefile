@@ -8,8 +8,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 CTRL := build/ctrl
 REDUCED := build/spice/rf_core_reduced.sp
+REDUCED32 := build/spice/rosmid32_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset sag model
+BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32
 
 .PHONY: all ctrl reduced stimulus test macro signoff clean
 
@@ -28,11 +29,15 @@ $(CTRL)/%.json: rtl/%.sv scripts/synth_ctrl.tcl
 $(CTRL)/%.sp: $(CTRL)/%.json scripts/ctrl_spice.tcl
 	$(TCLSH) scripts/ctrl_spice.tcl $< $@
 
-reduced: $(REDUCED)
+reduced: $(REDUCED) $(REDUCED32)
 
 $(REDUCED): spice/rf_core.sp scripts/reduce_core.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/reduce_core.tcl $< $@
+
+$(REDUCED32): spice/rf_banks.sp spice/rosmid32.sp scripts/reduce_banks.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/reduce_banks.tcl spice/rf_banks.sp spice/rosmid32.sp $@
 
 stimulus: $(BENCHES:%=$(STIM)/%.sp)
 

@@ -13,6 +13,9 @@ set ramp $vectors::ramp
 
 # pin levels a cycle, held from half a period before its edge
 proc level {bit} {
+    if {$bit eq "bank"} {
+        return "{bank*vdd}"
+    }
     return [expr {$bit ? "{vdd}" : "0"}]
 }
 
@@ -29,7 +32,7 @@ proc pwl {changes} {
     return "PWL([join $points { }])"
 }
 
-set pins [vectors::pins]
+set pins [vectors::pins [vectors::bits $vectors]]
 array set changes [vectors::changes $vectors $ramp]
 
 set handle [open $output w]

@@ -40,19 +40,35 @@ proc readout::bit_level {waves vdd bit at} {
     return x
 }
 
+# RDATA crossings of half supply, both ways, between a read's clock edge and the next.
+proc readout::crossings {waves vdd bit from to} {
+    set wave [readout::wave $waves rdata$bit]
+    set level [expr {$vdd / 2.0}]
+    return [expr {[llength [wave::crossings $wave $level rise $from $to]]
+        + [llength [wave::crossings $wave $level fall $from $to]]}]
+}
+
 # Word checks (address and expected data) whose every read returned every bit right.
 # A read is judged at the next clock edge, just before another read could move RDATA.
-proc readout::words_passed {vectors waves vdd} {
+# With once set, a read also fails when any bit crosses half supply more than once, because a
+# select that moves before or after the new data would show the other bank's word for a while.
+proc readout::words_passed {vectors waves vdd {once 0}} {
     set checks [dict create]
     set index 0
     foreach cycle [dict get $vectors cycles] {
         if {[dict get $cycle ren]} {
             set key [list [dict get $cycle raddr] [dict get $cycle expect]]
             set at [readout::clock_edge $vectors $waves $vdd [expr {$index + 1}]]
+            if {$once} {
+                set start [readout::clock_edge $vectors $waves $vdd $index]
+            }
             set good 1
             for {set bit 0} {$bit < 16} {incr bit} {
                 set expected [expr {([dict get $cycle expect] >> $bit) & 1}]
                 if {[readout::bit_level $waves $vdd $bit $at] ne $expected} {
+                    set good 0
+                }
+                if {$once && [readout::crossings $waves $vdd $bit $start $at] > 1} {
                     set good 0
                 }
             }
@@ -70,6 +86,25 @@ proc readout::words_passed {vectors waves vdd} {
         incr passed $good
     }
     return $passed
+}
+
+# Bits of reads that crossed half supply more than once before the next clock edge.
+proc readout::double_crossings {vectors waves vdd} {
+    set count 0
+    set index 0
+    foreach cycle [dict get $vectors cycles] {
+        if {[dict get $cycle ren]} {
+            set start [readout::clock_edge $vectors $waves $vdd $index]
+            set end [readout::clock_edge $vectors $waves $vdd [expr {$index + 1}]]
+            for {set bit 0} {$bit < 16} {incr bit} {
+                if {[readout::crossings $waves $vdd $bit $start $end] > 1} {
+                    incr count
+                }
+            }
+        }
+        incr index
+    }
+    return $count
 }
 
 # Latest RDATA bit to reach half supply after RCLK, over every read, in ns.

@@ -6,6 +6,9 @@ namespace eval vectors {
 # Reads a cycle file: 'period NS', 'start NS', one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle,
 # optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge,
 # and optional 'pause CYCLE NS' lines that stop both clocks for NS ahead of that cycle's edge.
+# A file for rosmid32 starts with 'words 32', which adds the fifth address bit and BIST_EN (held
+# low). There, 'bank param' drives the fifth bit of both ports from the deck parameter bank, and
+# 'move CYCLE OFFSET RADDR' moves the read address pins OFFSET ns after that cycle's edge.
 proc vectors::read {path} {
     if {![file readable $path]} {
         error "vector file $path is missing"
@@ -14,7 +17,22 @@ proc vectors::read {path} {
     set text [::read $handle]
     close $handle
 
-    set result [dict create cycles {} resets {} pauses {}]
+    # the word count sets the address range, so it is read ahead of the cycles
+    set result [dict create cycles {} resets {} pauses {} words 16 moves {}]
+    set number 0
+    set found 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[lindex $line 0] eq "words"} {
+            if {[llength $line] != 2 || [lindex $line 1] ni {16 32} || [incr found] > 1} {
+                error "$path:$number: bad words line"
+            }
+            dict set result words [lindex $line 1]
+        }
+    }
+    set top [expr {[dict get $result words] - 1}]
+
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -24,6 +42,23 @@ proc vectors::read {path} {
         }
         set key [lindex $line 0]
         switch -- $key {
+            words {}
+            bank {
+                if {[llength $line] != 2 || [lindex $line 1] ne "param" || $top != 31
+                        || [dict exists $result bank]} {
+                    error "$path:$number: bad bank line"
+                }
+                dict set result bank param
+            }
+            move {
+                lassign [lrange $line 1 end] cycle offset raddr
+                if {[llength $line] != 4 || $top != 31 || ![string is integer -strict $cycle] || $cycle < 0
+                        || ![string is double -strict $offset] || $offset <= 0
+                        || [dict exists $result moves $cycle]} {
+                    error "$path:$number: bad move line"
+                }
+                dict set result moves $cycle [list $offset [vectors::word $path $number $raddr $top 10]]
+            }
             period - start {
                 set value [lindex $line 1]
                 if {[llength $line] != 2 || ![string is double -strict $value] || $value <= 0} {
@@ -41,11 +76,11 @@ proc vectors::read {path} {
                     error "$path:$number: enables must be 0 or 1"
                 }
                 if {$wen} {
-                    dict set cycle waddr [vectors::word $path $number $waddr 15 10]
+                    dict set cycle waddr [vectors::word $path $number $waddr $top 10]
                     dict set cycle wdata [vectors::word $path $number $wdata 0xffff 16]
                 }
                 if {$ren} {
-                    dict set cycle raddr [vectors::word $path $number $raddr 15 10]
+                    dict set cycle raddr [vectors::word $path $number $raddr $top 10]
                     dict set cycle expect [vectors::word $path $number $expect 0xffff 16]
                     if {$wen && [dict get $cycle raddr] == [dict get $cycle waddr]} {
                         error "$path:$number: a read and a write in one cycle must go to different words"
@@ -88,6 +123,24 @@ proc vectors::read {path} {
     dict for {cycle length} [dict get $result pauses] {
         if {$cycle >= $count} {
             error "$path: pause before cycle $cycle, which does not exist"
+        }
+    }
+    if {[dict exists $result bank]} {
+        foreach cycle [dict get $result cycles] {
+            foreach field {waddr raddr} {
+                if {[dict exists $cycle $field] && [dict get $cycle $field] > 15} {
+                    error "$path: with the bank from the parameter, addresses stop at 15"
+                }
+            }
+        }
+        if {[dict size [dict get $result moves]] > 0} {
+            error "$path: a move line needs the bank on the pins"
+        }
+    }
+    set period [dict get $result period]
+    dict for {cycle move} [dict get $result moves] {
+        if {$cycle >= $count || [lindex $move 0] >= $period / 2.0} {
+            error "$path: move $cycle $move does not fall in the first half of its cycle"
         }
     }
     set previous -inf
@@ -133,14 +186,22 @@ proc vectors::edge {vectors index} {
     return $edge
 }
 
+# address bits of a file
+proc vectors::bits {vectors} {
+    return [expr {[dict get $vectors words] == 32 ? 5 : 4}]
+}
+
 # data and enable pins, in the order of the bench decks
-proc vectors::pins {} {
+proc vectors::pins {{bits 4}} {
     set pins {wen ren}
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend pins waddr$bit raddr$bit
     }
     for {set bit 15} {$bit >= 0} {incr bit -1} {
         lappend pins wdata$bit
+    }
+    if {$bits == 5} {
+        lappend pins bist_en
     }
     return $pins
 }
@@ -150,8 +211,18 @@ proc vectors::pins {} {
 proc vectors::changes {vectors ramp} {
     set period [dict get $vectors period]
     set cycles [dict get $vectors cycles]
-    foreach pin [vectors::pins] {
+    set bits [vectors::bits $vectors]
+    foreach pin [vectors::pins $bits] {
         set changes($pin) [list 0 0]
+    }
+
+    # The bank bits of a bench that takes its bank from a parameter hold the level 'bank',
+    # which the stimulus writes as that parameter times the supply.
+    set banked [dict exists $vectors bank]
+    if {$banked} {
+        set bits 4
+        set changes(waddr4) [list 0 bank]
+        set changes(raddr4) [list 0 bank]
     }
 
     set state [dict create waddr 0 wdata 0 raddr 0]
@@ -166,12 +237,22 @@ proc vectors::changes {vectors ramp} {
         }
         lappend changes(wen) $change [dict get $cycle wen]
         lappend changes(ren) $change [dict get $cycle ren]
-        for {set bit 0} {$bit < 4} {incr bit} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
             lappend changes(waddr$bit) $change [expr {([dict get $state waddr] >> $bit) & 1}]
             lappend changes(raddr$bit) $change [expr {([dict get $state raddr] >> $bit) & 1}]
         }
         for {set bit 0} {$bit < 16} {incr bit} {
             lappend changes(wdata$bit) $change [expr {([dict get $state wdata] >> $bit) & 1}]
+        }
+
+        # read address moved just after the edge, held until the next cycle's change
+        if {[dict exists $vectors moves $index]} {
+            lassign [dict get $vectors moves $index] offset raddr
+            set moved [expr {[vectors::edge $vectors $index] + $offset}]
+            dict set state raddr $raddr
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend changes(raddr$bit) $moved [expr {($raddr >> $bit) & 1}]
+            }
         }
         incr index
     }

@@ -1,0 +1,87 @@
+* rf_banks: the two rf_core banks, the output multiplexer and the wires that rosmid32 adds
+.subckt rf_banks WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL RST_N WDONE0 RELEASE0 RDONE0 RWLD0 WDONE1 RELEASE1 RDONE1 RWLD1 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS
+* banks
+XBANK0 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RST_N WDONE0 RELEASE0 RDONE0 RWLD0 DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 VDD VSS rf_core
+XBANK1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE1 PRE_N1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 VDD VSS rf_core
+
+* output multiplexer, on the core supply so that the supply current counts it
+XMUX SEL DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS rf_outmux
+
+* Bank 0 sits against the logic strip as rf_core sits against rf_ctrl in rosmid, so its own
+* wires are as short as there and get no load. Bank 1 is stacked on bank 0, and every wire
+* to it crosses bank 0 on Metal4: 90 um at 0.2 fF/um, about 18 fF.
+
+* address, data and reset, shared by both banks
+XWWA3 WA3 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWA2 WA2 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWA1 WA1 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWA0 WA0 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD15 WD15 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD14 WD14 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD13 WD13 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD12 WD12 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD11 WD11 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD10 WD10 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD9 WD9 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD8 WD8 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD7 WD7 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD6 WD6 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD5 WD5 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD4 WD4 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD3 WD3 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD2 WD2 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD1 WD1 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWWD0 WD0 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWRA3 RA3 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWRA2 RA2 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWRA1 RA1 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWRA0 RA0 VSS cparasitic c=18f $ on over bank 0 to bank 1
+XWRST_N RST_N VSS cparasitic c=18f $ on over bank 0 to bank 1
+
+* bank 1 pulses, enables and returns
+XWWPULSE1 WPULSE1 VSS cparasitic c=18f $ over bank 0
+XWWE1 WE1 VSS cparasitic c=18f $ over bank 0
+XWRPULSE1 RPULSE1 VSS cparasitic c=18f $ over bank 0
+XWPRE_N1 PRE_N1 VSS cparasitic c=18f $ over bank 0
+XWWDONE1 WDONE1 VSS cparasitic c=18f $ over bank 0
+XWRELEASE1 RELEASE1 VSS cparasitic c=18f $ over bank 0
+XWRDONE1 RDONE1 VSS cparasitic c=18f $ over bank 0
+XWRWLD1 RWLD1 VSS cparasitic c=18f $ over bank 0
+
+* bank outputs to the multiplexer
+* The longer wire of bank 1 costs about 0.10 ns behind the output driver of rf_sense at ss.
+XWDOUT0_15 DOUT0_15 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_14 DOUT0_14 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_13 DOUT0_13 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_12 DOUT0_12 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_11 DOUT0_11 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_10 DOUT0_10 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_9 DOUT0_9 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_8 DOUT0_8 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_7 DOUT0_7 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_6 DOUT0_6 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_5 DOUT0_5 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_4 DOUT0_4 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_3 DOUT0_3 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_2 DOUT0_2 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_1 DOUT0_1 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT0_0 DOUT0_0 VSS cparasitic c=4f $ 20 um to the multiplexer
+XWDOUT1_15 DOUT1_15 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_14 DOUT1_14 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_13 DOUT1_13 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_12 DOUT1_12 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_11 DOUT1_11 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_10 DOUT1_10 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_9 DOUT1_9 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_8 DOUT1_8 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_7 DOUT1_7 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_6 DOUT1_6 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_5 DOUT1_5 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_4 DOUT1_4 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_3 DOUT1_3 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_2 DOUT1_2 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_1 DOUT1_1 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+XWDOUT1_0 DOUT1_0 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
+
+XWSEL SEL VSS cparasitic c=17f $ along 16 multiplexers under the 83 um bank
+.ends rf_banks

@@ -1,0 +1,165 @@
+source [file join [file dirname [info script]] .. tcl readout.tcl]
+
+namespace eval readout32_test {
+    variable vdd 1.2
+    variable folder [file join [pwd] build tests readout32]
+    variable cases [file join [file dirname [info script]] cases]
+    variable stimulus [file join [file dirname [info script]] .. scripts stimulus.tcl]
+    file mkdir $folder
+}
+
+proc readout32_test::write {name text} {
+    variable folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc readout32_test::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Piecewise-linear waveforms with 50 ps ramps on a 50 ps grid to 60 ns, as ngspice wrdata writes them.
+proc readout32_test::waves {name signals} {
+    set lines [list "time [join [dict keys $signals] { }]"]
+    for {set step 0} {$step <= 1200} {incr step} {
+        set time [expr {$step * 0.05e-9}]
+        set row [list [format %.6e $time]]
+        dict for {signal steps} $signals {
+            set value [lindex $steps 0]
+            foreach {at next} [lrange $steps 1 end] {
+                set begin [expr {$at * 1e-9}]
+                if {$time >= $begin + 0.05e-9} {
+                    set value $next
+                } elseif {$time > $begin} {
+                    set value [expr {$value + ($next - $value) * ($time - $begin) / 0.05e-9}]
+                    break
+                }
+            }
+            lappend row [format %.6e $value]
+        }
+        lappend lines [join $row " "]
+    }
+    return [wave::read [readout32_test::write $name "[join $lines \n]\n"]]
+}
+
+# Word 0 (aaaa) then word 31 (5555) read at the edges of 30 and 40 ns, RCLK 0.1 ns late at the pin.
+# The outputs move 1.5 ns after the first edge and second ns after the second. extra adds steps to bits.
+proc readout32_test::signals {second {extra {}}} {
+    variable vdd
+    set rclk [list 0]
+    foreach edge {10 20 30 40 50} {
+        lappend rclk [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
+    }
+    set signals [dict create rclk $rclk]
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set steps [list 0]
+        if {[dict exists $extra $bit]} {
+            lappend steps {*}[dict get $extra $bit]
+        }
+        if {(0xaaaa >> $bit) & 1} {
+            lappend steps 31.5 $vdd [expr {40.0 + $second}] 0
+        } else {
+            lappend steps [expr {40.0 + $second}] $vdd
+        }
+        dict set signals rdata$bit $steps
+    }
+    return $signals
+}
+
+set readout32_test::vectors [readout32_test::write bank.vec {words 32
+period 10
+start 10
+cycle 1 0 aaaa 0 - -
+cycle 1 31 5555 0 - -
+cycle 0 - - 1 0 aaaa
+cycle 0 - - 1 31 5555
+move 3 0.3 0
+}]
+set readout32_test::data [vectors::read $readout32_test::vectors]
+
+# five address bits
+check "32-word file keeps address 31" {[dict get [lindex [dict get $readout32_test::data cycles] 3] raddr] == 31}
+check "move is read" {[dict get $readout32_test::data moves] eq {3 {0.3 0}}}
+check "16-word file has no fifth bit" {[vectors::pins] eq [vectors::pins 4] && [llength [vectors::pins 4]] == 26}
+check "32-word file adds the fifth bits and BIST_EN" {[llength [vectors::pins 5]] == 29 && [lindex [vectors::pins 5] end] eq "bist_en"}
+
+# stimulus: RADDR[4] rises for the read of 31 and falls 0.3 ns after its edge
+set stimulus [file join $readout32_test::folder bank.sp]
+exec tclsh $readout32_test::stimulus $readout32_test::vectors $stimulus
+set text [readout32_test::slurp $stimulus]
+check "bank bit of the write port" {[string match "*v_waddr4 src_waddr4 0 PWL(0 0 14.9500n 0 15.0000n {vdd})\n*" $text]}
+check "read address moved after the edge" {[string match "*v_raddr4 src_raddr4 0 PWL(0 0 34.9500n 0 35.0000n {vdd} 40.2500n {vdd} 40.3000n 0)*" $text]}
+check "BIST_EN held low" {[string match "*v_bist_en src_bist_en 0 PWL(0 0)\n*" $text]}
+check "every pin of rosmid32 has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 2 + 10 + 16 + 1 + 2}
+set banked [readout32_test::write banked.vec "words 32\nbank param\nperiod 10\nstart 10\ncycle 1 15 aaaa 0 - -\ncycle 0 - - 1 15 aaaa\n"]
+exec tclsh $readout32_test::stimulus $banked $stimulus
+set text [readout32_test::slurp $stimulus]
+check "bank from the parameter" {[string match "*v_waddr4 src_waddr4 0 PWL(0 {bank*vdd})*" $text] && [string match "*v_raddr4 src_raddr4 0 PWL(0 {bank*vdd})*" $text]}
+check "bank from the parameter leaves the low bits" {[string match "*v_waddr3 src_waddr3 0 PWL(0 0 4.9500n 0 5.0000n {vdd})*" $text]}
+
+# clean reads pass in both modes, and the later read sets the access time
+set waves [readout32_test::waves clean.txt [readout32_test::signals 3.4]]
+check "clean reads pass" {[readout::words_passed $readout32_test::data $waves 1.2 1] == 2}
+check "no double crossing" {[readout::double_crossings $readout32_test::data $waves 1.2] == 0}
+check "bank change read is the slower" {abs([readout::access_ns $readout32_test::data $waves 1.2] - 3.3) < 0.01}
+set waves [readout32_test::waves early.txt [readout32_test::signals 0.5]]
+check "first read is the slower" {abs([readout::access_ns $readout32_test::data $waves 1.2] - 1.4) < 0.01}
+
+# the old bank's word shown again after the new one fails only the read it happens in
+set waves [readout32_test::waves second.txt [readout32_test::signals 1.2 {2 {41.5 0 41.8 1.2}}]]
+check "twice-crossing bit fails its read" {[readout::words_passed $readout32_test::data $waves 1.2 1] == 1}
+check "twice-crossing bit passes without the rule" {[readout::words_passed $readout32_test::data $waves 1.2] == 2}
+check "one bit counted" {[readout::double_crossings $readout32_test::data $waves 1.2] == 1}
+set waves [readout32_test::waves first.txt [readout32_test::signals 1.2 {0 {30.6 1.2 31.0 0} 4 {30.6 1.2 31.2 0}}]]
+check "glitch of a steady bit fails the first read" {[readout::words_passed $readout32_test::data $waves 1.2 1] == 1}
+check "two bits counted" {[readout::double_crossings $readout32_test::data $waves 1.2] == 2}
+
+# garbled and missing inputs
+set bad {
+    "words 24\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\n"
+    "words 32\nwords 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\n"
+    "words 32\nperiod 10\nstart 10\ncycle 1 32 aaaa 0 - -\n"
+    "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 0.3 16\n"
+    "period 10\nstart 10\nbank param\ncycle 1 0 aaaa 0 - -\n"
+    "words 32\nbank param\nperiod 10\nstart 10\ncycle 1 16 aaaa 0 - -\n"
+    "words 32\nbank param\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 0.3 1\n"
+    "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 5.0 16\n"
+    "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 -0.3 16\n"
+    "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 2 0.3 16\n"
+    "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 0.3 x\n"
+    "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 0.3 16\nmove 1 0.4 17\n"
+}
+set index 0
+foreach text $bad {
+    set path [readout32_test::write bad$index.vec [subst -nocommands -novariables $text]]
+    check_error "garbled 32-word file $index" {vectors::read $path}
+    incr index
+}
+set waves [readout32_test::waves norclk.txt [dict remove [readout32_test::signals 1.2] rclk]]
+check_error "no clock for the crossing rule" {readout::double_crossings $readout32_test::data $waves 1.2}
+set waves [readout32_test::waves nobit.txt [dict remove [readout32_test::signals 1.2] rdata9]]
+check_error "a missing output fails the crossing rule" {readout::words_passed $readout32_test::data $waves 1.2 1}
+
+# post script in the mode of the rosmid32 column bench
+proc readout32_test::post {folder mode} {
+    variable vectors
+    set script [file join [file dirname [info script]] .. benches readout.tcl]
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh $script $vectors $mode 2>@1} output]
+    return [list $status $output]
+}
+set postFolder [file join $readout32_test::folder post]
+file mkdir $postFolder
+readout32_test::waves post/waves.txt [readout32_test::signals 1.2 {2 {41.5 0 41.8 1.2}}]
+lassign [readout32_test::post $postFolder once] status output
+check "post script judges the crossing rule" {$status == 0 && [string match "*words_passed = 1*" $output] && [string match "*double_crossings = 1*" $output]}
+lassign [readout32_test::post $postFolder twice] status output
+check "unknown mode fails" {$status != 0}
+file delete [file join $postFolder waves.txt]
+lassign [readout32_test::post $postFolder once] status output
+check "missing waveform fails in the crossing mode" {$status != 0}
