@@ -10,7 +10,7 @@ CTRL := build/ctrl
 REDUCED := build/spice/rf_core_reduced.sp
 REDUCED32 := build/spice/rosmid32_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32
+BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32 march32
 
 .PHONY: all ctrl reduced stimulus test macro signoff clean
 
@@ -111,3 +111,18 @@ cycle: $(CYCLE_PERIODS:%=build/cycle/%.txt)
 build/cycle/%.txt: all layout
 	mkdir -p build/cycle
 	$(TCLSH) scripts/cycle.tcl $* > $@
+
+# shortest cycle of rosmid32 at ss, -20 C: its critical-row bench at each period, run by hand and recorded
+CYCLE32_PERIODS := 4.0 4.5 5.0 5.5
+.PHONY: cycle32
+cycle32: $(CYCLE32_PERIODS:%=build/cycle32/%.txt)
+	cat $^
+
+build/cycle32/%.txt: all layout
+	mkdir -p build/cycle32
+	$(TCLSH) scripts/cycle.tcl $* rosmid32 > $@
+
+# start of the march on the transistor macro at tt, driven by the synthesised self-test
+.PHONY: march-start
+march-start: all layout $(CTRL)/rf_bist.sp
+	$(TCLSH) scripts/march_start.tcl

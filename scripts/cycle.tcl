@@ -1,11 +1,18 @@
-# usage: tclsh scripts/cycle.tcl PERIOD
+# usage: tclsh scripts/cycle.tcl PERIOD [rosmid32]
 # Runs the critical-row bench at ss, -20 C with both clocks at PERIOD ns, in a copy of the
-# project under build/cycle, and prints the word checks that passed out of 4.
+# project under build/cycle (build/cycle32 for rosmid32), and prints the word checks that passed.
 set root [file dirname [file dirname [file normalize [info script]]]]
-set period [lindex $argv 0]
-if {![string is double -strict $period] || $period <= 0} {
-    puts stderr "usage: tclsh scripts/cycle.tcl PERIOD"
+lassign $argv period macro
+if {![string is double -strict $period] || $period <= 0 || $macro ni {"" rosmid32}} {
+    puts stderr "usage: tclsh scripts/cycle.tcl PERIOD \[rosmid32\]"
     exit 2
+}
+
+# bench files, word checks, and cycles from the start to one period past the last edge
+if {$macro eq ""} {
+    lassign {rosmid column column 4 cycle 10} config vectors deck total folder cycles
+} else {
+    lassign {rosmid32 column32 column32 8 cycle32 11} config vectors deck total folder cycles
 }
 
 proc edit {path pattern replacement} {
@@ -21,7 +28,7 @@ proc edit {path pattern replacement} {
 }
 
 # copy with the built layout, controller and reduced core
-set copy [file join $root build cycle $period]
+set copy [file join $root build $folder $period]
 file delete -force $copy
 file mkdir $copy
 exec rsync -a --exclude /build --exclude /.git $root/ $copy/
@@ -31,15 +38,15 @@ foreach folder {layout ctrl spice} {
 }
 
 # the same cycles at the new period, simulated to one period past the last edge
-edit $copy/tests/cases/column.vec {^period .*$} "period $period"
-set length [expr {6.0 + 10 * $period}]
-edit $copy/benches/column.sp {^tran 20p .*$} [format "tran 20p %.2fn" $length]
+edit $copy/tests/cases/$vectors.vec {^period .*$} "period $period"
+set length [expr {6.0 + $cycles * $period}]
+edit $copy/benches/$deck.sp {^tran 20p .*$} [format "tran 20p %.2fn" $length]
 
 cd $copy
 exec make --no-print-directory stimulus >@ stdout
-set status [catch {exec signoff sim signoff/rosmid.toml column --corner ss --at temp=-20 2>@1} log]
+set status [catch {exec signoff sim signoff/$config.toml column --corner ss --at temp=-20 2>@1} log]
 if {![regexp {words_passed=([0-9]+)} $log -> words]} {
     puts stderr $log
     error "the run at $period ns gave no word count"
 }
-puts "period $period ns: $words of 4 words"
+puts "period $period ns: $words of $total words"

@@ -8,7 +8,8 @@ namespace eval vectors {
 # and optional 'pause CYCLE NS' lines that stop both clocks for NS ahead of that cycle's edge.
 # A file for rosmid32 starts with 'words 32', which adds the fifth address bit and BIST_EN (held
 # low). There, 'bank param' drives the fifth bit of both ports from the deck parameter bank, and
-# 'move CYCLE OFFSET RADDR' moves the read address pins OFFSET ns after that cycle's edge.
+# 'move CYCLE OFFSET RADDR' moves the read address pins OFFSET ns after that cycle's edge, and
+# 'bist CYCLE' raises BIST_EN with that cycle's pins.
 proc vectors::read {path} {
     if {![file readable $path]} {
         error "vector file $path is missing"
@@ -49,6 +50,14 @@ proc vectors::read {path} {
                     error "$path:$number: bad bank line"
                 }
                 dict set result bank param
+            }
+            bist {
+                set cycle [lindex $line 1]
+                if {[llength $line] != 2 || $top != 31 || ![string is integer -strict $cycle] || $cycle < 0
+                        || [dict exists $result bist]} {
+                    error "$path:$number: bad bist line"
+                }
+                dict set result bist $cycle
             }
             move {
                 lassign [lrange $line 1 end] cycle offset raddr
@@ -136,6 +145,9 @@ proc vectors::read {path} {
         if {[dict size [dict get $result moves]] > 0} {
             error "$path: a move line needs the bank on the pins"
         }
+    }
+    if {[dict exists $result bist] && [dict get $result bist] >= $count} {
+        error "$path: bist [dict get $result bist] names no cycle"
     }
     set period [dict get $result period]
     dict for {cycle move} [dict get $result moves] {
@@ -234,6 +246,9 @@ proc vectors::changes {vectors ramp} {
             if {[dict exists $cycle $field]} {
                 dict set state $field [dict get $cycle $field]
             }
+        }
+        if {[dict exists $vectors bist] && [dict get $vectors bist] == $index} {
+            lappend changes(bist_en) $change 1
         }
         lappend changes(wen) $change [dict get $cycle wen]
         lappend changes(ren) $change [dict get $cycle ren]

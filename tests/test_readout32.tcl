@@ -103,6 +103,12 @@ set text [readout32_test::slurp $stimulus]
 check "bank from the parameter" {[string match "*v_waddr4 src_waddr4 0 PWL(0 {bank*vdd})*" $text] && [string match "*v_raddr4 src_raddr4 0 PWL(0 {bank*vdd})*" $text]}
 check "bank from the parameter leaves the low bits" {[string match "*v_waddr3 src_waddr3 0 PWL(0 0 4.9500n 0 5.0000n {vdd})*" $text]}
 
+# BIST_EN raised with the pins of its cycle
+set march [readout32_test::write march.vec "words 32\nperiod 10\nstart 10\nbist 1\ncycle 0 - - 0 - -\ncycle 0 - - 0 - -\ncycle 0 - - 0 - -\n"]
+exec tclsh $readout32_test::stimulus $march $stimulus
+set text [readout32_test::slurp $stimulus]
+check "BIST_EN rises half a period before its cycle" {[string match "*v_bist_en src_bist_en 0 PWL(0 0 14.9500n 0 15.0000n {vdd})\n*" $text]}
+
 # clean reads pass in both modes, and the later read sets the access time
 set waves [readout32_test::waves clean.txt [readout32_test::signals 3.4]]
 check "clean reads pass" {[readout::words_passed $readout32_test::data $waves 1.2 1] == 2}
@@ -134,6 +140,9 @@ set bad {
     "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 2 0.3 16\n"
     "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 0.3 x\n"
     "words 32\nperiod 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 1 0 aaaa\nmove 1 0.3 16\nmove 1 0.4 17\n"
+    "period 10\nstart 10\nbist 0\ncycle 0 - - 0 - -\n"
+    "words 32\nperiod 10\nstart 10\nbist 1\ncycle 0 - - 0 - -\n"
+    "words 32\nperiod 10\nstart 10\nbist x\ncycle 0 - - 0 - -\n"
 }
 set index 0
 foreach text $bad {
