@@ -55,9 +55,9 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vcore#branch rclk
-tran 50p 256n
-* two whole cycles after the words are written, one with each bank read
-meas tran core_current avg i(vcore) from=155n to=255n
+tran 50p 206n
+* the last two cycles, one with each bank read
+meas tran core_current avg i(vcore) from=105n to=205n
 let idd_ua = -1e6 * core_current
 echo "idd_ua = $&idd_ua"
 .endc

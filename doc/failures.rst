@@ -205,3 +205,12 @@ Standby current, attempt 3 of 3
    have, and would still leave those two. The stretch row is therefore out of reach for this cell
    on sg13_lv devices. Its best product figure is 2.64 uA, and the best scratch figure 2.06 uA
    (attempt 2). Nothing was taken into the product.
+
+Rosmid32 controller unpowered in every signoff deck
+   The first column run of rosmid32 at ss read no word (0 of 8), and RDATA never moved. Every
+   output of rf_ctrl32 sat between 0.1 and 0.4 V while reset was asserted. The expanded netlist
+   showed the supply of each controller cell as a local node ``{vdd}``. signoff appends a hundred
+   spare parameters to each deck, and with them present ngspice replaced the node VDD on the
+   instance line of rf_ctrl32, which carries 103 nodes, by the parameter vdd. Shorter instance
+   lines, such as those of rf_ctrl and of the two banks, kept their node. Inside rosmid32 the
+   supply is now named VDDM, and the expanded netlist connects the controller to the supply.
