@@ -172,3 +172,21 @@ check "unknown mode fails" {$status != 0}
 file delete [file join $postFolder waves.txt]
 lassign [readout32_test::post $postFolder once] status output
 check "missing waveform fails in the crossing mode" {$status != 0}
+
+# march post script: pulses of both banks counted, a flag that rose is reported
+proc readout32_test::march {folder} {
+    set script [file join [file dirname [info script]] .. benches march.tcl]
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh $script 2>@1} output]
+    return [list $status $output]
+}
+set marchFolder [file join $readout32_test::folder march]
+file mkdir $marchFolder
+readout32_test::waves march/waves.txt [dict create wclk {0 10 1.2} \
+    wpulse0 {0 11 1.2 12 0 21 1.2 22 0 31 1.2 32 0} wpulse1 {0 41 1.2 42 0} \
+    rpulse0 {0} rpulse1 {0 51 1.2 52 0 55 1.2 56 0} bist_fail {0 53 1.2} bist_done {0}]
+lassign [readout32_test::march $marchFolder] status output
+check "march writes and reads counted over both banks" {$status == 0 && [string match "*writes = 4*" $output] && [string match "*reads = 2*" $output]}
+check "march flags" {[string match "*bist_fail = 1*" $output] && [string match "*bist_done = 0*" $output]}
+file delete [file join $marchFolder waves.txt]
+lassign [readout32_test::march $marchFolder] status output
+check "march post script fails without its waveforms" {$status != 0}
