@@ -214,3 +214,21 @@ Rosmid32 controller unpowered in every signoff deck
    instance line of rf_ctrl32, which carries 103 nodes, by the parameter vdd. Shorter instance
    lines, such as those of rf_ctrl and of the two banks, kept their node. Inside rosmid32 the
    supply is now named VDDM, and the expanded netlist connects the controller to the supply.
+
+Back-to-back writes to bank 1 lost at ss
+   The rosmid32 column bench at ss, -20 C (6.0 ns cycle) passed 7 of its 8 word checks. Word 31
+   read back its old contents in every load column after a write to word 31 that followed a write
+   to word 16, both in bank 1. The write pulse of bank 1 lasted 3.5 ns and its drivers stayed
+   enabled until 5.6 ns after WCLK, so WDONE1 still held the pulse register of bank 1 in reset at
+   the next edge, and the second write was never started. Writes that alternate between the banks
+   and every write at ff, -20 C were right. Bank 1 carries 18 fF of estimated wire on WPULSE1 and
+   WDONE1, which slows the self-timed loop that rosmid closes in under 4.5 ns. No fix has been made
+   yet. The candidates are a kit buffer at the far end of WPULSE1 and WDONE1, or a longer shortest
+   cycle at ss measured by the cycle sweep.
+
+Access time of rosmid32 close to its limit at ss
+   On reads that change bank the output select arrives 3.0 to 3.4 ns after RCLK at ss, -20 C, and
+   the slowest RDATA bit crosses half supply 0.6 ns later, at 3.973 ns against the limit of
+   4.0 ns. The select register (a kit sg13g2_dfrbpq_1) drives the select inputs of 16
+   multiplexers and 17 fF of wire with no buffer. A buffered select tree from synthesis is the
+   first remedy to try. It has not been made yet.
