@@ -8,8 +8,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 CTRL := build/ctrl
 REDUCED := build/spice/rf_core_reduced.sp
+REDUCED32 := build/spice/rosmid32_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset sag model
+BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32 march32
 
 .PHONY: all ctrl reduced stimulus test macro signoff clean
 
@@ -28,11 +29,15 @@ $(CTRL)/%.json: rtl/%.sv scripts/synth_ctrl.tcl
 $(CTRL)/%.sp: $(CTRL)/%.json scripts/ctrl_spice.tcl
 	$(TCLSH) scripts/ctrl_spice.tcl $< $@
 
-reduced: $(REDUCED)
+reduced: $(REDUCED) $(REDUCED32)
 
 $(REDUCED): spice/rf_core.sp scripts/reduce_core.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/reduce_core.tcl $< $@
+
+$(REDUCED32): spice/rf_banks.sp spice/rosmid32.sp scripts/reduce_banks.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/reduce_banks.tcl spice/rf_banks.sp spice/rosmid32.sp $@
 
 stimulus: $(BENCHES:%=$(STIM)/%.sp)
 
@@ -122,3 +127,18 @@ step-study: $(foreach run,$(STEP_RUNS),build/step/$(run)-1.txt build/step/$(run)
 build/step/%.txt: all layout layout-triple
 	mkdir -p build/step
 	$(TCLSH) scripts/step_study.tcl run $(subst -, ,$*) > $@
+
+# shortest cycle of rosmid32 at ss, -20 C: its critical-row bench at each period, run by hand and recorded
+CYCLE32_PERIODS := 4.0 4.5 5.0 5.5
+.PHONY: cycle32
+cycle32: $(CYCLE32_PERIODS:%=build/cycle32/%.txt)
+	cat $^
+
+build/cycle32/%.txt: all layout
+	mkdir -p build/cycle32
+	$(TCLSH) scripts/cycle.tcl $* rosmid32 > $@
+
+# start of the march on the transistor macro at tt, driven by the synthesised self-test
+.PHONY: march-start
+march-start: all layout $(CTRL)/rf_bist.sp
+	$(TCLSH) scripts/march_start.tcl
