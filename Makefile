@@ -12,7 +12,7 @@ REDUCED32 := build/spice/rosmid32_reduced.sp
 STIM := build/stim
 BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32 march32
 
-.PHONY: all ctrl reduced stimulus test macro signoff clean
+.PHONY: all ctrl reduced stimulus test macro macro32 signoff clean
 
 all: ctrl reduced stimulus
 
@@ -51,6 +51,11 @@ test:
 # every run reads the drawn column, and the coupling bench and rf_column.toml the three abutted ones
 macro: all layout
 	signoff sim signoff/rosmid.toml macro --corner tt
+
+# the whole 32-word macro at tt, once for each bank, as function_typical runs it
+macro32: all layout
+	signoff sim signoff/rosmid32.toml macro --corner tt --at bank=0
+	signoff sim signoff/rosmid32.toml macro --corner tt --at bank=1
 
 signoff: all layout layout-triple
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

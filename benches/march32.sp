@@ -56,7 +56,7 @@ set wr_vecnames
 set wr_singlescale
 save wclk bist_fail bist_done xdut.wpulse0 xdut.wpulse1 xdut.rpulse0 xdut.rpulse1
 * BIST_EN rises for the edge at 11 ns, so 54 cycles hold the first 48 of the march and its last compare
-tran 20p 278n
+tran 20p 278n 0 100p
 wrdata waves.txt wclk bist_fail bist_done xdut.wpulse0 xdut.wpulse1 xdut.rpulse0 xdut.rpulse1
 .endc
 .end

@@ -55,7 +55,7 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vcore#branch rclk
-tran 50p 206n
+tran 50p 206n 0 250p
 * the last two cycles, one with each bank read
 meas tran core_current avg i(vcore) from=105n to=205n
 let idd_ua = -1e6 * core_current

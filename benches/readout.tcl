@@ -1,11 +1,12 @@
-# usage: tclsh benches/readout.tcl VECTORS [release|once]
-# Post script of the macro and column benches: judges the waveforms that the deck wrote.
+# usage: tclsh benches/readout.tcl VECTORS [release|once|words]
+# Post script of the macro and column benches: judges the waveforms that the deck wrote. The
+# macro benches give "words", because their rows read the word count alone.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl readout.tcl]
 
 lassign $argv vectorFile mode
-if {$vectorFile eq "" || $mode ni {"" release once}} {
-    puts stderr "usage: tclsh benches/readout.tcl VECTORS \[release|once\]"
+if {$vectorFile eq "" || $mode ni {"" release once words}} {
+    puts stderr "usage: tclsh benches/readout.tcl VECTORS \[release|once|words\]"
     exit 2
 }
 if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
@@ -20,8 +21,10 @@ set vdd $env(SIGNOFF_VDD)
 # Each figure stands alone. A figure that cannot be measured (for example no output reached its
 # expected level) is left out, so its row fails as not measured while the others are still judged.
 set once [expr {$mode eq "once"}]
-set figures [list words_passed {readout::words_passed $vectors $waves $vdd $once} %d \
-    access_ns {readout::access_ns $vectors $waves $vdd} %.4f]
+set figures [list words_passed {readout::words_passed $vectors $waves $vdd $once} %d]
+if {$mode ne "words"} {
+    lappend figures access_ns {readout::access_ns $vectors $waves $vdd} %.4f
+}
 if {$mode eq "release"} {
     lappend figures release_margin_ns {readout::release_margin_ns $vectors $waves $vdd} %.4f
 }

@@ -53,7 +53,7 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vdd#branch
-tran 50p 145n
+tran 50p 145n 0 250p
 * the last clock edge is at 105 ns, so the window sees leakage alone
 meas tran standby_current avg i(vdd) from=125n to=145n
 let ileak_ua = -1e6 * standby_current

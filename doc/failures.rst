@@ -234,7 +234,8 @@ Runs at a 4 ps maximum step stopped
    smallest step that ngspice allows, 1e-11 of the maximum step (4e-23 s), so that a breakpoint
    a few resolution steps from a time point can no longer be reached. The column deck takes
    25 ps, whose fifth (5 ps) runs through, and the reset deck 100 ps, whose fifth is the old
-   20 ps. The macro deck keeps 20 ps, because 100 ps moved its access time by 1.7%.
+   20 ps. The macro deck's row reads the word count alone, so its post script prints no access
+   time, and the deck takes 100 ps, whose fifth is the old 20 ps.
 
 Rosmid32 controller unpowered in every signoff deck
    The first column run of rosmid32 at ss read no word (0 of 8), and RDATA never moved. Every
@@ -252,13 +253,18 @@ Back-to-back writes to bank 1 lost at ss
    enabled until 5.6 ns after WCLK, so WDONE1 still held the pulse register of bank 1 in reset at
    the next edge, and the second write was never started. Writes that alternate between the banks
    and every write at ff, -20 C were right. Bank 1 carries 18 fF of estimated wire on WPULSE1 and
-   WDONE1, which slows the self-timed loop that rosmid closes in under 4.5 ns. No fix has been made
-   yet. The candidates are a kit buffer at the far end of WPULSE1 and WDONE1, or a longer shortest
-   cycle at ss measured by the cycle sweep.
+   WDONE1, which slows the self-timed loop that rosmid closes in under 4.5 ns. The cause is the
+   last stage of rf_wdelay, a long-channel inverter sized for delay (0.15/0.40 um NMOS), which drove
+   the 18 fF wire of WDONE1 itself where in rosmid it drives one gate input. A run of the same
+   deck with the loop's nodes saved showed WDONE1 rising 2.35 ns after WPULSE1 against 1.61 ns
+   in bank 0, and falling 5.74 ns after WCLK against 4.12 ns, 0.26 ns before the next edge. Fix: each return of
+   bank 1 (WDONE1, RELEASE1, RDONE1, RWLD1) is repeated by a kit sg13g2_buf_2 at bank 1's edge in
+   rf_banks, which then drives the wire. The same run then passed 8 of 8 word checks.
 
 Access time of rosmid32 close to its limit at ss
    On reads that change bank the output select arrives 3.0 to 3.4 ns after RCLK at ss, -20 C, and
    the slowest RDATA bit crosses half supply 0.6 ns later, at 3.973 ns against the limit of
    4.0 ns. The select register (a kit sg13g2_dfrbpq_1) drives the select inputs of 16
-   multiplexers and 17 fF of wire with no buffer. A buffered select tree from synthesis is the
-   first remedy to try. It has not been made yet.
+   multiplexers and 17 fF of wire with no buffer, about 100 fF. Fix: a kit sg13g2_buf_8 in rf_banks,
+   at the middle of the multiplexer strip, drives the select inputs and their wire. With it and the
+   repeated returns of bank 1, the same bench at ss, -20 C gave 3.441 ns.

@@ -2,10 +2,10 @@
 .subckt rf_banks WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL RST_N WDONE0 RELEASE0 RDONE0 RWLD0 WDONE1 RELEASE1 RDONE1 RWLD1 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS
 * banks
 XBANK0 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RST_N WDONE0 RELEASE0 RDONE0 RWLD0 DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 VDD VSS rf_core
-XBANK1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE1 PRE_N1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 VDD VSS rf_core
+XBANK1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE1 PRE_N1 RST_N WDONE1_B RELEASE1_B RDONE1_B RWLD1_B DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 VDD VSS rf_core
 
 * output multiplexer, on the core supply so that the supply current counts it
-XMUX SEL DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS rf_outmux
+XMUX SELB DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS rf_outmux
 
 * Bank 0 sits against the logic strip as rf_core sits against rf_ctrl in rosmid, so its own
 * wires are as short as there and get no load. Bank 1 is stacked on bank 0, and every wire
@@ -37,6 +37,14 @@ XWRA2 RA2 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRA1 RA1 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRA0 RA0 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRST_N RST_N VSS cparasitic c=18f $ on over bank 0 to bank 1
+
+* Bank 1 returns, repeated at bank 1's edge. Without them the last stage of rf_wdelay, a
+* long-channel inverter sized for delay, drove the 18 fF wire itself: at ss, -20 C WDONE1 then
+* fell 5.74 ns after WCLK (4.12 ns in bank 0), and the second of two back-to-back writes was lost.
+XRWDONE1 WDONE1 WDONE1_B VDD VSS sg13g2_buf_2 $ smallest kit buffer that drives 18 fF in tens of ps
+XRRELEASE1 RELEASE1 RELEASE1_B VDD VSS sg13g2_buf_2 $ as WDONE1
+XRRDONE1 RDONE1 RDONE1_B VDD VSS sg13g2_buf_2 $ as WDONE1
+XRRWLD1 RWLD1 RWLD1_B VDD VSS sg13g2_buf_2 $ as WDONE1
 
 * bank 1 pulses, enables and returns
 XWWPULSE1 WPULSE1 VSS cparasitic c=18f $ over bank 0
@@ -83,5 +91,8 @@ XWDOUT1_2 DOUT1_2 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
 XWDOUT1_1 DOUT1_1 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
 XWDOUT1_0 DOUT1_0 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
 
-XWSEL SEL VSS cparasitic c=17f $ along 16 multiplexers under the 83 um bank
+* Output select, buffered at the middle of the multiplexer strip: 16 select inputs of 5 fF and
+* the wire are about 100 fF, which the kit register that holds the select drove itself before.
+XBSEL SELB SEL VDD VSS sg13g2_buf_8 $ 100 fF in under 0.1 ns at ss; its 8.6 fF input is light for the register
+XWSEL SELB VSS cparasitic c=17f $ along 16 multiplexers under the 83 um bank
 .ends rf_banks

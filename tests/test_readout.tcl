@@ -210,9 +210,9 @@ check_error "garbled pause" {vectors::read [readout_test::write_vectors pausex.v
 check_error "reset past the pause" {vectors::read [readout_test::write_vectors pauselong.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 0 - -\ncycle 0 - - 0 - -\npause 2 300\nreset 1 4.0 306\n"]}
 
 # post script: a figure that cannot be measured is left out, a missing waveform fails the run
-proc readout_test::post {folder vectors} {
+proc readout_test::post {folder vectors args} {
     set script [file join [file dirname [info script]] .. benches readout.tcl]
-    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh $script $vectors 2>@1} output]
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh $script $vectors {*}$args 2>@1} output]
     return [list $status $output]
 }
 set postFolder [file join $readout_test::folder post]
@@ -223,6 +223,10 @@ check "stuck outputs give no words and no access time" {$status == 0 && [string 
 file copy -force [file join $readout_test::folder good.txt] [file join $postFolder waves.txt]
 lassign [readout_test::post $postFolder $readout_test::vectors] status output
 check "good outputs give both figures" {$status == 0 && [string match "*words_passed = 2*" $output] && [string match "*access_ns = 2.5*" $output]}
+lassign [readout_test::post $postFolder $readout_test::vectors words] status output
+check "words mode gives the word count alone" {$status == 0 && [string match "*words_passed = 2*" $output] && ![string match "*access_ns*" $output]}
+lassign [readout_test::post $postFolder $readout_test::vectors word] status output
+check "unknown mode fails the post script" {$status != 0}
 file delete [file join $postFolder waves.txt]
 lassign [readout_test::post $postFolder $readout_test::vectors] status output
 check "missing waveform fails the post script" {$status != 0}
