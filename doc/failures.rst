@@ -268,3 +268,20 @@ Access time of rosmid32 close to its limit at ss
    multiplexers and 17 fF of wire with no buffer, about 100 fF. Fix: a kit sg13g2_buf_8 in rf_banks,
    at the middle of the multiplexer strip, drives the select inputs and their wire. With it and the
    repeated returns of bank 1, the same bench at ss, -20 C gave 3.441 ns.
+
+Every second write to bank 1 lost at tt, 3.5 ns
+   The first macro run of bank 1 at tt, with both clocks at 3.5 ns, passed 16 of 32 word checks:
+   every odd word kept its power-up contents, because each write to bank 1 came while the previous
+   write's loop still held the pulse register of bank 1 in reset. Bank 0 passed 32 of 32 at the
+   same period. Bank 1's loops are rosmid's gate for gate, but they cross 18 fF of wire in both
+   directions and the repeaters of its returns. A run of the critical-row bench at ss, -20 C with
+   the loop nodes saved showed the read loop of bank 1 ending (RDONE1 falling) 5.12 ns after RCLK
+   against 4.30 ns in bank 0, and the write loop (WDONE1 falling) 4.78 ns after WCLK against
+   4.12 ns. The added delay is spread over the path: 0.09 ns on RPULSE1, 0.12 to 0.19 ns in each
+   repeater, and the slower edges of PRE_N1 and of the bank's own delay line behind the wire.
+   Fix: the macro bench of rosmid32 runs at 4.0 ns at tt, the period of rosmid's macro bench, where
+   bank 1 passed 32 of 32. The shortest cycle of rosmid32 at ss, -20 C is 5.5 ns (make cycle32:
+   7 of 8 word checks at 4.0, 4.5 and 5.0 ns, 8 of 8 at 5.5 ns), against 5.0 ns for rosmid; at
+   5.0 ns the second of two back-to-back reads of bank 1 is lost. The remedy that would give bank 1
+   rosmid's cycle is to place bank 1's pulse registers and its WE1 and PRE_N1 gates beside bank 1,
+   so that only the clocks and the decoded enables cross bank 0. It is not built yet.

@@ -54,7 +54,7 @@ set length [expr {6.0 + $cycles * $period}]
 edit $copy/benches/$deck.sp {^(tran \S+) \S+} [format {\1 %.2fn} $length]
 
 cd $copy
-exec make --no-print-directory stimulus >@ stdout
+exec make --no-print-directory stimulus >@ stderr
 set status [catch {exec signoff sim signoff/$config.toml column --corner $corner --at temp=$temp 2>@1} log]
 if {![regexp {words_passed=([0-9]+)} $log -> words]} {
     puts stderr $log

@@ -41,7 +41,7 @@ XWRST_N RST_N VSS cparasitic c=18f $ on over bank 0 to bank 1
 * Bank 1 returns, repeated at bank 1's edge. Without them the last stage of rf_wdelay, a
 * long-channel inverter sized for delay, drove the 18 fF wire itself: at ss, -20 C WDONE1 then
 * fell 5.74 ns after WCLK (4.12 ns in bank 0), and the second of two back-to-back writes was lost.
-XRWDONE1 WDONE1 WDONE1_B VDD VSS sg13g2_buf_2 $ smallest kit buffer that drives 18 fF in tens of ps
+XRWDONE1 WDONE1 WDONE1_B VDD VSS sg13g2_buf_2 $ smallest kit buffer; 0.16 to 0.19 ns with the wire at ss, -20 C against about a nanosecond from the delay line's last stage
 XRRELEASE1 RELEASE1 RELEASE1_B VDD VSS sg13g2_buf_2 $ as WDONE1
 XRRDONE1 RDONE1 RDONE1_B VDD VSS sg13g2_buf_2 $ as WDONE1
 XRRWLD1 RWLD1 RWLD1_B VDD VSS sg13g2_buf_2 $ as WDONE1
