@@ -234,7 +234,8 @@ banked 32-word macro with its march self-test, against the built 16-word design.
        the read of a+1 comes one cycle after the write of a. Elements run one after the other,
        with no overlap where the direction reverses. The march is 640 cycles long.
      - bist_bench: every access of the march checked for order, address and data, then array
-       faults injected one at a time into the model. STATE_B1
+       faults injected one at a time into the model: 640 accesses with no failure and 58 of 58
+       injected faults caught.
    * - B2
      - The CPU lines of Rosmid32 were about half of what its netlists cost, so CI would have
        taken 220 to 265 CPU minutes against 180, and one macro run over 10 minutes.
@@ -242,15 +243,22 @@ banked 32-word macro with its march self-test, against the built 16-word design.
      - The run-time table is rebuilt from a measured column run at ss and macro run at tt of the
        first Rosmid32 netlist. The macro bench runs once a bank, and the decks that keep
        BIST_EN low hold rf_bist as tie cells.
-     - STATE_B2
+     - The run-time table of the README, from measured runs and the clean-clone CI run. The sum
+       is over 180 minutes; the table gives its breakdown and the reason. Each rosmid32 macro run
+       and the rosmid32 standby run take over 10 minutes of CPU, and the locked row, 32 word checks
+       in each bank's run, leaves no finer split.
    * - B3
      - The budget started from 146 CPU minutes, though a clean-clone run had measured 179, and
        it counted on a 100 ps maximum step that moves the access time by 3.2%.
      - medium
      - The maximum step of every long deck comes from a convergence study against a run at a
-       fifth of it (word counts exact, times within 1%), and the period, sequence and saved
-       nodes of each long deck were cut.
-     - STATE_B3
+       fifth of it (word counts exact, times within 1%), and a deck's post script prints only the
+       figures that its rows read.
+     - ``make step-study``, run once outside CI, with its table in the document "Maximum time step
+       of the long decks". The macro benches are now judged on their word count alone, which let
+       their step rise to 100 ps, and the read-port fault runs on column_alone. The clock periods
+       at tt and ff were not shortened, because the corners are locked and the vectors carry one
+       period for every corner.
    * - B4
      - One read pulse register gated by the bank bit and cleared by either bank's return put an
        AND and an OR inside each self-timed loop, which at ss, -20 C would have ended the read
@@ -259,7 +267,10 @@ banked 32-word macro with its march self-test, against the built 16-word design.
      - Each bank has its own write and read pulse registers, with the bank bit decoded ahead of
        their D inputs and each cleared by its own bank's return, so each loop is the one of
        rf_ctrl. The ORed returns only clock the output select and hold WA and WD.
-     - STATE_B4
+     - The critical-row bench of rosmid32 passes 8 of 8 word checks at every corner at 6.0 ns.
+       ``make cycle32`` measured the shortest cycle at ss, -20 C: 5.5 ns, against 5.0 ns for
+       rosmid, because bank 1's loops cross 18 fF of wire both ways (design failures, "Every
+       second write to bank 1 lost at tt"). The figure is not in the datasheet yet.
    * - B5
      - The output select took RADDR[4] from the pin at the strobe, so an address moved within the
        hold time turned RDATA to the other bank's old word. The select and data paths had no
@@ -267,14 +278,16 @@ banked 32-word macro with its march self-test, against the built 16-word design.
      - medium
      - The select register is clocked by RDONE0 or RDONE1 and loaded from the registered RA[4],
        and it must change after the new bank's data.
-     - STATE_B5
+     - The rosmid32 column bench at the five corners and at ff, -20 C: 8 of 8 word checks and no
+       double crossing in every run.
    * - B6
      - rf_outmux, synthesised with the controller, would have been fed from the controller's
        supply and dropped its own current and that of the RDATA loads from the supply-current
        row.
      - low
      - rf_outmux is its own netlist and sits on the core supply with the RDATA loads.
-     - STATE_B6
+     - The rosmid32 power bench: 56.2 uA at tt against 70 uA, with rf_outmux and the RDATA
+       loads on the measured supply.
    * - B7
      - With the two clocks asynchronous in the flow, the paths from rf_bist to the read port and
        from RDATA into its compare register were cut, and the select register's clock was
@@ -282,7 +295,8 @@ banked 32-word macro with its march self-test, against the built 16-word design.
      - low
      - A second constraint mode with one clock on both pins, and the returns as generated clocks
        of the select register. The slack rows take the worst of both modes.
-     - STATE_B7
+     - ctrl_flow on rf_ctrl32, rf_bist and rf_outmux in both modes: no route violation, worst
+       setup slack 0.040 ns and hold slack 0.074 ns.
    * - B8
      - BIST_EN is registered, so the pins still act at the first WCLK edge after it rises, and
        rf_bist issued one more access at the first edge after it fell.
@@ -290,4 +304,5 @@ banked 32-word macro with its march self-test, against the built 16-word design.
      - The latency of one WCLK edge at both ends is stated in the datasheet, WCLK and RCLK stay
        one clock until one edge after BIST_EN falls, and rf_bist drives WEN and REN low
        whenever no march runs.
-     - bist_bench checks the first access from the pins after BIST_EN falls. STATE_B8
+     - bist_bench checks the first access from the pins after BIST_EN falls, and it passes. The
+       latency is not stated in a datasheet yet, because the datasheet of rosmid32 is not written.

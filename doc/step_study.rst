@@ -436,7 +436,7 @@ given in brackets the run of the deck as it was on the day of the study.
    * - model_agreement
      - model, ss and sf
      - 1.62% at sf (0.305% at ss)
-     - MODEL_SF at sf, 0.291% at ss
+     - 1.318% at sf (clean-clone CI run of this change), 0.291% at ss
 
 CPU of one run of each changed bench, before and after, from the study runs above. The runs
 in CI are those of the sign-off configuration, where each row reruns its bench at every corner
@@ -485,3 +485,11 @@ and temperature it names.
      - 5
      - 161 s
      - 157 s
+
+The clean-clone CI run of this change, with every chosen step, gave the same figures at the rows'
+hardest corners: function_typical 32 words, function_corners 4 words, access_time 2.8217 ns,
+release_margin 0.4823 ns, supply_current 52.365 uA, standby_leakage 2.637 uA, reset_during_write
+15 words, sag 2 words, coupling 2 reads in all 15 runs and model_agreement 1.318% at sf. Its
+sign-off of signoff/rosmid.toml took 118.9 min of CPU (7085 s user and 47 s system) and 23.8 min of
+wall time on eight cores. Before the study the whole of CI, which then held rosmid and rf_column
+alone with the build and the tests, took 146 and 179 min of CPU in two clean-clone runs.

@@ -31,6 +31,9 @@ extraction.
                       RDATA[15:0]
 ```
 
+Rosmid32, the banked 32-word version with a march self-test, is built from the same blocks and
+has its own section below.
+
 ## Results
 
 The figures below are from the sign-off run of CI (`signoff run` on both configurations). Every
@@ -89,7 +92,7 @@ through the kit's stock OpenROAD flow.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| read_port_on_qb | the cell's read stack on QB | sag row, 0 words at fs and ss (load columns from the cell schematic) |
+| read_port_on_qb (rf_column.toml) | the cell's read stack on QB, in the cell's schematic and its layout script alike | column_alone, 0 of 4 reads at every corner (drawn column, rebuilt by the fault's build step) |
 | output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement (23.5 to 36.3% at the five corners) |
 | ctrl_write_regs_reset | write registers cleared by RST_N while WE is high | controller_bench (11 failures) |
 | cell_without_tie (rf_column.toml) | the cell drawn without its substrate tie | `make rules` (LU.b) |
@@ -115,6 +118,114 @@ extraction against the wire loads of the schematic load columns.
 
 ![rf_column layout](doc/rf_column_layout.png)
 
+## Rosmid32
+
+Rosmid32 is the banked 32-word by 16-bit version of the macro, with a March C- self-test. It
+holds two unchanged rf_core banks of 16 words (bank 0 words 0 to 15, bank 1 words 16 to 31),
+each with its own decoders, replica, delay line and 16 drawn columns, so every bitline, wordline
+and self-timed loop keeps the load and margins that rosmid signs off. The fifth address bit of
+each port selects the bank, and only the addressed bank precharges, opens a wordline or drives its
+write bitlines. rf_ctrl32 gives each bank its own write and read pulse registers, with the bank
+bit decoded ahead of their D inputs and each cleared by its own bank's return, so each loop is
+rf_ctrl's gate for gate. The output select register is clocked by RDONE0 or RDONE1 and loaded
+from the registered RADDR[4], so RDATA changes once per read, also when consecutive reads change
+bank. rf_bist runs March C- over the 32 words with a solid and a checkerboard background while
+BIST_EN is high, and drives WEN and REN low while no march runs. rf_ctrl32, rf_outmux and rf_bist
+are synthesised onto kit cells as three netlists (spice/rosmid32.sp), with rf_outmux and the
+RDATA loads on the macro's core supply.
+
+```
+   WCLK WEN WADDR[4:0] WDATA   RST_N   RCLK REN RADDR[4:0]   BIST_EN
+     |   |     |         |       |       |   |     |           |
+  +--v---v-----v---------v-------v-------v---v-----v-----------v--+
+  | rf_bist (March C-) -> port multiplexers selected by BIST_EN    |-> BIST_DONE
+  | rf_ctrl32: input registers, per-bank pulse registers,          |-> BIST_FAIL
+  |            output select register clocked by RDONE0 | RDONE1   |
+  +---+------------------------+------------------------+---------+
+      | WA, WD, WPULSE0/1,      | RA, RPULSE0/1,         | SEL
+      | WE0/1                   | PRE_N0/1               |  (sg13g2_buf_8)
+  +---v-----------------+  +----v----------------+      |
+  | bank 0: rf_core     |  | bank 1: rf_core     |      |
+  | words 0 to 15       |  | words 16 to 31      |      |
+  +---------+-----------+  +--+------+-----------+      |
+            |                 |  returns repeated by    |
+          DOUT0[15:0]    DOUT1[15:0]  sg13g2_buf_2      |
+            +--------> rf_outmux (16 x mux2) <----------+
+                              |
+                          RDATA[15:0]
+```
+
+### Results of Rosmid32
+
+The figures below are from the sign-off run of signoff/rosmid32.toml in the clean-clone CI run
+of this change, unless another run is named. Every rf_column of both banks is the extracted drawn
+column (capacitance only); the decoders, replicas, delay lines, load columns and repeaters are
+schematics, and the logic is kit cells, so signoff labels every run "schematic".
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_typical, bank 0 | 32 words | 32 words | macro, tt, 1.2 V, 25 C, whole 32-word macro, 4.0 ns |
+| function_typical, bank 1 | 32 words | 32 words | as above |
+| function_corners | 8 words | 8 words at every corner | column (both banks reduced, drawn column 0 in each), five corners, 6.0 ns |
+| function_fast_cold | 8 words | 8 words | column, ff, 1.32 V, -20 C |
+| access_time | at most 4.0 ns | 3.441 ns (ss, 1.08 V, -20 C); 1.381 to 3.441 ns over the five corners, 1.305 ns at ff, -20 C (run of `signoff sim`) | column, every corner, reads in both banks and reads that change bank |
+| supply_current | at most 70 uA | 56.2 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux without the logic |
+| standby_leakage (stretch) | at most 1 uA | 5.18 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro |
+| model_agreement | at most 15% | not built: the rosmid32 model bench is not written, and the row stays in signoff/pending | |
+| controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl32 RTL around two rf_core_model banks in Icarus |
+| bist_bench | 0 failures | 0 (640 accesses, BIST_DONE at cycle 641) | bist_bench, rf_bist and rf_ctrl32 RTL around the model in Icarus |
+| logic_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlists in Icarus |
+| logic_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow on rf_ctrl32, rf_bist and rf_outmux |
+| logic_setup_slack | at least 0 ns | 0.040 ns | ctrl_flow, slow and fast Liberty, 5% derate, both modes |
+| logic_hold_slack | at least 0 ns | 0.074 ns | ctrl_flow, as above |
+
+In that run signoff/rosmid32.toml ended SIGNOFF OPEN: every row passed except model_agreement,
+whose bench is not written and which stands in signoff/pending, and the standby stretch, printed as
+missed. No read crossed half supply twice in any column run.
+
+The shortest cycle of rosmid32 at ss, 1.08 V, -20 C is 5.5 ns (`make cycle32`, run once outside
+CI on this change: 7 of 8 word checks at 4.0, 4.5 and 5.0 ns, 8 of 8 at 5.5 ns), against 5.0 ns for
+rosmid. Bank 1 sits beyond bank 0, so its self-timed loops cross about 18 fF of wire in both
+directions. Its returns are repeated by kit buffers at its edge, and its loops still end about
+0.7 to 0.8 ns later than bank 0's at ss; at 5.0 ns the second of two back-to-back reads of bank 1
+is lost. At tt the macro bench runs at rosmid's 4.0 ns, because at 3.5 ns every second write to
+bank 1 was lost (bank 0 passed at 3.5 ns). The design failures give the runs and the remedy not
+built yet: bank 1's pulse registers placed beside bank 1.
+
+### Self-test
+
+bist_bench runs the march around the model in Icarus: rf_bist and rf_ctrl32 from their RTL with
+two rf_core_model banks. On a clean array it checks the order, address and data of all
+640 accesses, the port rules, BIST_DONE at cycle 641 with BIST_FAIL low, and the first access from
+the pins after BIST_EN falls. It then injects array faults into the model one at a time and
+prints how many BIST_FAIL caught, by class. That coverage is printed, not gated.
+
+| Fault class | Injected | Caught |
+|---|---|---|
+| stuck-at 0 | 6 | 6 |
+| stuck-at 1 | 6 | 6 |
+| transition, rising | 6 | 6 |
+| transition, falling | 6 | 6 |
+| inversion coupling into the word above | 4 | 4 |
+| inversion coupling into the word below | 4 | 4 |
+| idempotent coupling into the word above | 8 | 8 |
+| idempotent coupling into the word below | 8 | 8 |
+| two addresses that open one word | 6 | 6 |
+| an address that opens no word | 4 | 4 |
+| total | 58 | 58 |
+
+No injected fault was missed, so no miss is listed. Coupling is injected only between
+neighbouring words inside one bank, as the two banks share no bitline.
+
+### March on the transistors
+
+`make march-start` ran the march deck on the whole transistor macro at tt with the synthesised
+rf_bist driving the port multiplexers and comparing RDATA, at 5.0 ns, once outside CI on this
+change. Its 278 ns hold the first 54 cycles: all of up(w0) and the first words of up(r0,w1).
+42 writes and 11 reads reached the banks, BIST_FAIL stayed low, and BIST_DONE stayed low, as the
+march was cut short. It took 35.1 min of single-thread CPU (2106 s). The whole march, 640
+cycles, runs on the model in bist_bench.
+
 ## Using it
 
 The sign-off command `signoff` is a tool that the project needs, installed on the machine. Only its
@@ -123,16 +234,21 @@ pending list.
 
 | Command | What it does |
 |---|---|
-| `make macro` | builds the controller netlist and the stimuli, then runs the whole-macro bench at tt |
+| `make macro` | builds the controller netlist, the stimuli and the drawn column, then runs rosmid's whole-macro bench at tt |
+| `make macro32` | as `make macro`, for rosmid32: its whole-macro bench at tt, once for each bank |
 | `make layout` | draws the column (build/layout/rf_column.gds) with Magic |
 | `make layout-triple` | places three drawn columns side by side for the abutment LVS and the coupling bench |
 | `make rules` | LU.b and wide-metal spacing on the drawn column, failing past either rule |
 | `make layout-caps` | wiring of the extracted column against the schematic wire loads |
 | `make layout-png` | redraws doc/rf_column_layout.png with KLayout's Python module |
 | `make flow` | runs rf_ctrl through the stock OpenROAD flow as the ctrl_flow bench does |
+| `make flow32` | runs rf_ctrl32, rf_bist and rf_outmux through the flow in both constraint modes, as rosmid32's ctrl_flow bench does |
 | `make cycle` | shortest cycle at ss, -20 C: the critical-row bench at four periods, outside CI |
+| `make cycle32` | as `make cycle`, for rosmid32 at 4.0, 4.5, 5.0 and 5.5 ns, outside CI |
+| `make march-start` | the start of the march on the transistor macro at tt, with rf_bist driving the port multiplexers, outside CI |
+| `make step-study` | the convergence study of the maximum step of every long deck of rosmid, outside CI (`make -j4 step-study`) |
 | `make test` | runs the tests of the project's own measurement code and of the model (last line 'N passed, N failed') |
-| `make signoff` | runs `signoff run signoff/rosmid.toml` |
+| `make signoff` | builds what the sign-off reads, then runs `signoff run` on every configuration (rf_column, rosmid, rosmid32) |
 | `bash .ci/run` | what CI runs: build, own checks, tests, pending list, sign-off of both configurations |
 
 The build needs Yosys, ngspice 45, Magic, Netgen, Icarus Verilog, OpenROAD with the
@@ -146,50 +262,45 @@ when it runs without a display, and it is not part of CI.
 |---|---|
 | spice | one SPICE subcircuit a block |
 | layout | the Magic scripts of the cell, the periphery, the column and the abutted columns, and the wiring report |
-| rtl | rf_ctrl in SystemVerilog |
-| model | the timed real-number model, rf_core_model and rosmid_model |
-| flow | the OpenROAD flow configuration and constraints of rf_ctrl |
-| scripts | controller synthesis, its SPICE writer, the stimulus writer, the reduced core writer, the cycle sweep, the datasheet plots |
+| rtl | rf_ctrl, rf_ctrl32, rf_outmux and rf_bist in SystemVerilog |
+| model | the timed real-number model, rf_core_model, rosmid_model and rosmid32_model |
+| flow | the OpenROAD flow configurations and constraints of rf_ctrl and of rosmid32's logic in its two modes |
+| scripts | logic synthesis, its SPICE writer, the stimulus writer, the reduced core and bank writers, the cycle sweep, the step study, the march start, the datasheet plots |
 | tcl | measurement code: bit-cell derivation, butterfly, retention, writability, waveform read-out, GDS reader and rule measures, model bench and logic simulation helpers |
 | benches | ngspice decks and command benches |
 | tests | tests of the measurement code, their cases and the planted faults |
-| signoff | the two configurations, the copies of the locked limits and the pending list |
-| doc | datasheet, design review, design failures, crossing runs |
+| signoff | the three configurations (rf_column, rosmid, rosmid32), the copies of the locked limits and the pending list |
+| doc | datasheet, design review, design failures, crossing runs, step study |
 
 ## Run times
 
-Single-thread CPU of each bench. "Alone" is one run measured by itself on an idle machine with
-`signoff sim -j 1` (the model bench at tt and ss in this change, the rest in the change before,
-whose netlists differ only by the release tap of rf_wdelay). "In CI" is read from the first and
-last file of each run folder of the sign-off run of CI, where signoff ran eight jobs at once on the
-eight cores, so each run shared the machine and took about a fifth longer. The budget is that of
-the architecture.
+Single-thread CPU, from the clean-clone CI run of this change (`env -i` with an empty HOME, eight
+cores), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's
+`times`. The rows of one configuration are split by the wall time of each run folder in that run,
+where eight single-thread runs shared eight cores, so each is close to its CPU.
 
-| Bench | Runs in CI | CPU each, alone | CPU in CI, from the alone figures | CPU in CI, under load | Budget |
-|---|---|---|---|---|---|
-| macro | 1 | 14.7 min | 14.7 min | 18.5 min | 10 |
-| column (load columns) | 10 | 3.5 to 4.0 min | about 38 min | 48.8 min | 25 |
-| alone, DRC, LVS and extraction (rf_column.toml) | 10 and 1 | 9 s | 1.5 min | 0.4 min | 5 and 5 |
-| butterfly and retention | 2 | 9 s and 51 s | 1.0 min | 0.9 min | 1 |
-| snm | 240 | 0.5 s | 2.0 min | 1.4 min | 2 |
-| writability | 2 | 1.1 s | 0.1 min | 0.0 min | part of the cell benches |
-| power and standby | 2 | 7.1 and 6.1 min | 13.2 min | 14.2 min | 9 |
-| reset | 1 | 14.2 min | 14.2 min | 16.6 min | 6 |
-| read_margin | 80 | 10 s | 13.4 min | 13.0 min | 15 |
-| sag | 2 | 6.6 and 6.9 min | 13.5 min | 14.3 min | 8 |
-| coupling | 15 | 29 s | 7.3 min | 9.2 min | 10 |
-| model | 5 | 2.5 to 2.7 min | about 13 min | 14.4 min | 20 |
-| ctrl_bench, ctrl_reset, ctrl_flow | 3 | 1 s, 1 s, 1.2 min | 1.2 min | 0.9 min | 10 |
-| fault read_port_on_qb (sag) | 2 | as sag | 13.5 min | 15.5 min | 28 with the other faults |
-| fault output_driver_long (model) | 5 | as model | about 13 min | 15.3 min | |
-| faults ctrl_write_regs_reset (ctrl_bench) and cell_without_tie (make rules) | 2 | 1 s and 2 s | 0 | 0.0 min | |
-| sum | | | about 160 min | about 183 min | 154 |
+| Configuration or run | Runs | CPU |
+|---|---|---|
+| build, layout, rule script, wiring report, tests | 1 | 0.2 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone, read-port fault) | 11 and 10 | 2.8 min |
+| signoff/rosmid.toml (every row and both faults) | | 118.9 min |
+| signoff/rosmid32.toml | | 128.9 min |
+| of which rosmid32 macro, bank 0 and bank 1 | 2 | 24.5 and 30.7 min |
+| of which rosmid32 column, five corners and ff, -20 C | 6 | 7.6 to 8.2 min each, 47.9 min |
+| of which rosmid32 standby and power | 2 | 18.7 and 6.3 min |
+| of which logic benches and the flow in two modes | 4 | about 2 min |
+| whole CI | | 250.7 min (249.4 min user, 1.3 min system) |
 
-The model runs at ff, fs and sf and the fault runs were not measured alone, and the figure for
-them is that of the tt and ss runs. The whole of `.ci/run` on a clean clone with an empty HOME took
-36 min 13 s of wall time on 8 cores. The shell's `times` reported 177.6 min of user and 1.0 min of
-system CPU for everything it ran (the synthesis, the layout, the flow, the tests and both sign-off
-runs), 178.6 min in all, against the limit of 180 minutes that keeps a 2-core machine inside CI's
-120-minute limit. The under-load column is read from file times and comes out a little above that
-measured total. The margin is thin, so any new bench must come with a saving elsewhere. The
-longest single runs are the macro bench and the reset bench.
+The whole of .ci/run took 55.4 min of wall time. Its CPU, 250.7 min, is over the 180 minutes that
+keep CI inside 120 minutes on a 2-core machine, by 71 min, so CI does not land on a 2-core machine
+today. Rosmid's part fell from the earlier clean-clone runs to 118.9 min through the step study
+(the document "Maximum time step of the long decks"), the macro bench judged on words alone at a
+100 ps step, and the read-port fault moved to column_alone. What is over is rosmid32's:
+- Each macro run holds the whole 32-word macro, about 10,400 devices, for 33 cycles at 4.0 ns, and
+  takes 24 to 31 min against the 10-minute rule for a single run. The locked row asks 32 word
+  checks in each bank's run, so the run cannot be split further by half of its sequence.
+- The standby run writes all 32 words before the clocks stop and takes 18.7 min.
+- Shorter periods at tt and ff were not taken: the corners are locked, the vectors carry one period
+  for every corner, and bank 1's longer loops leave little room at tt (every second write to bank 1
+  was lost at 3.5 ns).
+The measured sum and its breakdown stand here until rosmid32's decks are cut further.
