@@ -215,7 +215,7 @@ prints how many BIST_FAIL caught, by class. That coverage is printed, not gated.
 | total | 58 | 58 |
 
 No injected fault was missed, so no miss is listed. Coupling is injected only between
-neighbouring words inside one bank, as the two banks share no bitline.
+neighbouring words inside one bank, because words 15 and 16 are not neighbours on silicon.
 
 ### March on the transistors
 
@@ -276,14 +276,23 @@ when it runs without a display, and it is not part of CI.
 
 Single-thread CPU, from the clean-clone CI run of this change (`env -i` with an empty HOME, eight
 cores), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's
-`times`. The rows of one configuration are split by the wall time of each run folder in that run,
-where eight single-thread runs shared eight cores, so each is close to its CPU.
+`times`. The rows of one configuration are split by the wall time of each run folder in that run (from
+its first to its last file), where eight single-thread runs shared eight cores, so each is close
+to its CPU; those splits are readings of file times, and only the per-configuration and whole
+figures are measured CPU.
 
 | Configuration or run | Runs | CPU |
 |---|---|---|
 | build, layout, rule script, wiring report, tests | 1 | 0.2 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone, read-port fault) | 11 and 10 | 2.8 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 2.8 min |
 | signoff/rosmid.toml (every row and both faults) | | 118.9 min |
+| of which rosmid column, five corners at both temperatures | 10 | 32.2 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 12.8 min |
+| of which rosmid macro and reset | 1 and 1 | 10.5 and 12.5 min |
+| of which rosmid model, and the output_driver_long fault that reruns it | 5 and 5 | 13.2 min, and about as much again (its five runs ran side by side in 4.8 min of wall time) |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 7.1, 3.1 and 6.1 min |
+| of which rosmid coupling | 15 | 6.4 min |
+| of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min |
 | signoff/rosmid32.toml | | 128.9 min |
 | of which rosmid32 macro, bank 0 and bank 1 | 2 | 24.5 and 30.7 min |
 | of which rosmid32 column, five corners and ff, -20 C | 6 | 7.6 to 8.2 min each, 47.9 min |
@@ -296,7 +305,8 @@ keep CI inside 120 minutes on a 2-core machine, by 71 min, so CI does not land o
 today. Rosmid's part fell from the earlier clean-clone runs to 118.9 min through the step study
 (the document "Maximum time step of the long decks"), the macro bench judged on words alone at a
 100 ps step, and the read-port fault moved to column_alone. What is over is rosmid32's:
-- Each macro run holds the whole 32-word macro, about 10,400 devices, for 33 cycles at 4.0 ns, and
+- Each macro run holds the whole 32-word macro (about 10,400 devices by the review's count from
+  the netlists, not recounted) for 33 cycles at 4.0 ns, and
   takes 24 to 31 min against the 10-minute rule for a single run. The locked row asks 32 word
   checks in each bank's run, so the run cannot be split further by half of its sequence.
 - The standby run writes all 32 words before the clocks stop and takes 18.7 min.
