@@ -2,9 +2,6 @@
 
 module ctrl32_reset;
 
-  localparam realtime PERIOD       = 6.0;
-  localparam realtime HALF         = PERIOD / 2.0;
-  localparam realtime FIRST_CHECK  = 0.001;
   // reset to RDATA of the model is T_OUTPUT and T_OUTMUX (0.44 ns), or T_SELECT (0.70 ns)
   localparam realtime RDATA_SETTLE = 1.0;
   localparam realtime TIME_LIMIT   = 3000.0;
@@ -12,22 +9,24 @@ module ctrl32_reset;
   localparam int      SELF_TEST    = 31;
   localparam int      MARCH_CYCLES = 80;
 
+  typedef logic [4:0] address_t;
+
   // pins, at arbitrary known values while RST_N is held
   logic        WEN = 1'b1;
-  logic [4:0]  WADDR = 5'h1a;
+  address_t    WADDR = 5'h1a;
   logic [15:0] WDATA = 16'h5a3c;
   logic        REN = 1'b1;
-  logic [4:0]  RADDR = 5'h13;
+  address_t    RADDR = 5'h13;
   logic        RST_N = 1'b0;
   logic        BIST_EN = 1'b1;
   real         vdd = 1.2;
-  logic        clock = 1'b0;
   logic [15:0] RDATA;
   logic        BIST_DONE;
   logic        BIST_FAIL;
   real         energy;
 
-  always #(HALF) clock = ~clock;
+  // clock, RDATA checks, cycles and resets
+  `include "ctrl_reset_checks.svh"
 
   rosmid32_model dut (
       .WCLK(clock), .WEN, .WADDR, .WDATA, .RCLK(clock), .REN, .RADDR, .RST_N, .BIST_EN,
@@ -46,9 +45,6 @@ module ctrl32_reset;
 
   logic [CONTROLS-1:0]  controls_seen = '0;
   logic [SELF_TEST-1:0] self_test_seen = '0;
-  logic [15:0]          rdata_seen = '0;
-  logic                 checking = 1'b0;
-  logic                 rdata_checking = 1'b0;
 
   function automatic string control_name(input int bit_index);
     if (bit_index >= 29) return $sformatf("WA[%0d]", bit_index - 29);
@@ -93,71 +89,15 @@ module ctrl32_reset;
       end
   endtask
 
-  task automatic check_rdata();
-    for (int index = 0; index < 16; index++)
-      if ($isunknown(RDATA[index]) && !rdata_seen[index]) begin
-        rdata_seen[index] = 1'b1;
-        $display("UNKNOWN %0.3f ns RDATA[%0d] = %b", $realtime, index, RDATA[index]);
-      end
-  endtask
-
   always @(controls or self_test)
     if (checking)
       check_controls();
 
-  always @(RDATA)
-    if (rdata_checking)
-      check_rdata();
-
-  initial begin
-    #(FIRST_CHECK);
-    checking = 1'b1;
-    check_controls();
-    #(RDATA_SETTLE - FIRST_CHECK);
-    rdata_checking = 1'b1;
-    check_rdata();
-  end
-
-  initial begin
-    #(TIME_LIMIT);
-    $fatal(1, "the reset test did not finish within %0.1f ns", TIME_LIMIT);
-  end
-
-  // one period from a falling edge
-  task automatic cycle(input logic write, input logic [4:0] waddr, input logic [15:0] wdata,
-                       input logic read, input logic [4:0] raddr);
-    WEN   = write;
-    WADDR = waddr;
-    WDATA = wdata;
-    REN   = read;
-    RADDR = raddr;
-    @(negedge clock);
-  endtask
-
-  // RST_N falls offset ns after the next rising edge and rises in the next low phase
-  task automatic reset_at(input realtime offset);
-    fork
-      begin
-        @(posedge clock);
-        #(offset) RST_N = 1'b0;
-        @(negedge clock);
-        @(negedge clock);
-        #(HALF / 2.0) RST_N = 1'b1;
-      end
-    join_none
-  endtask
-
   initial begin
     int unknown;
 
-    // Held from time zero with both ports and the self-test enabled, released in a low
-    // phase. The pins go idle first, because the first edge after the release still
-    // takes them and the array holds no data yet.
-    repeat (4) @(negedge clock);
-    WEN = 1'b0;
-    REN = 1'b0;
-    #(HALF / 2.0) RST_N = 1'b1;
-    @(negedge clock);
+    // held from time zero with both ports and the self-test enabled
+    release_reset();
 
     // the march runs into its first read-write element, then a reset inside one of its
     // writes and one inside one of its reads, after each of which it starts again

@@ -2,27 +2,26 @@
 
 module ctrl_reset;
 
-  localparam realtime PERIOD       = 6.0;
-  localparam realtime HALF         = PERIOD / 2.0;
-  localparam realtime FIRST_CHECK  = 0.001;
   // reset to RDATA of the model is T_OUTPUT (0.4 ns)
   localparam realtime RDATA_SETTLE = 1.0;
   localparam realtime TIME_LIMIT   = 1000.0;
   localparam int      CONTROLS     = 28;
 
+  typedef logic [3:0] address_t;
+
   // pins, at arbitrary known values while RST_N is held
   logic        WEN = 1'b1;
-  logic [3:0]  WADDR = 4'ha;
+  address_t    WADDR = 4'ha;
   logic [15:0] WDATA = 16'h5a3c;
   logic        REN = 1'b1;
-  logic [3:0]  RADDR = 4'h3;
+  address_t    RADDR = 4'h3;
   logic        RST_N = 1'b0;
   real         vdd = 1.2;
-  logic        clock = 1'b0;
   logic [15:0] RDATA;
   real         energy;
 
-  always #(HALF) clock = ~clock;
+  // clock, RDATA checks, cycles and resets
+  `include "ctrl_reset_checks.svh"
 
   rosmid_model dut (
       .WCLK(clock), .WEN, .WADDR, .WDATA, .RCLK(clock), .REN, .RADDR, .RST_N,
@@ -34,9 +33,6 @@ module ctrl_reset;
                                   dut.ctrl.RA, dut.ctrl.RPULSE, dut.ctrl.PRE_N};
 
   logic [CONTROLS-1:0] controls_seen = '0;
-  logic [15:0]         rdata_seen = '0;
-  logic                checking = 1'b0;
-  logic                rdata_checking = 1'b0;
 
   function automatic string control_name(input int bit_index);
     if (bit_index >= 24) return $sformatf("WA[%0d]", bit_index - 24);
@@ -58,69 +54,15 @@ module ctrl_reset;
       end
   endtask
 
-  task automatic check_rdata();
-    for (int index = 0; index < 16; index++)
-      if ($isunknown(RDATA[index]) && !rdata_seen[index]) begin
-        rdata_seen[index] = 1'b1;
-        $display("UNKNOWN %0.3f ns RDATA[%0d] = %b", $realtime, index, RDATA[index]);
-      end
-  endtask
-
   always @(controls)
     if (checking)
       check_controls();
 
-  always @(RDATA)
-    if (rdata_checking)
-      check_rdata();
-
-  initial begin
-    #(FIRST_CHECK);
-    checking = 1'b1;
-    check_controls();
-    #(RDATA_SETTLE - FIRST_CHECK);
-    rdata_checking = 1'b1;
-    check_rdata();
-  end
-
-  initial begin
-    #(TIME_LIMIT);
-    $fatal(1, "the reset test did not finish within %0.1f ns", TIME_LIMIT);
-  end
-
-  // one period from a falling edge
-  task automatic cycle(input logic write, input logic [3:0] waddr, input logic [15:0] wdata,
-                       input logic read, input logic [3:0] raddr);
-    WEN   = write;
-    WADDR = waddr;
-    WDATA = wdata;
-    REN   = read;
-    RADDR = raddr;
-    @(negedge clock);
-  endtask
-
-  // RST_N falls offset ns after the next rising edge and rises in the next low phase
-  task automatic reset_at(input realtime offset);
-    fork
-      begin
-        @(posedge clock);
-        #(offset) RST_N = 1'b0;
-        @(negedge clock);
-        @(negedge clock);
-        #(HALF / 2.0) RST_N = 1'b1;
-      end
-    join_none
-  endtask
-
   initial begin
     int unknown;
 
-    // held from time zero with both ports enabled, released in a low phase
-    repeat (4) @(negedge clock);
-    WEN = 1'b0;
-    REN = 1'b0;
-    #(HALF / 2.0) RST_N = 1'b1;
-    @(negedge clock);
+    // held from time zero with both ports enabled
+    release_reset();
 
     // a few accesses
     cycle(1'b1, 4'h1, 16'h1234, 1'b0, 4'h0);

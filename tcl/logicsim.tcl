@@ -63,10 +63,11 @@ proc logicsim::tail {path {count 10}} {
     return [join [lrange $lines end-[expr {$count - 1}] end] \n]
 }
 
+# Includes are looked for beside the file that includes them, not in the working folder.
 proc logicsim::compile {folder program sources} {
     set output [file join $folder $program.vvp]
     file delete $output
-    run_logged [file join $folder $program.compile.log] iverilog -g2012 -o $output {*}$sources
+    run_logged [file join $folder $program.compile.log] iverilog -g2012 -grelative-include -o $output {*}$sources
     if {![file isfile $output]} {
         error "iverilog wrote no $output"
     }

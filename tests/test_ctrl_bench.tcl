@@ -25,3 +25,15 @@ check_error "missing line" {logicsim::figure [ctrl_bench_test::log ctrl_bench_mi
 check_error "line twice" {logicsim::figure "failures = 0\nfailures = 3\n" failures} "*2 'failures' lines*"
 check_error "negative count" {logicsim::figure "failures = -1\n" failures} "*garbled*"
 check_error "empty log" {logicsim::figure "" unknown_outputs} "*no 'unknown_outputs' line*"
+
+# includes beside the bench
+proc ctrl_bench_test::answer {name} {
+    variable cases
+    set folder [file join $logicsim::root build tests logicsim]
+    file mkdir $folder
+    logicsim::compile $folder $name [list [file join $cases $name.sv]]
+    return [logicsim::figure [logicsim::simulate $folder $name] answer]
+}
+
+check "include beside the source" {[ctrl_bench_test::answer include_beside] == 37}
+check_error "missing include" {ctrl_bench_test::answer include_missing} "*iverilog exited with status*"

@@ -1,0 +1,7 @@
+module include_missing;
+
+  `include "include_nowhere.svh"
+
+  initial $finish;
+
+endmodule

@@ -1,0 +1,1 @@
+  localparam int ANSWER = 37;
