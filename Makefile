@@ -16,7 +16,7 @@ BENCHES := macro column power standby reset sag model macro32 column32 power32 s
 
 all: ctrl reduced stimulus
 
-LOGIC := rf_ctrl rf_ctrl32 rf_outmux rf_bist
+LOGIC := rf_ctrl rf_ctrl32 rf_pulse rf_outmux rf_bist
 .SECONDARY: $(LOGIC:%=$(CTRL)/%.json)
 
 ctrl: $(LOGIC:%=$(CTRL)/%.sp)

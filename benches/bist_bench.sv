@@ -122,11 +122,11 @@ module bist_bench;
     if (wclk_edge != rclk_edge)
       fail($sformatf("WCLK edge at %0.3f ns and RCLK edge at %0.3f ns", wclk_edge, rclk_edge));
     if (recording && edge_index < RECORDED) begin
-      write_count[edge_index] = dut.ctrl.WPULSE0 + dut.ctrl.WPULSE1;
-      write_word[edge_index]  = {dut.ctrl.WPULSE1, dut.ctrl.WA};
+      write_count[edge_index] = dut.pulse0.WPULSE + dut.pulse1.WPULSE;
+      write_word[edge_index]  = {dut.pulse1.WPULSE, dut.ctrl.WA};
       write_data[edge_index]  = dut.ctrl.WD;
-      read_count[edge_index]  = dut.ctrl.RPULSE0 + dut.ctrl.RPULSE1;
-      read_word[edge_index]   = {dut.ctrl.RPULSE1, dut.ctrl.RA};
+      read_count[edge_index]  = dut.pulse0.RPULSE + dut.pulse1.RPULSE;
+      read_word[edge_index]   = {dut.pulse1.RPULSE, dut.ctrl.RA};
       enable_seen[edge_index] = enable;
       bist_write[edge_index]  = dut.bist.BIST_WEN;
       bist_read[edge_index]   = dut.bist.BIST_REN;

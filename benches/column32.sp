@@ -6,6 +6,7 @@
 .include $ROOT/build/spice/rosmid32_reduced.sp
 .include $ROOT/spice/rf_bist_idle.sp
 .include $ROOT/build/ctrl/rf_ctrl32.sp
+.include $ROOT/build/ctrl/rf_pulse.sp
 .include $ROOT/build/ctrl/rf_outmux.sp
 .include $ROOT/build/stim/column32.sp
 
@@ -54,8 +55,8 @@ xcload15 rdata15 0 cparasitic c=20f
 .control
 set wr_vecnames
 set wr_singlescale
-save rclk xdut.sel rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+save rclk wclk xdut.sel xdut.xbanks.wdone0 xdut.xbanks.wdone1 xdut.rdone0 xdut.xbanks.rdone1 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 tran 20p 64n 0 25p
-wrdata waves.txt rclk xdut.sel rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+wrdata waves.txt rclk wclk xdut.sel xdut.xbanks.wdone0 xdut.xbanks.wdone1 xdut.rdone0 xdut.xbanks.rdone1 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 .endc
 .end

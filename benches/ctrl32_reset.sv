@@ -5,7 +5,7 @@ module ctrl32_reset;
   // reset to RDATA of the model is T_OUTPUT and T_OUTMUX (0.44 ns), or T_SELECT (0.70 ns)
   localparam realtime RDATA_SETTLE = 1.0;
   localparam realtime TIME_LIMIT   = 3000.0;
-  localparam int      CONTROLS     = 33;
+  localparam int      CONTROLS     = 37;
   localparam int      SELF_TEST    = 31;
   localparam int      MARCH_CYCLES = 80;
 
@@ -33,10 +33,13 @@ module ctrl32_reset;
       .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
   );
 
-  // controller outputs, MSB first: WA WD WPULSE0 WE0 WPULSE1 WE1 RA RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL
-  wire [CONTROLS-1:0] controls = {dut.ctrl.WA, dut.ctrl.WD, dut.ctrl.WPULSE0, dut.ctrl.WE0,
-                                  dut.ctrl.WPULSE1, dut.ctrl.WE1, dut.ctrl.RA, dut.ctrl.RPULSE0,
-                                  dut.ctrl.PRE_N0, dut.ctrl.RPULSE1, dut.ctrl.PRE_N1, dut.ctrl.SEL};
+  // controller and pulse register outputs, MSB first: WA WD WSEL0 WSEL1 WPULSE0 WE0 WPULSE1 WE1
+  // RA RSEL0 RSEL1 RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL
+  wire [CONTROLS-1:0] controls = {dut.ctrl.WA, dut.ctrl.WD, dut.ctrl.WSEL0, dut.ctrl.WSEL1,
+                                  dut.pulse0.WPULSE, dut.pulse0.WE, dut.pulse1.WPULSE, dut.pulse1.WE,
+                                  dut.ctrl.RA, dut.ctrl.RSEL0, dut.ctrl.RSEL1,
+                                  dut.pulse0.RPULSE, dut.pulse0.PRE_N, dut.pulse1.RPULSE,
+                                  dut.pulse1.PRE_N, dut.ctrl.SEL};
 
   // self-test outputs, MSB first: MODE WEN WADDR WDATA REN RADDR DONE FAIL
   wire [SELF_TEST-1:0] self_test = {dut.bist.BIST_MODE, dut.bist.BIST_WEN, dut.bist.BIST_WADDR,
@@ -47,14 +50,18 @@ module ctrl32_reset;
   logic [SELF_TEST-1:0] self_test_seen = '0;
 
   function automatic string control_name(input int bit_index);
-    if (bit_index >= 29) return $sformatf("WA[%0d]", bit_index - 29);
-    if (bit_index >= 13) return $sformatf("WD[%0d]", bit_index - 13);
-    if (bit_index >= 5 && bit_index <= 8) return $sformatf("RA[%0d]", bit_index - 5);
+    if (bit_index >= 33) return $sformatf("WA[%0d]", bit_index - 33);
+    if (bit_index >= 17) return $sformatf("WD[%0d]", bit_index - 17);
+    if (bit_index >= 7 && bit_index <= 10) return $sformatf("RA[%0d]", bit_index - 7);
     case (bit_index)
-      12:      return "WPULSE0";
-      11:      return "WE0";
-      10:      return "WPULSE1";
-      9:       return "WE1";
+      16:      return "WSEL0";
+      15:      return "WSEL1";
+      14:      return "WPULSE0";
+      13:      return "WE0";
+      12:      return "WPULSE1";
+      11:      return "WE1";
+      6:       return "RSEL0";
+      5:       return "RSEL1";
       4:       return "RPULSE0";
       3:       return "PRE_N0";
       2:       return "RPULSE1";

@@ -10,7 +10,7 @@ foreach path {benches/ctrl32_reset.sv model/rosmid32_model.sv model/rf_core_mode
 # from the current RTL.
 set rtl {}
 set netlists {}
-foreach block {rf_ctrl32 rf_outmux rf_bist} {
+foreach block {rf_ctrl32 rf_pulse rf_outmux rf_bist} {
     set source [logicsim::source_path rtl/$block.sv]
     set netlist [file join $logicsim::root build ctrl $block.v]
     if {![file isfile $netlist]} {

@@ -6,6 +6,7 @@
 .include $ROOT/spice/rosmid32.sp
 .include $ROOT/spice/rf_bist_idle.sp
 .include $ROOT/build/ctrl/rf_ctrl32.sp
+.include $ROOT/build/ctrl/rf_pulse.sp
 .include $ROOT/build/ctrl/rf_outmux.sp
 .include $ROOT/build/stim/macro32.sp
 

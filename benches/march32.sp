@@ -6,6 +6,7 @@
 .include $ROOT/spice/rosmid32.sp
 .include $ROOT/build/ctrl/rf_bist.sp
 .include $ROOT/build/ctrl/rf_ctrl32.sp
+.include $ROOT/build/ctrl/rf_pulse.sp
 .include $ROOT/build/ctrl/rf_outmux.sp
 .include $ROOT/build/stim/march32.sp
 
@@ -54,9 +55,9 @@ xcload15 rdata15 0 cparasitic c=20f
 .control
 set wr_vecnames
 set wr_singlescale
-save wclk bist_fail bist_done xdut.wpulse0 xdut.wpulse1 xdut.rpulse0 xdut.rpulse1
+save wclk bist_fail bist_done xdut.xbanks.wpulse0 xdut.xbanks.wpulse1 xdut.xbanks.rpulse0 xdut.xbanks.rpulse1
 * BIST_EN rises for the edge at 11 ns, so 54 cycles hold the first 48 of the march and its last compare
 tran 20p 278n 0 100p
-wrdata waves.txt wclk bist_fail bist_done xdut.wpulse0 xdut.wpulse1 xdut.rpulse0 xdut.rpulse1
+wrdata waves.txt wclk bist_fail bist_done xdut.xbanks.wpulse0 xdut.xbanks.wpulse1 xdut.xbanks.rpulse0 xdut.xbanks.rpulse1
 .endc
 .end

@@ -5,6 +5,7 @@
 .include $ROOT/spice/rf_banks.sp
 .include $ROOT/spice/rf_bist_idle.sp
 .include $ROOT/build/ctrl/rf_ctrl32.sp
+.include $ROOT/build/ctrl/rf_pulse.sp
 .include $ROOT/build/ctrl/rf_outmux.sp
 .include $ROOT/build/stim/power32.sp
 
@@ -15,8 +16,8 @@ vdrv vdrv 0 {vdd}
 
 * rosmid32 as its own netlist wires it, split between the two supplies
 xbist wclk rst_n bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_mode bist_wen bist_waddr4 bist_waddr3 bist_waddr2 bist_waddr1 bist_waddr0 bist_wdata15 bist_wdata14 bist_wdata13 bist_wdata12 bist_wdata11 bist_wdata10 bist_wdata9 bist_wdata8 bist_wdata7 bist_wdata6 bist_wdata5 bist_wdata4 bist_wdata3 bist_wdata2 bist_wdata1 bist_wdata0 bist_ren bist_raddr4 bist_raddr3 bist_raddr2 bist_raddr1 bist_raddr0 bist_done bist_fail vctrl 0 rf_bist
-xctrl wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n bist_mode bist_wen bist_waddr4 bist_waddr3 bist_waddr2 bist_waddr1 bist_waddr0 bist_wdata15 bist_wdata14 bist_wdata13 bist_wdata12 bist_wdata11 bist_wdata10 bist_wdata9 bist_wdata8 bist_wdata7 bist_wdata6 bist_wdata5 bist_wdata4 bist_wdata3 bist_wdata2 bist_wdata1 bist_wdata0 bist_ren bist_raddr4 bist_raddr3 bist_raddr2 bist_raddr1 bist_raddr0 wdone0 release0 rdone0 rwld0 wdone1 release1 rdone1 rwld1 wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse0 we0 wpulse1 we1 ra3 ra2 ra1 ra0 rpulse0 pre_n0 rpulse1 pre_n1 sel vctrl 0 rf_ctrl32
-xbanks wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse0 we0 wpulse1 we1 ra3 ra2 ra1 ra0 rpulse0 pre_n0 rpulse1 pre_n1 sel rst_n wdone0 release0 rdone0 rwld0 wdone1 release1 rdone1 rwld1 rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vcore 0 rf_banks
+xctrl wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n bist_mode bist_wen bist_waddr4 bist_waddr3 bist_waddr2 bist_waddr1 bist_waddr0 bist_wdata15 bist_wdata14 bist_wdata13 bist_wdata12 bist_wdata11 bist_wdata10 bist_wdata9 bist_wdata8 bist_wdata7 bist_wdata6 bist_wdata5 bist_wdata4 bist_wdata3 bist_wdata2 bist_wdata1 bist_wdata0 bist_ren bist_raddr4 bist_raddr3 bist_raddr2 bist_raddr1 bist_raddr0 we0 we1 rdone0 rdone1 wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wsel0 wsel1 ra3 ra2 ra1 ra0 rsel0 rsel1 sel vctrl 0 rf_ctrl32
+xbanks wclk wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wsel0 wsel1 rclk ra3 ra2 ra1 ra0 rsel0 rsel1 sel rst_n we0 we1 rdone0 rdone1 rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vcore vctrl 0 rf_banks
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1

@@ -46,7 +46,8 @@ module rosmid32_model #(
   // controller outputs, and the same after the delay of their kit cells
   logic [3:0]  wa, ra;
   logic [15:0] wd;
-  logic        wpulse0, we0, wpulse1, we1, rpulse0, pre_n0, rpulse1, pre_n1, sel;
+  logic        wsel0, wsel1, rsel0, rsel1, sel;
+  logic        wpulse0, we0, wpulse1, we1, rpulse0, pre_n0, rpulse1, pre_n1;
   logic [3:0]  wa_late, ra_late;
   logic [15:0] wd_late;
   logic        wpulse0_late, we0_late, wpulse1_late, we1_late;
@@ -69,11 +70,22 @@ module rosmid32_model #(
       .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N,
       .BIST_MODE(bist_mode), .BIST_WEN(bist_wen), .BIST_WADDR(bist_waddr),
       .BIST_WDATA(bist_wdata), .BIST_REN(bist_ren), .BIST_RADDR(bist_raddr),
-      .WDONE0(wdone0), .RELEASE0(release0), .RDONE0(rdone0), .RWLD0(rwld0),
-      .WDONE1(wdone1), .RELEASE1(release1), .RDONE1(rdone1), .RWLD1(rwld1),
-      .WA(wa), .WD(wd), .WPULSE0(wpulse0), .WE0(we0), .WPULSE1(wpulse1), .WE1(we1),
-      .RA(ra), .RPULSE0(rpulse0), .PRE_N0(pre_n0), .RPULSE1(rpulse1), .PRE_N1(pre_n1),
-      .SEL(sel)
+      .WE0(we0), .WE1(we1), .RDONE0(rdone0), .RDONE1(rdone1),
+      .WA(wa), .WD(wd), .WSEL0(wsel0), .WSEL1(wsel1),
+      .RA(ra), .RSEL0(rsel0), .RSEL1(rsel1), .SEL(sel)
+  );
+
+  // each bank's pulse registers and enables, beside the bank
+  rf_pulse pulse0 (
+      .WCLK, .WSEL(wsel0), .RCLK, .RSEL(rsel0), .RST_N,
+      .WDONE(wdone0), .RELEASE(release0), .RDONE(rdone0), .RWLD(rwld0),
+      .WPULSE(wpulse0), .WE(we0), .RPULSE(rpulse0), .PRE_N(pre_n0)
+  );
+
+  rf_pulse pulse1 (
+      .WCLK, .WSEL(wsel1), .RCLK, .RSEL(rsel1), .RST_N,
+      .WDONE(wdone1), .RELEASE(release1), .RDONE(rdone1), .RWLD(rwld1),
+      .WPULSE(wpulse1), .WE(we1), .RPULSE(rpulse1), .PRE_N(pre_n1)
   );
 
   // the RTL switches in zero time, so its kit cells' delay is placed on its outputs

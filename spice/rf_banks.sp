@@ -1,8 +1,15 @@
-* rf_banks: the two rf_core banks, the output multiplexer and the wires that rosmid32 adds
-.subckt rf_banks WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL RST_N WDONE0 RELEASE0 RDONE0 RWLD0 WDONE1 RELEASE1 RDONE1 RWLD1 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS
+* rf_banks: the two rf_core banks with their pulse registers, the output multiplexer and the wires that rosmid32 adds
+.subckt rf_banks WCLK WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WSEL0 WSEL1 RCLK RA3 RA2 RA1 RA0 RSEL0 RSEL1 SEL RST_N WE0 WE1_C RDONE0 RDONE1_C RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VDDL VSS
 * banks
 XBANK0 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RST_N WDONE0 RELEASE0 RDONE0 RWLD0 DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 VDD VSS rf_core
-XBANK1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE1 PRE_N1 RST_N WDONE1_B RELEASE1_B RDONE1_B RWLD1_B DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 VDD VSS rf_core
+XBANK1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE1 PRE_N1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 VDD VSS rf_core
+
+* Each bank's pulse registers and enables sit beside the bank, so every self-timed loop is
+* rf_ctrl's with rosmid's short wires. Bank 0's face the logic strip. They and the clock
+* repeaters are logic, on VDDL, so that the supply current leaves them out as it leaves
+* out the controller.
+XPULSE0 WCLK WSEL0 RCLK RSEL0 RST_N WDONE0 RELEASE0 RDONE0 RWLD0 WPULSE0 WE0 RPULSE0 PRE_N0 VDDL VSS rf_pulse
+XPULSE1 WCLK1 WSEL1 RCLK1 RSEL1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 WPULSE1 WE1 RPULSE1 PRE_N1 VDDL VSS rf_pulse
 
 * output multiplexer, on the core supply so that the supply current counts it
 XMUX SELB DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS rf_outmux
@@ -38,23 +45,23 @@ XWRA1 RA1 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRA0 RA0 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRST_N RST_N VSS cparasitic c=18f $ on over bank 0 to bank 1
 
-* Bank 1 returns, repeated at bank 1's edge. Without them the last stage of rf_wdelay, a
-* long-channel inverter sized for delay, drove the 18 fF wire itself: at ss, -20 C WDONE1 then
-* fell 5.74 ns after WCLK (4.12 ns in bank 0), and the second of two back-to-back writes was lost.
-XRWDONE1 WDONE1 WDONE1_B VDD VSS sg13g2_buf_2 $ smallest kit buffer; 0.16 to 0.19 ns with the wire at ss, -20 C against about a nanosecond from the delay line's last stage
-XRRELEASE1 RELEASE1 RELEASE1_B VDD VSS sg13g2_buf_2 $ as WDONE1
-XRRDONE1 RDONE1 RDONE1_B VDD VSS sg13g2_buf_2 $ as WDONE1
-XRRWLD1 RWLD1 RWLD1_B VDD VSS sg13g2_buf_2 $ as WDONE1
+* Clocks to bank 1's pulse registers, repeated at the logic strip to drive the wire.
+XRWCLK1 WCLK1 WCLK VDDL VSS sg13g2_buf_2 $ as the returns; the register's clock pin and 18 fF in about 0.15 ns at ss
+XRRCLK1 RCLK1 RCLK VDDL VSS sg13g2_buf_2 $ as WCLK1
+XWWCLK1 WCLK1 VSS cparasitic c=18f $ over bank 0
+XWRCLK1 RCLK1 VSS cparasitic c=18f $ over bank 0
 
-* bank 1 pulses, enables and returns
-XWWPULSE1 WPULSE1 VSS cparasitic c=18f $ over bank 0
-XWWE1 WE1 VSS cparasitic c=18f $ over bank 0
-XWRPULSE1 RPULSE1 VSS cparasitic c=18f $ over bank 0
-XWPRE_N1 PRE_N1 VSS cparasitic c=18f $ over bank 0
-XWWDONE1 WDONE1 VSS cparasitic c=18f $ over bank 0
-XWRELEASE1 RELEASE1 VSS cparasitic c=18f $ over bank 0
-XWRDONE1 RDONE1 VSS cparasitic c=18f $ over bank 0
-XWRWLD1 RWLD1 VSS cparasitic c=18f $ over bank 0
+* bank 1 select, decoded by the controller
+XWWSEL1 WSEL1 VSS cparasitic c=18f $ over bank 0
+XWRSEL1 RSEL1 VSS cparasitic c=18f $ over bank 0
+
+* Bank 1 returns that the controller needs, outside every loop: RDONE1 clocks the output
+* select and WE1 holds WA and WD. Repeated at bank 1's edge so that the wire does not slow
+* the bank's own nodes.
+XRRDONE1 RDONE1_C RDONE1 VDD VSS sg13g2_buf_2 $ the output select's clock, on the access path of reads that change bank
+XRWE1 WE1_C WE1 VDD VSS sg13g2_buf_1 $ holds WA and WD only, so the smallest buffer
+XWRDONE1 RDONE1_C VSS cparasitic c=18f $ over bank 0
+XWWE1 WE1_C VSS cparasitic c=18f $ over bank 0
 
 * bank outputs to the multiplexer
 * The longer wire of bank 1 costs about 0.10 ns behind the output driver of rf_sense at ss.

@@ -4,6 +4,6 @@
 * which left the controller unpowered.
 .subckt rosmid32 WCLK WEN WADDR4 WADDR3 WADDR2 WADDR1 WADDR0 WDATA15 WDATA14 WDATA13 WDATA12 WDATA11 WDATA10 WDATA9 WDATA8 WDATA7 WDATA6 WDATA5 WDATA4 WDATA3 WDATA2 WDATA1 WDATA0 RCLK REN RADDR4 RADDR3 RADDR2 RADDR1 RADDR0 RST_N BIST_EN RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 BIST_DONE BIST_FAIL VDDM VSS
 XBIST WCLK RST_N BIST_EN RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 BIST_MODE BIST_WEN BIST_WADDR4 BIST_WADDR3 BIST_WADDR2 BIST_WADDR1 BIST_WADDR0 BIST_WDATA15 BIST_WDATA14 BIST_WDATA13 BIST_WDATA12 BIST_WDATA11 BIST_WDATA10 BIST_WDATA9 BIST_WDATA8 BIST_WDATA7 BIST_WDATA6 BIST_WDATA5 BIST_WDATA4 BIST_WDATA3 BIST_WDATA2 BIST_WDATA1 BIST_WDATA0 BIST_REN BIST_RADDR4 BIST_RADDR3 BIST_RADDR2 BIST_RADDR1 BIST_RADDR0 BIST_DONE BIST_FAIL VDDM VSS rf_bist
-XCTRL WCLK WEN WADDR4 WADDR3 WADDR2 WADDR1 WADDR0 WDATA15 WDATA14 WDATA13 WDATA12 WDATA11 WDATA10 WDATA9 WDATA8 WDATA7 WDATA6 WDATA5 WDATA4 WDATA3 WDATA2 WDATA1 WDATA0 RCLK REN RADDR4 RADDR3 RADDR2 RADDR1 RADDR0 RST_N BIST_MODE BIST_WEN BIST_WADDR4 BIST_WADDR3 BIST_WADDR2 BIST_WADDR1 BIST_WADDR0 BIST_WDATA15 BIST_WDATA14 BIST_WDATA13 BIST_WDATA12 BIST_WDATA11 BIST_WDATA10 BIST_WDATA9 BIST_WDATA8 BIST_WDATA7 BIST_WDATA6 BIST_WDATA5 BIST_WDATA4 BIST_WDATA3 BIST_WDATA2 BIST_WDATA1 BIST_WDATA0 BIST_REN BIST_RADDR4 BIST_RADDR3 BIST_RADDR2 BIST_RADDR1 BIST_RADDR0 WDONE0 RELEASE0 RDONE0 RWLD0 WDONE1 RELEASE1 RDONE1 RWLD1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL VDDM VSS rf_ctrl32
-XBANKS WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE0 WE0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE0 PRE_N0 RPULSE1 PRE_N1 SEL RST_N WDONE0 RELEASE0 RDONE0 RWLD0 WDONE1 RELEASE1 RDONE1 RWLD1 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDDM VSS rf_banks
+XCTRL WCLK WEN WADDR4 WADDR3 WADDR2 WADDR1 WADDR0 WDATA15 WDATA14 WDATA13 WDATA12 WDATA11 WDATA10 WDATA9 WDATA8 WDATA7 WDATA6 WDATA5 WDATA4 WDATA3 WDATA2 WDATA1 WDATA0 RCLK REN RADDR4 RADDR3 RADDR2 RADDR1 RADDR0 RST_N BIST_MODE BIST_WEN BIST_WADDR4 BIST_WADDR3 BIST_WADDR2 BIST_WADDR1 BIST_WADDR0 BIST_WDATA15 BIST_WDATA14 BIST_WDATA13 BIST_WDATA12 BIST_WDATA11 BIST_WDATA10 BIST_WDATA9 BIST_WDATA8 BIST_WDATA7 BIST_WDATA6 BIST_WDATA5 BIST_WDATA4 BIST_WDATA3 BIST_WDATA2 BIST_WDATA1 BIST_WDATA0 BIST_REN BIST_RADDR4 BIST_RADDR3 BIST_RADDR2 BIST_RADDR1 BIST_RADDR0 WE0 WE1 RDONE0 RDONE1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WSEL0 WSEL1 RA3 RA2 RA1 RA0 RSEL0 RSEL1 SEL VDDM VSS rf_ctrl32
+XBANKS WCLK WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WSEL0 WSEL1 RCLK RA3 RA2 RA1 RA0 RSEL0 RSEL1 SEL RST_N WE0 WE1 RDONE0 RDONE1 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDDM VDDM VSS rf_banks
 .ends rosmid32

@@ -17,14 +17,15 @@ proc readout::wave {waves name} {
     error "no waveform named $name"
 }
 
-# RCLK at the macro pin crossing half supply, for cycle index (one extra edge ends the run).
-proc readout::clock_edge {vectors waves vdd index} {
+# RCLK (or another clock) at the macro pin crossing half supply, for cycle index (one extra
+# edge ends the run).
+proc readout::clock_edge {vectors waves vdd index {clock rclk}} {
     set period [expr {[dict get $vectors period] * 1e-9}]
     set nominal [readout::edge $vectors $index]
-    set hits [wave::crossings [readout::wave $waves rclk] [expr {$vdd / 2.0}] rise \
+    set hits [wave::crossings [readout::wave $waves $clock] [expr {$vdd / 2.0}] rise \
         [expr {$nominal - $period / 2.0}] [expr {$nominal + $period / 2.0}]]
     if {[llength $hits] != 1} {
-        error "rclk has [llength $hits] rising edges near [format %.4g [expr {$nominal * 1e9}]] ns"
+        error "$clock has [llength $hits] rising edges near [format %.4g [expr {$nominal * 1e9}]] ns"
     }
     return [lindex $hits 0]
 }
@@ -188,6 +189,58 @@ proc readout::release_margin_ns {vectors waves vdd} {
     }
     if {$worst eq ""} {
         error "no write had its wordline saved"
+    }
+    return $worst
+}
+
+# Latest end of each bank's self-timed loops, from the clock edge at the macro pin to the return
+# (wdone0, wdone1, rdone0, rdone1) falling through half supply, in ns, as a dict keyed by port
+# and bank. A return that has not fallen two periods after its edge ends nothing, so it fails.
+proc readout::loop_ends {vectors waves vdd} {
+    set period [expr {[dict get $vectors period] * 1e-9}]
+    set level [expr {$vdd / 2.0}]
+    set ends [dict create]
+    set index 0
+    foreach cycle [dict get $vectors cycles] {
+        foreach {port enable address clock return} {write wen waddr wclk wdone read ren raddr rclk rdone} {
+            if {![dict get $cycle $enable]} {
+                continue
+            }
+            set bank [expr {[dict get $cycle $address] >> 4}]
+            set start [readout::clock_edge $vectors $waves $vdd $index $clock]
+            set wave [readout::wave $waves $return$bank]
+            set rise [lindex [wave::crossings $wave $level rise $start [expr {$start + $period}]] 0]
+            if {$rise eq ""} {
+                error "$return$bank did not rise in the $port of cycle $index"
+            }
+            set fall [lindex [wave::crossings $wave $level fall $rise [expr {$start + 2.0 * $period}]] 0]
+            if {$fall eq ""} {
+                error "$return$bank did not fall within two periods of the $port of cycle $index"
+            }
+            set end [expr {($fall - $start) * 1e9}]
+            if {![dict exists $ends $port $bank] || $end > [dict get $ends $port $bank]} {
+                dict set ends $port $bank $end
+            }
+        }
+        incr index
+    }
+    return $ends
+}
+
+# Largest difference between the two banks' latest loop ends, over the write and read ports, in ns.
+proc readout::loop_skew_ns {vectors waves vdd} {
+    set ends [readout::loop_ends $vectors $waves $vdd]
+    set worst ""
+    foreach port {write read} {
+        foreach bank {0 1} {
+            if {![dict exists $ends $port $bank]} {
+                error "no $port of bank $bank, so its loop was not timed"
+            }
+        }
+        set skew [expr {abs([dict get $ends $port 1] - [dict get $ends $port 0])}]
+        if {$worst eq "" || $skew > $worst} {
+            set worst $skew
+        }
     }
     return $worst
 }

@@ -190,3 +190,60 @@ check "march flags" {[string match "*bist_fail = 1*" $output] && [string match "
 file delete [file join $marchFolder waves.txt]
 lassign [readout32_test::march $marchFolder] status output
 check "march post script fails without its waveforms" {$status != 0}
+
+# loop ends of both banks: writes and reads alternate banks, RCLK and WCLK 0.1 ns late at the pin
+set loopVectors [vectors::read [readout32_test::write loops.vec {words 32
+period 10
+start 10
+cycle 1 0 aaaa 1 16 5555
+cycle 1 16 5555 1 0 aaaa
+cycle 1 1 5555 1 17 aaaa
+cycle 1 17 aaaa 1 1 5555
+}]]
+proc readout32_test::loops {name returns} {
+    variable vdd
+    set clock [list 0]
+    foreach edge {10 20 30 40 50} {
+        lappend clock [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
+    }
+    set signals [dict create rclk $clock wclk $clock]
+    dict for {return ends} $returns {
+        set steps [list 0]
+        foreach {edge end} $ends {
+            lappend steps [expr {$edge + 1.0}] $vdd [expr {$edge + 0.1 + $end}] 0
+        }
+        dict set signals xdut.xbanks.$return $steps
+    }
+    return [readout32_test::waves $name $signals]
+}
+
+# bank 1 writes later by 0.5 ns, bank 1 reads later by 0.1 ns, each latest end after an earlier one
+set waves [readout32_test::loops loops1.txt [dict create \
+    wdone0 {10 4.0 30 3.6} wdone1 {20 3.5 40 4.5} rdone0 {20 3.8 40 3.6} rdone1 {10 3.7 30 3.9}]]
+set ends [readout::loop_ends $loopVectors $waves 1.2]
+check "latest write end of bank 0" {abs([dict get $ends write 0] - 4.0) < 0.01}
+check "latest write end of bank 1" {abs([dict get $ends write 1] - 4.5) < 0.01}
+check "latest read end of bank 1" {abs([dict get $ends read 1] - 3.9) < 0.01}
+check "write skew sets the figure" {abs([readout::loop_skew_ns $loopVectors $waves 1.2] - 0.5) < 0.01}
+
+# bank 0 later on both ports, the read by 0.7 ns
+set waves [readout32_test::loops loops2.txt [dict create \
+    wdone0 {10 4.6 30 3.6} wdone1 {20 3.5 40 4.4} rdone0 {20 4.6 40 3.6} rdone1 {10 3.7 30 3.9}]]
+check "read skew sets the figure, bank 0 later" {abs([readout::loop_skew_ns $loopVectors $waves 1.2] - 0.7) < 0.01}
+
+# a return that never falls, a missing return, a bank without reads
+set waves [readout32_test::loops stuck.txt [dict create \
+    wdone0 {10 4.0 30 3.6} wdone1 {20 3.5 40 4.5} rdone0 {20 3.8} rdone1 {10 3.7 30 3.9}]]
+check_error "a return that stays high fails" {readout::loop_ends $loopVectors $waves 1.2} "*rdone0*"
+set waves [readout32_test::loops noreturn.txt [dict create \
+    wdone0 {10 4.0 30 3.6} wdone1 {20 3.5 40 4.5} rdone0 {20 3.8 40 3.6}]]
+check_error "a missing return fails" {readout::loop_skew_ns $loopVectors $waves 1.2} "*rdone1*"
+set oneBank [vectors::read [readout32_test::write onebank.vec {words 32
+period 10
+start 10
+cycle 1 0 aaaa 1 16 5555
+cycle 1 16 5555 0 - -
+}]]
+set waves [readout32_test::loops onebank.txt [dict create \
+    wdone0 {10 4.0} wdone1 {20 3.5} rdone1 {10 3.7}]]
+check_error "a bank without a read fails" {readout::loop_skew_ns $oneBank $waves 1.2} "*read of bank 0*"

@@ -6,7 +6,8 @@ LOGIC_ROOT := $(abspath $(LOGIC_DIR)/../..)
 CTRL_DIR := $(LOGIC_ROOT)/flow/rf_ctrl
 
 export VERILOG_FILES = $(LOGIC_DIR)/rosmid32_logic.sv \
-  $(LOGIC_ROOT)/rtl/rf_ctrl32.sv $(LOGIC_ROOT)/rtl/rf_outmux.sv $(LOGIC_ROOT)/rtl/rf_bist.sv
+  $(LOGIC_ROOT)/rtl/rf_ctrl32.sv $(LOGIC_ROOT)/rtl/rf_pulse.sv $(LOGIC_ROOT)/rtl/rf_outmux.sv \
+  $(LOGIC_ROOT)/rtl/rf_bist.sv
 
 # The flow repairs the self-test mode, whose single clock times every path that the
 # mission mode times and the crossings as well. The bench times both modes.

@@ -38,6 +38,7 @@ module rosmid32_logic (
   logic [4:0]  bist_waddr, bist_raddr;
   logic [15:0] bist_wdata;
   logic        sel;
+  logic        wsel0, wsel1, rsel0, rsel1;
 
   rf_bist bist (
       .WCLK, .RST_N, .BIST_EN, .RDATA,
@@ -50,9 +51,23 @@ module rosmid32_logic (
       .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N,
       .BIST_MODE(bist_mode), .BIST_WEN(bist_wen), .BIST_WADDR(bist_waddr),
       .BIST_WDATA(bist_wdata), .BIST_REN(bist_ren), .BIST_RADDR(bist_raddr),
-      .WDONE0, .RELEASE0, .RDONE0, .RWLD0, .WDONE1, .RELEASE1, .RDONE1, .RWLD1,
-      .WA, .WD, .WPULSE0, .WE0, .WPULSE1, .WE1,
-      .RA, .RPULSE0, .PRE_N0, .RPULSE1, .PRE_N1, .SEL(sel)
+      .WE0, .WE1, .RDONE0, .RDONE1,
+      .WA, .WD, .WSEL0(wsel0), .WSEL1(wsel1),
+      .RA, .RSEL0(rsel0), .RSEL1(rsel1), .SEL(sel)
+  );
+
+  // In the macro the pulse registers of bank 1 sit beside bank 1. Here both are placed
+  // with the controller, so their loops are timed as rf_ctrl's are.
+  rf_pulse pulse0 (
+      .WCLK, .WSEL(wsel0), .RCLK, .RSEL(rsel0), .RST_N,
+      .WDONE(WDONE0), .RELEASE(RELEASE0), .RDONE(RDONE0), .RWLD(RWLD0),
+      .WPULSE(WPULSE0), .WE(WE0), .RPULSE(RPULSE0), .PRE_N(PRE_N0)
+  );
+
+  rf_pulse pulse1 (
+      .WCLK, .WSEL(wsel1), .RCLK, .RSEL(rsel1), .RST_N,
+      .WDONE(WDONE1), .RELEASE(RELEASE1), .RDONE(RDONE1), .RWLD(RWLD1),
+      .WPULSE(WPULSE1), .WE(WE1), .RPULSE(RPULSE1), .PRE_N(PRE_N1)
   );
 
   rf_outmux outmux (.SEL(sel), .DOUT0, .DOUT1, .RDATA);
