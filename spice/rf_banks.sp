@@ -5,11 +5,10 @@ XBANK0 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3
 XBANK1 WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3 WD2 WD1 WD0 WPULSE1 WE1 RA3 RA2 RA1 RA0 RPULSE1 PRE_N1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 VDD VSS rf_core
 
 * Each bank's pulse registers and enables sit beside the bank, so every self-timed loop is
-* rf_ctrl's with rosmid's short wires. Bank 0's face the logic strip. They and the clock
-* repeaters are logic, on VDDL, so that the supply current leaves them out as it leaves
-* out the controller.
+* rf_ctrl's with rosmid's short wires. Bank 0's face the logic strip. They are logic, on
+* VDDL, so that the supply current leaves them out as it leaves out the controller.
 XPULSE0 WCLK WSEL0 RCLK RSEL0 RST_N WDONE0 RELEASE0 RDONE0 RWLD0 WPULSE0 WE0 RPULSE0 PRE_N0 VDDL VSS rf_pulse
-XPULSE1 WCLK1 WSEL1 RCLK1 RSEL1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 WPULSE1 WE1 RPULSE1 PRE_N1 VDDL VSS rf_pulse
+XPULSE1 WCLK WSEL1 RCLK RSEL1 RST_N WDONE1 RELEASE1 RDONE1 RWLD1 WPULSE1 WE1 RPULSE1 PRE_N1 VDDL VSS rf_pulse
 
 * output multiplexer, on the core supply so that the supply current counts it
 XMUX SELB DOUT0_15 DOUT0_14 DOUT0_13 DOUT0_12 DOUT0_11 DOUT0_10 DOUT0_9 DOUT0_8 DOUT0_7 DOUT0_6 DOUT0_5 DOUT0_4 DOUT0_3 DOUT0_2 DOUT0_1 DOUT0_0 DOUT1_15 DOUT1_14 DOUT1_13 DOUT1_12 DOUT1_11 DOUT1_10 DOUT1_9 DOUT1_8 DOUT1_7 DOUT1_6 DOUT1_5 DOUT1_4 DOUT1_3 DOUT1_2 DOUT1_1 DOUT1_0 RDATA15 RDATA14 RDATA13 RDATA12 RDATA11 RDATA10 RDATA9 RDATA8 RDATA7 RDATA6 RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 VDD VSS rf_outmux
@@ -45,11 +44,11 @@ XWRA1 RA1 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRA0 RA0 VSS cparasitic c=18f $ on over bank 0 to bank 1
 XWRST_N RST_N VSS cparasitic c=18f $ on over bank 0 to bank 1
 
-* Clocks to bank 1's pulse registers, repeated at the logic strip to drive the wire.
-XRWCLK1 WCLK1 WCLK VDDL VSS sg13g2_buf_2 $ as the returns; the register's clock pin and 18 fF in about 0.15 ns at ss
-XRRCLK1 RCLK1 RCLK VDDL VSS sg13g2_buf_2 $ as WCLK1
-XWWCLK1 WCLK1 VSS cparasitic c=18f $ over bank 0
-XWRCLK1 RCLK1 VSS cparasitic c=18f $ over bank 0
+* Clocks to bank 1's pulse registers, straight from the pins so that both banks' registers
+* take one edge. A repeater here put 0.22 ns of skew between the banks at ss, -20 C, so the
+* pins take the 18 fF of wire instead.
+XWWCLK WCLK VSS cparasitic c=18f $ over bank 0 to bank 1
+XWRCLK RCLK VSS cparasitic c=18f $ over bank 0 to bank 1
 
 * bank 1 select, decoded by the controller
 XWWSEL1 WSEL1 VSS cparasitic c=18f $ over bank 0
