@@ -47,4 +47,27 @@ foreach pin [concat rst_n $pins] {
 }
 puts $handle "xdrv_wclk wclk src_clk vdrv 0 sg13g2_buf_4"
 puts $handle "xdrv_rclk rclk src_clk vdrv 0 sg13g2_buf_4"
+
+# The operating point holds each preloaded node at its level and the transient releases it.
+# ngspice only warns about an .ic on a node that does not exist, so the nodes are saved as well
+# and the held-cell count fails on any that is missing.
+set stored [vectors::stored $vectors]
+if {[llength $stored] > 0} {
+    puts $handle ""
+    puts $handle "* preloaded words"
+    foreach {cell bit} $stored {
+        puts $handle ".ic v(${cell}_q)=[level $bit] v(${cell}_qb)=[level [expr {!$bit}]]"
+    }
+    set nodes {}
+    foreach {cell bit} $stored {
+        lappend nodes "v(${cell}_q)" "v(${cell}_qb)"
+        if {[llength $nodes] == 16} {
+            puts $handle ".save [join $nodes { }]"
+            set nodes {}
+        }
+    }
+    if {[llength $nodes] > 0} {
+        puts $handle ".save [join $nodes { }]"
+    }
+}
 close $handle

@@ -9,6 +9,9 @@ proc readout::edge {vectors index} {
 }
 
 proc readout::wave {waves name} {
+    if {[dict exists $waves $name]} {
+        return [dict get $waves $name]
+    }
     foreach key [dict keys $waves] {
         if {$key eq $name || [string match *.$name $key]} {
             return [dict get $waves $key]
@@ -190,4 +193,48 @@ proc readout::release_margin_ns {vectors waves vdd} {
         error "no write had its wordline saved"
     }
     return $worst
+}
+
+# Preloaded cells that hold their stored bit at the last saved time: the node that stores the
+# bit at or above 90% of supply and its complement at or below 10%.
+proc readout::cells_held {vectors waves vdd} {
+    set stored [vectors::stored $vectors]
+    if {[llength $stored] == 0} {
+        error "no word is preloaded"
+    }
+    set held 0
+    foreach {cell bit} $stored {
+        set q [lindex [readout::wave $waves ${cell}_q] 1 end]
+        set qb [lindex [readout::wave $waves ${cell}_qb] 1 end]
+        if {$bit} {
+            set good [expr {$q >= 0.9 * $vdd && $qb <= 0.1 * $vdd}]
+        } else {
+            set good [expr {$qb >= 0.9 * $vdd && $q <= 0.1 * $vdd}]
+        }
+        incr held $good
+    }
+    return $held
+}
+
+# An ngspice log that shows a preload or an operating point that did not take. ngspice drops an
+# .ic on a node that does not exist with a warning, and a failed operating point becomes a
+# transient one that can leave latches between their states.
+proc readout::check_log {path} {
+    if {![file readable $path]} {
+        error "simulator log $path is missing"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    foreach {pattern problem} {
+        "*IC on non-existent node*" "an .ic names a node that does not exist"
+        "*Transient op started*" "the operating point failed and a transient one was taken"
+    } {
+        if {[string match $pattern $text]} {
+            error "$path: $problem"
+        }
+    }
+    if {![string match "*Initial Transient Solution*" $text]} {
+        error "$path shows no operating point"
+    }
 }

@@ -5,7 +5,8 @@ namespace eval vectors {
 
 # Reads a cycle file: 'period NS', 'start NS', one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle,
 # optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge,
-# and optional 'pause CYCLE NS' lines that stop both clocks for NS ahead of that cycle's edge.
+# optional 'pause CYCLE NS' lines that stop both clocks for NS ahead of that cycle's edge,
+# and optional 'preload WORD DATA' lines that start the bench with DATA stored in WORD.
 # A file for rosmid32 starts with 'words 32', which adds the fifth address bit and BIST_EN (held
 # low). There, 'bank param' drives the fifth bit of both ports from the deck parameter bank, and
 # 'move CYCLE OFFSET RADDR' moves the read address pins OFFSET ns after that cycle's edge, and
@@ -19,7 +20,7 @@ proc vectors::read {path} {
     close $handle
 
     # the word count sets the address range, so it is read ahead of the cycles
-    set result [dict create cycles {} resets {} pauses {} words 16 moves {}]
+    set result [dict create cycles {} resets {} pauses {} words 16 moves {} preloads {}]
     set number 0
     set found 0
     foreach line [split $text \n] {
@@ -105,6 +106,17 @@ proc vectors::read {path} {
                     error "$path:$number: bad reset line"
                 }
                 dict lappend result resets [list $cycle $offset $width]
+            }
+            preload {
+                lassign [lrange $line 1 end] word data
+                if {[llength $line] != 3} {
+                    error "$path:$number: bad preload line"
+                }
+                set word [vectors::word $path $number $word $top 10]
+                if {[dict exists $result preloads $word]} {
+                    error "$path:$number: word $word is preloaded twice"
+                }
+                dict set result preloads $word [vectors::word $path $number $data 0xffff 16]
             }
             pause {
                 lassign [lrange $line 1 end] cycle length
@@ -196,6 +208,28 @@ proc vectors::edge {vectors index} {
         }
     }
     return $edge
+}
+
+# Instance path of the cell that holds a bit of a word, in the flat netlist of the extracted
+# column, where the cell's nodes are named like xc3_q. The schematic column would name them
+# xc3.q, so a bench that preloads cells must run with the extracted column.
+proc vectors::cell {vectors word bit} {
+    if {[dict get $vectors words] == 32} {
+        return "xdut.xbanks.xbank[expr {$word / 16}].xcol$bit.xc[expr {$word % 16}]"
+    }
+    return "xdut.xcore.xcol$bit.xc$word"
+}
+
+# preloaded cells as a list of cell path and stored bit, word by word from bit 0
+proc vectors::stored {vectors} {
+    set result {}
+    foreach word [lsort -integer [dict keys [dict get $vectors preloads]]] {
+        set data [dict get $vectors preloads $word]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend result [vectors::cell $vectors $word $bit] [expr {($data >> $bit) & 1}]
+        }
+    }
+    return $result
 }
 
 # address bits of a file
