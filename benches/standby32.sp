@@ -1,4 +1,4 @@
-* rosmid32 standby current, clocks stopped after every word of both banks is written
+* rosmid32 standby current, clocks stopped after one write and one read of the preloaded array
 .include $ROOT/spice/rf_column.sp
 .include $ROOT/spice/rf_column_wire.sp
 .include $ROOT/spice/rf_core.sp
@@ -52,11 +52,21 @@ xcload15 rdata15 0 cparasitic c=20f
 
 .options method=gear klu
 .control
+set wr_vecnames
+set wr_singlescale
 save vdd#branch
-tran 50p 145n 0 250p
-* the last clock edge is at 105 ns, so the window sees leakage alone
-meas tran standby_current avg i(vdd) from=125n to=145n
+tran 50p 60n 0 250p
+* The last clock edge is at 9 ns. The current still falls by about 0.3% across the window,
+* so the current of each half is printed to show the drift.
+meas tran standby_current avg i(vdd) from=40n to=60n
+meas tran first_current avg i(vdd) from=40n to=50n
+meas tran second_current avg i(vdd) from=50n to=60n
 let ileak_ua = -1e6 * standby_current
+let ileak_first_ua = -1e6 * first_current
+let ileak_second_ua = -1e6 * second_current
 echo "ileak_ua = $&ileak_ua"
+echo "ileak_first_ua = $&ileak_first_ua"
+echo "ileak_second_ua = $&ileak_second_ua"
+wrdata waves.txt all
 .endc
 .end

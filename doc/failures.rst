@@ -285,3 +285,30 @@ Every second write to bank 1 lost at tt, 3.5 ns
    5.0 ns the second of two back-to-back reads of bank 1 is lost. The remedy that would give bank 1
    rosmid's cycle is to place bank 1's pulse registers and its WE1 and PRE_N1 gates beside bank 1,
    so that only the clocks and the decoded enables cross bank 0. It is not built yet.
+
+Preloaded standby run 3% low
+   The first standby run that started from the checkerboard on the cell nodes read word 0 once and
+   gave 2.559 uA at ff, 85 C against 2.637 uA from the bench that wrote every word. Its window lay
+   as far after the last clock edge as before, so the difference came from the state of the
+   logic. The controller's write address and data registers held their reset value of 0 instead
+   of the last write (word 15, 5555), and the write drivers and the write decoder then leak
+   differently. Fix: the one cycle of the bench writes the last word of the old sequence again
+   (word 15, or word 31 in rosmid32) together with the read of word 0, so the registers end as
+   they did. The same run then gave 2.651 uA at the old window's offset.
+
+Standby current still falling 30 ns after the clocks stop
+   With the current saved over 70 ns, the supply current of rosmid at ff, 85 C fell from 3.02 uA
+   in the 2 ns after the clocks stopped to 2.660, 2.642, 2.633 and 2.628 uA over the 10 ns windows
+   from 30, 40, 50 and 60 ns. The old window, 20 to 40 ns after the last clock edge, sat on the
+   same tail. Fix: the window of both standby decks runs from 40 to 60 ns, about 30 ns after the
+   last edge, where the two halves differ by 0.3% and the figure equals the old one, and the deck
+   prints the current of each half so that every run shows the remaining drift.
+
+Operating point of the preloaded rosmid32 standby bench took ten minutes
+   With every cell of both banks held by ``.ic``, the operating point of the rosmid32 standby deck
+   went through dynamic gmin stepping for between 8.6 and 10.8 min of CPU, where the old deck had
+   reached its operating point and a 0.5 ns transient in 41 s. ``.nodeset`` in place of ``.ic``
+   converged in under a minute but left only 256 of the 512 cells with their data, and ``.ic``
+   on the Q nodes alone was still stepping after 3.7 min. The bench keeps ``.ic`` on both nodes,
+   and its run fell only from 850 to 735 s. No fix has been made yet. A solver option for the
+   operating point would need the step study's rule before a deck takes it.

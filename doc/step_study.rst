@@ -35,7 +35,7 @@ Chosen steps
      - 100 ps
      - 20 ps
    * - benches/reset.sp
-     - 153 ns
+     - 93 ns (153 ns in the study)
      - 100 ps
      - 20 ps
    * - benches/power.sp
@@ -43,7 +43,7 @@ Chosen steps
      - 250 ps
      - 50 ps
    * - benches/standby.sp
-     - 114 ns
+     - 60 ns (114 ns in the study)
      - 250 ps
      - 50 ps
    * - benches/sag.tcl
@@ -493,3 +493,65 @@ release_margin 0.4823 ns, supply_current 52.365 uA, standby_leakage 2.637 uA, re
 sign-off of signoff/rosmid.toml took 118.9 min of CPU (7085 s user and 47 s system) and 23.8 min of
 wall time on eight cores. Before the study the whole of CI, which then held rosmid and rf_column
 alone with the build and the tests, took 146 and 179 min of CPU in two clean-clone runs.
+
+Preloaded array
+---------------
+
+The standby decks and the reset deck no longer write every word through the ports. A
+``preload WORD DATA`` line of a vector file makes scripts/stimulus.tcl hold both storage nodes of
+each cell of that word at their levels with ``.ic`` and save them. The operating point is taken
+with RST_N low and the cells held, and the transient releases them. The names are those of the
+extracted column, where the cell node Q of row 3 is ``xc3_q``. ngspice may only warn about an
+``.ic`` on a node that does not exist, so the post script of the standby benches fails on that
+warning and on a transient operating point, and counts the cells that hold their data at the end
+of the window (rows standby_cells_held of both configurations). A run of the rosmid standby bench
+with the paths misspelt (``xs0_q`` for ``xc0_q``) printed that warning 384 times and then stopped
+with an ``.ic`` syntax error, which left both standby rows not measured.
+
+The standby decks keep one cycle, which writes the last word of the old sequence again (word 15,
+or 31 in rosmid32) and reads word 0, so the controller and the output registers end as they
+did. The reset deck keeps one write of ffff to word 15 ahead of the five writes of word 5 that
+carry the reset points, so the address and enable pins move at the first reset point as before,
+and it reads the 15 other words as before. The maximum steps did not change. Every run below was
+made with ``signoff sim`` at the row's corner, two at a time on the shared eight-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - Transient before and after
+     - Figure before
+     - Figure after
+     - CPU before
+     - CPU after
+   * - standby.sp, ff, 85 C
+     - 114 ns and 60 ns, 250 ps step
+     - ileak_ua 2.6371
+     - ileak_ua 2.6373 (halves 2.6418 and 2.6328), cells_held 256
+     - 298 s
+     - 142 s
+   * - standby32.sp, ff, 85 C
+     - 145 ns and 60 ns, 250 ps step
+     - ileak_ua 5.1776
+     - ileak_ua 5.2205 (halves 5.2267 and 5.2143), cells_held 512
+     - 850 s
+     - 735 s
+   * - reset.sp, ff, -20 C
+     - 153 ns and 93 ns, 100 ps step
+     - words_passed 15, access_ns 1.0262
+     - words_passed 15, access_ns 1.0262
+     - 695 s
+     - 612 s
+
+The window of the standby decks runs from 40 to 60 ns, about 30 ns after the last clock edge,
+because the supply current falls slowly after the last access (design failures, "Standby current
+still falling 30 ns after the clocks stop"). The rosmid32 figure is 0.8% above the old one.
+
+The operating point with the cells held is slow. The old rosmid32 standby deck reached its
+operating point and a 0.5 ns transient in 41 s. With the cells held, dynamic gmin stepping took
+between 8.6 and 10.8 min of the 735 s run, and the 60 ns transient the rest. ``.nodeset`` in place
+of ``.ic`` gave the operating point in under a minute, but only 256 of the 512 cells held their
+data, and ``.ic`` on the Q nodes alone was still in gmin stepping after 3.7 min, so that run was
+stopped. The reset deck, whose transient fell by 40%, gained only 12%. Its operating point went
+through dynamic gmin stepping as well, and its length was not measured. No solver option was
+tried, because each needs this document's rule first.

@@ -55,6 +55,7 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | standby_leakage (stretch) | at most 1 uA | 2.64 uA, missed (out of reach, three attempts in doc/failures.rst) | standby, ff, 1.32 V, 85 C, drawn columns |
 | column_alone (rf_column) | 4 reads | 4 reads at every corner and both temperatures | alone, drawn column alone, every corner |
 | release_margin (own row) | above 0 ns | 0.48 ns (ff, -20 C) | column, every corner |
+| standby_cells_held (own row) | 256 cells | 256 cells (run of `signoff sim`, not yet in a CI run) | standby, ff, 1.32 V, 85 C, drawn columns |
 | reset_during_write (own row) | 15 words | 15 words | reset, ff, 1.32 V, -20 C, drawn columns |
 | sag (own row) | 2 words | 2 words at fs, 85 C (floor 0.303 V) and ss, -20 C (floor 0.224 V) | sag, critical-row netlist with the drawn column |
 | read_margin (own row) | at least 0.20 ns | 0.282 ns (sf, -20 C, worst of 40 seeds; 0.381 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
@@ -170,7 +171,8 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | function_fast_cold | 8 words | 8 words | column, ff, 1.32 V, -20 C |
 | access_time | at most 4.0 ns | 3.441 ns (ss, 1.08 V, -20 C); 1.381 to 3.441 ns over the five corners, 1.305 ns at ff, -20 C (run of `signoff sim`) | column, every corner, reads in both banks and reads that change bank |
 | supply_current | at most 70 uA | 56.2 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux without the logic |
-| standby_leakage (stretch) | at most 1 uA | 5.18 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro |
+| standby_leakage (stretch) | at most 1 uA | 5.18 uA, missed (a stretch; the sleep mode is not built); 5.22 uA from the preloaded bench (run of `signoff sim`) | standby, ff, 1.32 V, 85 C, whole macro |
+| standby_cells_held (own row) | 512 cells | 512 cells (run of `signoff sim`, not yet in a CI run) | standby, as above |
 | model_agreement | at most 15% | not built: the rosmid32 model bench is not written, and the row stays in signoff/pending | |
 | controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl32 RTL around two rf_core_model banks in Icarus |
 | bist_bench | 0 failures | 0 (640 accesses, BIST_DONE at cycle 641) | bist_bench, rf_bist and rf_ctrl32 RTL around the model in Icarus |
@@ -309,8 +311,15 @@ today. Rosmid's part fell from the earlier clean-clone runs to 118.9 min through
   the netlists, not recounted) for 33 cycles at 4.0 ns, and
   takes 24 to 31 min against the 10-minute rule for a single run. The locked row asks 32 word
   checks in each bank's run, so the run cannot be split further by half of its sequence.
-- The standby run writes all 32 words before the clocks stop and takes 18.7 min.
+- The standby run took 18.7 min in that CI run, when it wrote all 32 words before the clocks
+  stopped. It now starts from the words held on the cell nodes, which cut one run of
+  `signoff sim` at ff from 850 to 735 s of CPU, because its operating point with the cells held
+  takes about 10 minutes (the document "Maximum time step of the long decks", section
+  "Preloaded array").
 - Shorter periods at tt and ff were not taken: the corners are locked, the vectors carry one period
   for every corner, and bank 1's longer loops leave little room at tt (every second write to bank 1
   was lost at 3.5 ns).
-The measured sum and its breakdown stand here until rosmid32's decks are cut further.
+The measured sum and its breakdown stand here until rosmid32's decks are cut further. Since that
+run, the standby and reset decks of rosmid start from a preloaded array as well. In runs of
+`signoff sim` at the rows' corners they took 142 s against 298 s (standby) and 612 s against
+695 s (reset). CI has not been run on that change.
