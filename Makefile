@@ -123,10 +123,12 @@ build/cycle/%.txt: all layout
 flow32:
 	$(TCLSH) benches/ctrl_flow.tcl rosmid32_logic mission selftest
 
-# maximum step of each long deck against a fifth of it, run by hand outside CI
-STEP_RUNS := column macro reset power standby sag_fs sag_ss coupling model
+# maximum step of each long deck against a fifth of it, with the deck's own options or another
+# setting of the study (make step-study STEP_SETTINGS="deck trap"), run by hand outside CI
+STEP_RUNS := column macro reset power standby sag_fs sag_ss coupling model column32 macro32 power32 standby32
+STEP_SETTINGS := deck
 .PHONY: step-study
-step-study: $(foreach run,$(STEP_RUNS),build/step/$(run)-1.txt build/step/$(run)-5.txt)
+step-study: $(foreach setting,$(STEP_SETTINGS),$(foreach run,$(STEP_RUNS),build/step/$(run)-1-$(setting).txt build/step/$(run)-5-$(setting).txt))
 	$(TCLSH) scripts/step_study.tcl table $^
 
 build/step/%.txt: all layout layout-triple

@@ -52,7 +52,9 @@ xcload15 rdata15 0 cparasitic c=20f
 set wr_vecnames
 set wr_singlescale
 save rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
-tran 20p 93n 0 100p
+* The transient starts from the preloaded cells and the other nodes at 0 V ('uic'), with RST_N
+* low until 2.4 ns: the operating point with the cells held took gmin stepping (step study).
+tran 20p 93n 0 100p uic
 wrdata waves.txt rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 .endc
 .end

@@ -51,17 +51,22 @@ xcload14 rdata14 0 cparasitic c=20f
 xload15 rdata_load15 rdata15 vdrv 0 sg13g2_inv_1
 xcload15 rdata15 0 cparasitic c=20f
 
-.options method=gear klu
+* trapezoidal integration: within 0.4% of gear and of its own run at a fifth of the step, in
+* 23% less CPU (step study)
+.options method=trap klu
 .control
 set wr_vecnames
 set wr_singlescale
 save vdd#branch
-tran 50p 60n 0 250p
-* The last clock edge is at 9 ns. The current still falls by about 0.3% across the window,
-* so the current of each half is printed to show the drift.
-meas tran standby_current avg i(vdd) from=40n to=60n
-meas tran first_current avg i(vdd) from=40n to=50n
-meas tran second_current avg i(vdd) from=50n to=60n
+* The transient starts from the preloaded cells and the other nodes at 0 V ('uic'), with RST_N
+* low until 2.4 ns: the operating point with every cell held took 9 to 11 min of gmin stepping.
+* The nodes left at 0 V settle slowly, so the window runs from 80 to 100 ns, where the figure is
+* within 0.2% of a run that started from the operating point (step study). The last clock edge
+* is at 9 ns. The current of each half is printed to show the remaining drift.
+tran 50p 100n 0 250p uic
+meas tran standby_current avg i(vdd) from=80n to=100n
+meas tran first_current avg i(vdd) from=80n to=90n
+meas tran second_current avg i(vdd) from=90n to=100n
 let ileak_ua = -1e6 * standby_current
 let ileak_first_ua = -1e6 * first_current
 let ileak_second_ua = -1e6 * second_current

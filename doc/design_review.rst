@@ -7,7 +7,8 @@ each one, and every fix is in the netlists or the layout. The last column says w
 against it so far. Cases C1 to C3 come from a second reading of the plan, L1 to L5 from a reading of
 its column layout, model and controller sections, and D1 onwards were met while the column was
 drawn and the benches were built. B1 to B8 come from a reading of the plan for Rosmid32, the
-banked 32-word macro with its march self-test, against the built 16-word design.
+banked 32-word macro with its march self-test, against the built 16-word design, and B9 was met
+when the shortest cycle of the built Rosmid32 was measured.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +269,11 @@ banked 32-word macro with its march self-test, against the built 16-word design.
        their D inputs and each cleared by its own bank's return, so each loop is the one of
        rf_ctrl. The ORed returns only clock the output select and hold WA and WD.
      - The critical-row bench of rosmid32 passes 8 of 8 word checks at every corner at 6.0 ns.
-       ``make cycle32`` measured the shortest cycle at ss, -20 C: 5.5 ns, against 5.0 ns for
-       rosmid, because bank 1's loops cross 18 fF of wire both ways (design failures, "Every
-       second write to bank 1 lost at tt"). The figure is not in the datasheet yet.
+       ``make cycle32`` first measured the shortest cycle at ss, -20 C as 5.5 ns, against 5.0 ns
+       for rosmid, because bank 1's loops crossed 18 fF of wire both ways (design failures,
+       "Every second write to bank 1 lost at tt"). With bank 1's loops beside bank 1 (B9) it
+       passed 8 of 8 word checks at 5.0 ns and 7 of 8 at 4.5 ns. The figure is not in the
+       datasheet yet.
    * - B5
      - The output select took RADDR[4] from the pin at the strobe, so an address moved within the
        hold time turned RDATA to the other bank's old word. The select and data paths had no
@@ -306,3 +309,20 @@ banked 32-word macro with its march self-test, against the built 16-word design.
        whenever no march runs.
      - bist_bench checks the first access from the pins after BIST_EN falls, and it passes. The
        latency is not stated in a datasheet yet, because the datasheet of rosmid32 is not written.
+   * - B9
+     - Bank 1's pulse registers and its WE1 and PRE_N1 gates sat in rf_ctrl32 beside bank 0, so
+       both of bank 1's self-timed loops crossed 18 fF of wire over bank 0 twice, through
+       repeaters. At ss, -20 C bank 1's write loop ended 0.66 ns and its read loop 0.82 ns after
+       bank 0's, which set rosmid32's shortest cycle at 5.5 ns against rosmid's 5.0 ns.
+     - medium
+     - rf_pulse holds one bank's pulse registers and its WE and PRE_N gates, and rf_banks places
+       one beside each bank, so only the clocks and the decoded enables WSEL1 and RSEL1 cross
+       bank 0. Bank 1's registers take WCLK and RCLK from the pin nets, unrepeated, because a
+       kit buffer on the clock put 0.16 to 0.22 ns between the banks.
+     - The rosmid32 column bench prints loop_skew_ns, the largest difference between the banks'
+       latest loop ends, held under 0.2 ns by the project rows bank_loop_skew and
+       bank_loop_skew_fast_cold. ``signoff sim`` of that bench, drawn column in both banks:
+       0.0033, 0.0105, 0.0060, 0.0034 and 0.0007 ns at tt, ss, ff, fs and sf and 0.0039 ns at ff,
+       -20 C, with 8 of 8 word checks in every run. ``make cycle32`` at ss, -20 C: 8 of 8 at
+       5.0 ns. ctrl32_bench, ctrl32_reset, bist_bench and the flow in both constraint modes
+       pass on the split logic.

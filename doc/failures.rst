@@ -284,7 +284,24 @@ Every second write to bank 1 lost at tt, 3.5 ns
    7 of 8 word checks at 4.0, 4.5 and 5.0 ns, 8 of 8 at 5.5 ns), against 5.0 ns for rosmid; at
    5.0 ns the second of two back-to-back reads of bank 1 is lost. The remedy that would give bank 1
    rosmid's cycle is to place bank 1's pulse registers and its WE1 and PRE_N1 gates beside bank 1,
-   so that only the clocks and the decoded enables cross bank 0. It is not built yet.
+   so that only the clocks and the decoded enables cross bank 0. It was built next ("Bank 1's
+   loops still later than bank 0's behind a clock repeater").
+
+Bank 1's loops still later than bank 0's behind a clock repeater
+   rf_pulse now holds one bank's write and read pulse registers and its WE and PRE_N gates, and
+   rf_banks places one beside each bank, so that only the clocks, WSEL1 and RSEL1 cross bank 0
+   and no self-timed loop does. In the first version each clock reached bank 1's rf_pulse
+   through a kit sg13g2_buf_2 that drove the 18 fF wire over bank 0. The rosmid32 column bench
+   at ss, -20 C then ended bank 1's write loop at 4.30 ns and its read loop at 4.49 ns after
+   the clock edge at the pin, against 4.12 and 4.43 ns in bank 0, a difference of 0.175 ns
+   (0.164 ns with a sg13g2_buf_4). A run with the loop nodes saved showed the loops themselves
+   equal, 3.762 ns from WPULSE rising to WDONE falling in both banks, and the whole difference
+   in the repeaters: 0.217 ns from WCLK to bank 1's clock and 0.157 ns from RCLK. Fix: bank 1's
+   pulse registers take WCLK and RCLK from the pins, and the 18 fF of each clock wire loads the
+   pin net, which the chip's clock driver drives. The same bench then ended the loops at 4.139
+   and 4.138 ns (write) and 4.444 and 4.434 ns (read) in banks 0 and 1, a difference of
+   0.0105 ns, and the access time fell from 3.516 to 3.358 ns. ``make cycle32`` then passed 8 of
+   8 word checks at 5.0 ns and 7 of 8 at 4.5 ns at ss, -20 C, rosmid's shortest cycle.
 
 Preloaded standby run 3% low
    The first standby run that started from the checkerboard on the cell nodes read word 0 once and
@@ -309,6 +326,13 @@ Operating point of the preloaded rosmid32 standby bench took ten minutes
    went through dynamic gmin stepping for between 8.6 and 10.8 min of CPU, where the old deck had
    reached its operating point and a 0.5 ns transient in 41 s. ``.nodeset`` in place of ``.ic``
    converged in under a minute but left only 256 of the 512 cells with their data, and ``.ic``
-   on the Q nodes alone was still stepping after 3.7 min. The bench keeps ``.ic`` on both nodes,
-   and its run fell only from 850 to 735 s. No fix has been made yet. A solver option for the
-   operating point would need the step study's rule before a deck takes it.
+   on the Q nodes alone was still stepping after 3.7 min. ``itl1=1000`` still fell back to gmin
+   stepping, and ``gminsteps=-1`` to source stepping, each still running after several minutes
+   when they were stopped. Fix: the transient starts from the initial conditions (``uic``), the
+   cells at their levels and every other node at 0 V, with RST_N low for the first 2.4 ns. The
+   nodes left at 0 V settle for tens of nanoseconds: from 40 to 60 ns the current read 5.256 uA,
+   1.1% above the run from the operating point, and over 10 ns windows it fell to 5.195, 5.186 and
+   5.180 uA from 80, 90 and 100 ns, where the run from the operating point read 5.174, 5.172
+   and 5.170 uA. The window now runs from 80 to 100 ns. The deck gives 5.1905 uA and 512 held
+   cells in 222 s of CPU, against 5.1963 uA in 735 s from the operating point (step study,
+   section "Preloaded array"). The reset deck starts the same way.

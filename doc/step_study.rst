@@ -10,7 +10,11 @@ times, currents, energies and margins must agree within 1%. An error in per cent
 two times that are judged themselves, so its difference is given in points.
 
 ``make step-study`` applies the rule. It is run by hand, outside CI, with at most four runs at a
-time (``make -j4 step-study``). Each run copies the project under build/step, divides every
+time (``make -j4 step-study``). ``STEP_SETTINGS`` adds other settings of the options to the deck's
+own (``deck``): ``trap`` puts method=trap on every ``.options`` line, and ``reltol``, ``trtol`` and
+their combinations are defined beside it in scripts/step_study.tcl. A run named with another
+divisor (``build/step/column-0.625-trap.txt``, 40 ps where the deck has 25 ps) is judged against
+the run at five times that divisor. Each run copies the project under build/step, divides every
 maximum step of the deck by one or by five, keeps the print step at or below the maximum step,
 runs ``signoff sim`` on the bench at the corner where its row is hardest, and records the figures
 and the CPU time. The table that ends the target judges every figure and fails when one is
@@ -63,7 +67,8 @@ Chosen steps
      - 100 ps
      - 20 ps
 
-No deck sets an integration or tolerance option that it did not set before.
+This table gives the steps of the first study. The section "Integration method" below changed
+the column decks to 40 ps under the trapezoidal rule, and lists which decks integrate by it.
 
 Study
 -----
@@ -553,5 +558,225 @@ between 8.6 and 10.8 min of the 735 s run, and the 60 ns transient the rest. ``.
 of ``.ic`` gave the operating point in under a minute, but only 256 of the 512 cells held their
 data, and ``.ic`` on the Q nodes alone was still in gmin stepping after 3.7 min, so that run was
 stopped. The reset deck, whose transient fell by 40%, gained only 12%. Its operating point went
-through dynamic gmin stepping as well, and its length was not measured. No solver option was
-tried, because each needs this document's rule first.
+through dynamic gmin stepping as well.
+
+Start from the initial conditions
+---------------------------------
+
+The rosmid32 standby deck and the reset deck now skip the operating point: their transient starts
+from the initial conditions (``uic``), the preloaded cells at their levels and every other node at
+0 V, with RST_N low until 2.4 ns. ngspice then prints "Operating point simulation skipped by
+'uic'", which the post script of the standby benches takes in place of the operating point, and
+it still warns about an ``.ic`` on a node that does not exist. A deck with the first 2 ns alone
+ran in 47 s with ``uic``, while the same deck with ``itl1=1000`` fell back to gmin stepping and
+with ``gminsteps=-1`` to source stepping, each still running after four minutes.
+
+The nodes left at 0 V settle slowly. Both rosmid32 standby decks were run to 120 ns at ff, 85 C
+with the supply current of every 10 ns window printed (``signoff sim``, drawn columns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - From the operating point
+     - From the initial conditions
+   * - 40 to 50 ns
+     - 5.2032 uA
+     - 5.2717 uA
+   * - 50 to 60 ns
+     - 5.1898 uA
+     - 5.2406 uA
+   * - 60 to 70 ns
+     - 5.1821 uA
+     - 5.2201 uA
+   * - 80 to 90 ns
+     - 5.1739 uA
+     - 5.1948 uA
+   * - 90 to 100 ns
+     - 5.1716 uA
+     - 5.1864 uA
+   * - 110 to 120 ns
+     - 5.1686 uA
+     - 5.1745 uA
+
+From 40 to 60 ns the deck that starts from the initial conditions read 1.1% above the one from
+the operating point, outside the rule, so its window now runs from 80 to 100 ns (100 ns of
+transient), where it reads 5.1905 uA against 5.1963 uA from the operating point at 40 to 60 ns
+(-0.1%) and 5.1776 uA from the bench that wrote every word (+0.25%). The rosmid standby deck keeps
+its operating point, which converges in seconds: from the initial conditions it read 2.6461 uA
+against 2.6373 uA in 87 s against 142 s, too small a gain to move its window. The reset deck from
+the initial conditions read 15 words and an access time of 1.0263 ns against 15 words and
+1.0262 ns, in 477 s against 612 s of CPU (single runs of ``signoff sim``).
+
+Integration method
+------------------
+
+Every long deck was run by ``make step-study`` with method=trap at its own maximum step and at a
+fifth of it, and with its own options at its own step for reference. The column decks were also
+run under trap at 50 and 40 ps with their fifths. Each run is judged by the rule above against its
+own fifth; the difference to the deck's own options (gear) at its own step is listed beside it.
+The rosmid32 standby and reset decks, which start from the initial conditions, were also judged
+at their own options against their fifths. Every run below was made on 2026-12-25 with
+``signoff sim`` and one ngspice thread, up to eight at once on the eight-core machine, so the CPU
+times are those of a loaded machine (the gear runs too). Stops are the runs that ended with
+'timestep too small'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, setting, step
+     - Figure
+     - At the step
+     - At a fifth
+     - Difference
+     - To gear
+     - CPU: step, fifth, gear
+   * - column, ss -20 C, trap, 25 ps
+     - access_ns
+     - 2.8029
+     - 2.7975
+     - +0.19%
+     - -0.67%
+     - 226, 795, 210 s
+   * - column, trap, 50 ps
+     - access_ns
+     - 2.8275
+     - 2.7981
+     - +1.05%, fails
+     - +0.21%
+     - 130, 402 s
+   * - column, trap, 40 ps
+     - access_ns; release_margin_ns; words 4 and 4
+     - 2.8129; 0.9354
+     - 2.7978; 0.9352
+     - +0.54%; +0.02%
+     - -0.31%; -0.29%
+     - 160, 537 s
+   * - column32, ss -20 C, trap, 25 ps
+     - access_ns
+     - 3.3297
+     - 3.3190
+     - +0.32%
+     - -0.84%
+     - 493, 1666, 512 s
+   * - column32, trap, 50 ps
+     - access_ns
+     - 3.3585
+     - 3.3203
+     - +1.15%, fails
+     - +0.01%
+     - 280, 870 s
+   * - column32, trap, 40 ps
+     - access_ns; loop_skew_ns; words 8 and 8
+     - 3.3510; 0.0099
+     - 3.3196; 0.0110
+     - +0.95%; -1.1 ps (not judged)
+     - -0.21%; -1.2 ps
+     - 357, 1063 s
+   * - macro, tt, trap, 100 ps
+     - words_passed
+     - stopped at 0.99 ns
+     - 32 (20 ps ran through)
+     - stop
+     - 
+     - 66, 1018, 659 s
+   * - macro32 bank 1, tt, trap, 100 ps
+     - words_passed
+     - 32
+     - 32
+     - equal
+     - equal
+     - 1316, 2059, 1737 s
+   * - reset, ff -20 C, own options (gear, uic), 100 ps
+     - words_passed; access_ns
+     - 15; 1.0263
+     - 15; 1.0242
+     - equal; +0.21%
+     - 
+     - 543, 658 s
+   * - reset, trap, 100 ps
+     - words_passed; access_ns
+     - 15; 1.0917
+     - 15; 1.0142
+     - equal; +7.64%, fails
+     - equal; +6.37%
+     - 342, 578 s
+   * - power, tt, trap, 250 ps
+     - idd_ua
+     - 52.735
+     - 52.194
+     - +1.04%, fails
+     - +0.71%
+     - 187, 389, 169 s
+   * - power32, tt, trap, 250 ps
+     - idd_ua
+     - 56.063
+     - 54.914
+     - +2.09%, fails
+     - +2.07%
+     - 354, 737, 348 s
+   * - standby, ff 85 C, trap, 250 ps
+     - ileak_ua; cells_held
+     - 2.6168; 256
+     - 2.6368; 256
+     - -0.76%; equal
+     - -0.78%; equal
+     - 126, 179, 147 s
+   * - standby32, ff 85 C, own options (gear, uic), 250 ps
+     - ileak_ua; cells_held
+     - 5.1905; 512
+     - 5.1906; 512
+     - -0.00%; equal
+     - 
+     - 222, 449 s
+   * - standby32, trap, 250 ps
+     - ileak_ua; cells_held
+     - 5.1731; 512
+     - 5.1897; 512
+     - -0.32%; equal
+     - -0.34%; equal
+     - 171, 382, 222 s
+   * - sag, fs 85 C, trap, 250 ps
+     - words_passed; floor_v
+     - 2; 0.30325
+     - 2; 0.30325
+     - equal; 0.00%
+     - equal; 0.00%
+     - 189, 393, 224 s
+   * - sag, ss -20 C, trap, 250 ps
+     - words_passed; floor_v
+     - 2; 0.22425
+     - 2; 0.22425
+     - equal; 0.00%
+     - equal; 0.00%
+     - 198, 376, 216 s
+   * - coupling, ss -20 C, offset -0.25 ns, trap, 50 ps
+     - reads_passed; one_margin_ns; zero_so_mv
+     - 2; 0.50376; 0.83386
+     - 2; 0.50082; 0.82822
+     - equal; +0.59%; +0.68%
+     - equal; +0.05%; +4.51%
+     - 19, 50, 23 s
+   * - model, ss, trap, 10/10/100 ps
+     - 15 times, energies and margins; access_error_pct
+     - 0.13664%
+     - 0.12022%
+     - within 0.23%; +0.016 points
+     - within 0.28%; -0.155 points
+     - 116, 235, 162 s
+
+No run stopped except the rosmid macro deck under trap at its own step, with 'timestep too small'
+at the output of the RST_N pin driver (``xdrv_rst_n.net1``) at 0.99 ns, as the tool notes warn for
+SG13G2's MOS models. The coupling deck's zero_so_mv, which did not settle within 1% at any step in
+the first study, differs from gear by 0.04 mV.
+
+Adopted: method=trap on the column decks at a 40 ps maximum step, and at their own steps on the
+rosmid32 macro, model, sag, coupling and both standby decks. The rosmid macro deck keeps gear
+because it stopped; the reset, power and power32 decks keep gear because a figure moved by more
+than 1% from its fifth. The rosmid32 macro deck ran bank 1 in the study; its bank 0 run under trap
+gave 32 words with no stop. Because the tool notes record stops at some corners, every adopted deck
+was run under trap at every corner and temperature of its rows before CI: the column bench at its
+ten runs (4 words in each, access time 1.0723 to 2.8129 ns, release margin from 0.4821 ns), the
+rosmid32 column bench at its six (in "Figures and CPU after the integration method" below), the
+model bench at the five corners (model_agreement 0.137 to 1.477%) and the coupling bench at its 15
+runs (2 reads in each, margins from 0.501, 0.374 and 0.182 ns at ss, sf and ff). None stopped.

@@ -48,7 +48,8 @@ foreach pin [concat rst_n $pins] {
 puts $handle "xdrv_wclk wclk src_clk vdrv 0 sg13g2_buf_4"
 puts $handle "xdrv_rclk rclk src_clk vdrv 0 sg13g2_buf_4"
 
-# The operating point holds each preloaded node at its level and the transient releases it.
+# The operating point holds each preloaded node at its level and the transient releases it, or,
+# in a deck whose transient starts from its initial conditions, the transient starts there.
 # ngspice only warns about an .ic on a node that does not exist, so the nodes are saved as well
 # and the held-cell count fails on any that is missing.
 set stored [vectors::stored $vectors]

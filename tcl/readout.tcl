@@ -271,7 +271,8 @@ proc readout::cells_held {vectors waves vdd} {
 
 # An ngspice log that shows a preload or an operating point that did not take. ngspice drops an
 # .ic on a node that does not exist with a warning, and a failed operating point becomes a
-# transient one that can leave latches between their states.
+# transient one that can leave latches between their states. A deck whose transient starts from
+# its initial conditions ('uic') takes no operating point, and ngspice says so.
 proc readout::check_log {path} {
     if {![file readable $path]} {
         error "simulator log $path is missing"
@@ -287,7 +288,8 @@ proc readout::check_log {path} {
             error "$path: $problem"
         }
     }
-    if {![string match "*Initial Transient Solution*" $text]} {
+    if {![string match "*Initial Transient Solution*" $text]
+            && ![string match "*Operating point simulation skipped by 'uic'*" $text]} {
         error "$path shows no operating point"
     }
 }

@@ -104,6 +104,8 @@ set clean "Using KLU as Direct Linear Solver\nInitial Transient Solution\n"
 check "clean log" {[catch {readout::check_log [held_test::write clean.log $clean]}] == 0}
 check_error "ignored .ic" {readout::check_log [held_test::write ic.log "Warning : IC on non-existent node - xdut.xcore.xcol0.xc0_qq, ignored\n$clean"]} "*does not exist*"
 check_error "transient operating point" {readout::check_log [held_test::write op.log "Note: Transient op started\n$clean"]} "*transient one*"
+check "transient from initial conditions" {[catch {readout::check_log [held_test::write uic.log "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.\n"]}] == 0}
+check_error "ignored .ic before a transient from initial conditions" {readout::check_log [held_test::write uicic.log "Warning : IC on non-existent node - xdut.xcore.xcol0.xc0_qq, ignored\nOperating point simulation skipped by 'uic',\n"]} "*does not exist*"
 check_error "log without an operating point" {readout::check_log [held_test::write none.log "Using KLU as Direct Linear Solver\n"]}
 check_error "missing log" {readout::check_log [file join $held_test::folder missing.log]}
 

@@ -128,29 +128,33 @@ and self-timed loop keeps the load and margins that rosmid signs off. The fifth 
 each port selects the bank, and only the addressed bank precharges, opens a wordline or drives its
 write bitlines. rf_ctrl32 gives each bank its own write and read pulse registers, with the bank
 bit decoded ahead of their D inputs and each cleared by its own bank's return, so each loop is
-rf_ctrl's gate for gate. The output select register is clocked by RDONE0 or RDONE1 and loaded
-from the registered RADDR[4], so RDATA changes once per read, also when consecutive reads change
-bank. rf_bist runs March C- over the 32 words with a solid and a checkerboard background while
-BIST_EN is high, and drives WEN and REN low while no march runs. rf_ctrl32, rf_outmux and rf_bist
-are synthesised onto kit cells as three netlists (spice/rosmid32.sp), with rf_outmux and the
-RDATA loads on the macro's core supply.
+rf_ctrl's gate for gate. Those registers and each bank's WE and PRE_N gates sit in rf_pulse, one
+beside each bank, so only the clocks and the decoded enables WSEL1 and RSEL1 cross bank 0, and
+bank 1's rf_pulse takes WCLK and RCLK from the pins. The output select register is clocked by
+RDONE0 or RDONE1 and loaded from the registered RADDR[4], so RDATA changes once per read, also
+when consecutive reads change bank. rf_bist runs March C- over the 32 words with a solid and a
+checkerboard background while BIST_EN is high, and drives WEN and REN low while no march runs.
+rf_ctrl32, rf_pulse, rf_outmux and rf_bist are synthesised onto kit cells as four netlists
+(spice/rosmid32.sp, spice/rf_banks.sp), with rf_outmux and the RDATA loads on the macro's core
+supply.
 
 ```
    WCLK WEN WADDR[4:0] WDATA   RST_N   RCLK REN RADDR[4:0]   BIST_EN
      |   |     |         |       |       |   |     |           |
   +--v---v-----v---------v-------v-------v---v-----v-----------v--+
   | rf_bist (March C-) -> port multiplexers selected by BIST_EN    |-> BIST_DONE
-  | rf_ctrl32: input registers, per-bank pulse registers,          |-> BIST_FAIL
-  |            output select register clocked by RDONE0 | RDONE1   |
+  | rf_ctrl32: input registers, bank decode, output select         |-> BIST_FAIL
+  |            register clocked by RDONE0 | RDONE1                 |
   +---+------------------------+------------------------+---------+
-      | WA, WD, WPULSE0/1,      | RA, RPULSE0/1,         | SEL
-      | WE0/1                   | PRE_N0/1               |  (sg13g2_buf_8)
+      | WA, WD, WSEL0/1         | RA, RSEL0/1            | SEL
+      | (WCLK, RCLK)            |                        |  (sg13g2_buf_8)
   +---v-----------------+  +----v----------------+      |
+  | rf_pulse 0          |  | rf_pulse 1          |      |
   | bank 0: rf_core     |  | bank 1: rf_core     |      |
   | words 0 to 15       |  | words 16 to 31      |      |
   +---------+-----------+  +--+------+-----------+      |
-            |                 |  returns repeated by    |
-          DOUT0[15:0]    DOUT1[15:0]  sg13g2_buf_2      |
+            |                 |  RDONE1, WE1 back to    |
+          DOUT0[15:0]    DOUT1[15:0]  rf_ctrl32         |
             +--------> rf_outmux (16 x mux2) <----------+
                               |
                           RDATA[15:0]
@@ -248,7 +252,7 @@ pending list.
 | `make cycle` | shortest cycle at ss, -20 C: the critical-row bench at four periods, outside CI |
 | `make cycle32` | as `make cycle`, for rosmid32 at 4.0, 4.5, 5.0 and 5.5 ns, outside CI |
 | `make march-start` | the start of the march on the transistor macro at tt, with rf_bist driving the port multiplexers, outside CI |
-| `make step-study` | the convergence study of the maximum step of every long deck of rosmid, outside CI (`make -j4 step-study`) |
+| `make step-study` | the convergence study of the maximum step of every long deck of rosmid and rosmid32, outside CI (`make -j4 step-study`; `STEP_SETTINGS="deck trap"` adds the integration method) |
 | `make test` | runs the tests of the project's own measurement code and of the model (last line 'N passed, N failed') |
 | `make signoff` | builds what the sign-off reads, then runs `signoff run` on every configuration (rf_column, rosmid, rosmid32) |
 | `bash .ci/run` | what CI runs: build, own checks, tests, pending list, sign-off of both configurations |
