@@ -47,7 +47,9 @@ xcload14 rdata14 0 cparasitic c=20f
 xload15 rdata_load15 rdata15 vdrv 0 sg13g2_inv_1
 xcload15 rdata15 0 cparasitic c=20f
 
-.options method=gear klu
+* reltol of 2e-3: the same 32 words as the default 1e-3 in 9% less CPU; the trapezoidal rule
+* stopped on this deck (step study)
+.options method=gear reltol=2e-3 klu
 .control
 set wr_vecnames
 set wr_singlescale

@@ -765,15 +765,60 @@ times are those of a loaded machine (the gear runs too). Stops are the runs that
      - within 0.28%; -0.155 points
      - 116, 235, 162 s
 
+The decks that kept gear were then run with reltol=2e-3 (twice ngspice's default) in place of
+trap, each against its own fifth:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, setting, step
+     - Figure
+     - At the step
+     - At a fifth
+     - Difference
+     - To gear
+     - CPU: step, fifth, gear
+   * - macro, tt, reltol=2e-3, 100 ps
+     - words_passed
+     - 32
+     - 32
+     - equal
+     - equal
+     - 597, 1003, 659 s
+   * - reset, ff -20 C, reltol=2e-3, 100 ps
+     - words_passed; access_ns
+     - 15; 1.0155
+     - 15; 1.0271
+     - equal; -1.13%, fails
+     - equal; -1.05%
+     - 364, 584, 543 s
+   * - power, tt, reltol=2e-3, 250 ps
+     - idd_ua
+     - 53.330
+     - 52.210
+     - +2.15%, fails
+     - +1.84%
+     - 197, 438, 169 s
+   * - power32, tt, reltol=2e-3, 250 ps
+     - idd_ua
+     - 55.176
+     - 55.097
+     - +0.14%
+     - +0.45%
+     - 364, 773, 348 s
+
+The rosmid macro deck takes reltol=2e-3. The power32 deck passed but gained nothing, so it keeps
+its options, as do the reset and power decks. No trtol setting was run.
+
 No run stopped except the rosmid macro deck under trap at its own step, with 'timestep too small'
 at the output of the RST_N pin driver (``xdrv_rst_n.net1``) at 0.99 ns, as the tool notes warn for
 SG13G2's MOS models. The coupling deck's zero_so_mv, which did not settle within 1% at any step in
 the first study, differs from gear by 0.04 mV.
 
 Adopted: method=trap on the column decks at a 40 ps maximum step, and at their own steps on the
-rosmid32 macro, model, sag, coupling and both standby decks. The rosmid macro deck keeps gear
-because it stopped; the reset, power and power32 decks keep gear because a figure moved by more
-than 1% from its fifth. The rosmid32 macro deck ran bank 1 in the study; its bank 0 run under trap
+rosmid32 macro, model, sag, coupling and both standby decks; reltol=2e-3 under gear on the rosmid
+macro deck, where trap stopped. The reset, power and power32 decks keep gear and their tolerances,
+because under trap a figure moved by more than 1% from its fifth. The rosmid32 macro deck ran bank 1 in the study; its bank 0 run under trap
 gave 32 words with no stop. Because the tool notes record stops at some corners, every adopted deck
 was run under trap at every corner and temperature of its rows before CI: the column bench at its
 ten runs (4 words in each, access time 1.0723 to 2.8129 ns, release margin from 0.4821 ns), the
