@@ -3,10 +3,12 @@
 
 .include $ROOT/benches/read_block.inc
 
-.options method=gear klu
+* trapezoidal integration: within 0.7% of its run at a fifth of the step, where gear at the same
+* step differed by 1.5% (step study)
+.options method=trap klu
 .control
 save vdd rwl15 rdone strobe xone.xsns.so xzsns.so
-tran 30p 3.8n
+tran 30p 3.8n 0 30p
 let half = v(vdd)[0] / 2
 meas tran t_one when v(xone.xsns.so)=$&half rise=1
 meas tran t_strobe when v(strobe)=$&half rise=1

@@ -810,13 +810,50 @@ trap, each against its own fifth:
 The rosmid macro deck takes reltol=2e-3. The power32 deck passed but gained nothing, so it keeps
 its options, as do the reset and power decks. No trtol setting was run.
 
+The read margin deck, 80 short runs in CI, was added to the study last. Its transient had no
+maximum step, so its print step of 30 ps capped it; the deck now writes that cap out. The study
+runs it at sf, -20 C on its nominal devices (``--samples 0``), where its rows take the worst of
+40 seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, setting, step
+     - Figure
+     - At the step
+     - At a fifth
+     - Difference
+     - To gear
+     - CPU: step, fifth, gear
+   * - read_margin, sf -20 C, own options (gear), 30 ps
+     - strobe_margin_ns; zero_so_mv
+     - 0.38017; 0.20632
+     - 0.37463; 0.22397
+     - +1.48%, fails; -7.88%
+     - 
+     - 9.7, 16.8 s
+   * - read_margin, trap, 30 ps
+     - strobe_margin_ns; zero_so_mv
+     - 0.37704; 0.22638
+     - 0.37442; 0.22353
+     - +0.70%; +1.27%
+     - -0.82%; +9.7%
+     - 9.2, 17.2, 9.7 s
+
+The deck as it was failed the rule on its own margin. Under trap its margin passes, and the deck
+takes trap. Its zero_so_mv, the highest sense output while a 0 is read, near 0.2 mV against a
+limit of 100 mV, does not settle within 1% under either method, as in the coupling deck. The 80
+runs of both rows under trap (``signoff sim``, eight at a time) gave a worst margin of
+0.2787 ns at sf, -20 C (0.282 ns under gear in the last CI run) and a worst held 0 of 0.283 mV,
+with no stop.
+
 No run stopped except the rosmid macro deck under trap at its own step, with 'timestep too small'
 at the output of the RST_N pin driver (``xdrv_rst_n.net1``) at 0.99 ns, as the tool notes warn for
 SG13G2's MOS models. The coupling deck's zero_so_mv, which did not settle within 1% at any step in
 the first study, differs from gear by 0.04 mV.
 
 Adopted: method=trap on the column decks at a 40 ps maximum step, and at their own steps on the
-rosmid32 macro, model, sag, coupling and both standby decks; reltol=2e-3 under gear on the rosmid
+rosmid32 macro, model, sag, coupling, read margin and both standby decks; reltol=2e-3 under gear on the rosmid
 macro deck, where trap stopped. The reset, power and power32 decks keep gear and their tolerances,
 because under trap a figure moved by more than 1% from its fifth. The rosmid32 macro deck ran bank 1 in the study; its bank 0 run under trap
 gave 32 words with no stop. Because the tool notes record stops at some corners, every adopted deck

@@ -7,7 +7,8 @@
 # each figure, and prints the difference to the deck's own options at divisor 1 beside it.
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# run name: configuration, bench, deck, corner and sweep values
+# run name: configuration, bench, deck, corner, sweep values and other arguments of signoff sim
+# (the read margin bench at its nominal devices, whose rows take the worst of 40 seeds)
 set runs {
     column    {rosmid   column   benches/column.sp    ss {temp=-20}}
     macro     {rosmid   macro    benches/macro.sp     tt {}}
@@ -22,6 +23,7 @@ set runs {
     macro32   {rosmid32 macro    benches/macro32.sp   tt {bank=1}}
     power32   {rosmid32 power    benches/power32.sp   tt {}}
     standby32 {rosmid32 standby  benches/standby32.sp ff {}}
+    read_margin {rosmid read_margin benches/read_margin.sp sf {temp=-20} {--samples 0}}
 }
 
 # setting name: options put on every .options line of the deck, 'deck' leaving them as they are
@@ -83,7 +85,7 @@ proc run {name divisor {setting deck}} {
         error "usage: tclsh scripts/step_study.tcl run NAME DIVISOR ?SETTING?,\
             NAME one of [dict keys $runs], SETTING one of [dict keys $settings]"
     }
-    lassign [dict get $runs $name] config bench deck corner sweep
+    lassign [dict get $runs $name] config bench deck corner sweep arguments
 
     # copy with the built layout, controller, reduced core and stimuli
     set copy [file join $root build step $name-$divisor-$setting]
@@ -128,6 +130,7 @@ proc run {name divisor {setting deck}} {
     foreach value $sweep {
         lappend command --at $value
     }
+    lappend command {*}$arguments
     cd $copy
     set load [lindex [slurp /proc/loadavg] 0]
     set started [clock seconds]
