@@ -276,11 +276,12 @@ xcpre pre_n 0 cparasitic c=13f
 xcwe we 0 cparasitic c=13f
 xcstrobe strobe 0 cparasitic c=13f
 
-* trapezoidal integration: the same reads and margin as gear in 15% less CPU (step study)
+* trapezoidal integration at a 25 ps maximum step: the margin within 0.4% of its run at a fifth of
+* the step at ss and sf, where gear at 50 ps differed by 3.1% at sf (step study)
 .options method=trap
 .control
 save vdd strobe dout1 xdut.x1.xsns.so
-tran 20p 19n 0 50p
+tran 20p 19n 0 25p
 let supply = v(vdd)[0]
 let half = supply / 2
 let ta = 9n

@@ -244,10 +244,11 @@ when the shortest cycle of the built Rosmid32 was measured.
      - The run-time table is rebuilt from a measured column run at ss and macro run at tt of the
        first Rosmid32 netlist. The macro bench runs once a bank, and the decks that keep
        BIST_EN low hold rf_bist as tie cells.
-     - The run-time table of the README, from measured runs and the clean-clone CI run. The sum
-       is over 180 minutes; the table gives its breakdown and the reason. Each rosmid32 macro run
-       and the rosmid32 standby run take over 10 minutes of CPU, and the locked row, 32 word checks
-       in each bank's run, leaves no finer split.
+     - The run-time table of the README, from the clean-clone CI run: 167.1 min of CPU and
+       23.7 min of wall time on eight cores, with the breakdown by bench. The two rosmid32 macro
+       runs take 17.8 and 19.1 min of CPU, over the 10-minute rule for a single run, because the
+       locked row, 32 word checks in each bank's run, leaves no finer split; every other run is
+       under 10 minutes.
    * - B3
      - The budget started from 146 CPU minutes, though a clean-clone run had measured 179, and
        it counted on a 100 ps maximum step that moves the access time by 3.2%.
@@ -257,9 +258,10 @@ when the shortest cycle of the built Rosmid32 was measured.
        figures that its rows read.
      - ``make step-study``, run once outside CI, with its table in the document "Maximum time step
        of the long decks". The macro benches are now judged on their word count alone, which let
-       their step rise to 100 ps, and the read-port fault runs on column_alone. The clock periods
-       at tt and ff were not shortened, because the corners are locked and the vectors carry one
-       period for every corner.
+       their step rise to 100 ps, and the read-port fault runs on column_alone. The study was
+       extended to the integration method and the tolerances, and the decks that pass its rule
+       under the trapezoidal rule or reltol=2e-3 take it. The tt macro benches keep 4.0 ns,
+       0.5 ns above the shortest cycle at tt (3.5 ns for both macros).
    * - B4
      - One read pulse register gated by the bank bit and cleared by either bank's return put an
        AND and an OR inside each self-timed loop, which at ss, -20 C would have ended the read

@@ -765,6 +765,48 @@ times are those of a loaded machine (the gear runs too). Stops are the runs that
      - within 0.28%; -0.155 points
      - 116, 235, 162 s
 
+The coupling deck had been studied at ss alone. Its margin is smallest at sf, so it was run
+there too, at the offset that gave the smallest margin (0.5 ns), under both methods at its 50 ps
+step and under trap at 25 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, setting, step
+     - Figure
+     - At the step
+     - At a fifth
+     - Difference
+     - CPU: step, fifth
+   * - coupling, sf -20 C, offset 0.5 ns, gear, 50 ps
+     - one_margin_ns
+     - 0.38183
+     - 0.37050
+     - +3.06%, fails
+     - 29, 47 s
+   * - coupling, sf, trap, 50 ps
+     - one_margin_ns
+     - 0.37445
+     - 0.37004
+     - +1.19%, fails
+     - 23, 45 s
+   * - coupling, sf, trap, 25 ps
+     - one_margin_ns; reads 2 and 2
+     - 0.37128
+     - 0.36983
+     - +0.39%
+     - 30, 96 s
+   * - coupling, ss -20 C, offset -0.25 ns, trap, 25 ps
+     - one_margin_ns; reads 2 and 2
+     - 0.50136
+     - 0.50067
+     - +0.14%
+     - 28, 97 s
+
+The deck's 50 ps step failed the rule at sf under either method, so the coupling deck takes trap
+at 25 ps, which passes at both corners; the margin at sf that CI printed before (0.380 ns, gear at
+50 ps) was 3% above the converged one. Its zero_so_mv stays unsettled, as before.
+
 The decks that kept gear were then run with reltol=2e-3 (twice ngspice's default) in place of
 trap, each against its own fifth:
 
@@ -852,8 +894,8 @@ at the output of the RST_N pin driver (``xdrv_rst_n.net1``) at 0.99 ns, as the t
 SG13G2's MOS models. The coupling deck's zero_so_mv, which did not settle within 1% at any step in
 the first study, differs from gear by 0.04 mV.
 
-Adopted: method=trap on the column decks at a 40 ps maximum step, and at their own steps on the
-rosmid32 macro, model, sag, coupling, read margin and both standby decks; reltol=2e-3 under gear on the rosmid
+Adopted: method=trap on the column decks at a 40 ps maximum step, on the coupling deck at 25 ps,
+and at their own steps on the rosmid32 macro, model, sag, read margin and both standby decks; reltol=2e-3 under gear on the rosmid
 macro deck, where trap stopped. The reset, power and power32 decks keep gear and their tolerances,
 because under trap a figure moved by more than 1% from its fifth. The rosmid32 macro deck ran bank 1 in the study; its bank 0 run under trap
 gave 32 words with no stop. Because the tool notes record stops at some corners, every adopted deck
@@ -861,4 +903,5 @@ was run under trap at every corner and temperature of its rows before CI: the co
 ten runs (4 words in each, access time 1.0723 to 2.8129 ns, release margin from 0.4821 ns), the
 rosmid32 column bench at its six (in "Figures and CPU after the integration method" below), the
 model bench at the five corners (model_agreement 0.137 to 1.477%) and the coupling bench at its 15
-runs (2 reads in each, margins from 0.501, 0.374 and 0.182 ns at ss, sf and ff). None stopped.
+runs, at 50 ps (2 reads in each, margins from 0.501, 0.374 and 0.182 ns at ss, sf and ff) and again
+at 25 ps (2 reads in each). None stopped.

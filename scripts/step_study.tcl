@@ -18,6 +18,7 @@ set runs {
     sag_fs    {rosmid   sag      benches/sag.tcl      fs {}}
     sag_ss    {rosmid   sag      benches/sag.tcl      ss {}}
     coupling  {rosmid   coupling benches/coupling.sp  ss {temp=-20 offset=-0.25}}
+    coupling_sf {rosmid coupling benches/coupling.sp sf {temp=-20 offset=0.5}}
     model     {rosmid   model    benches/model.tcl    ss {}}
     column32  {rosmid32 column   benches/column32.sp  ss {temp=-20}}
     macro32   {rosmid32 macro    benches/macro32.sp   tt {bank=1}}
@@ -30,6 +31,7 @@ set runs {
 set settings {
     deck         {}
     trap         {method=trap}
+    gear         {method=gear}
     reltol       {reltol=2e-3}
     trtol        {trtol=10}
     reltol_trtol {reltol=2e-3 trtol=10}

@@ -47,24 +47,26 @@ table says "met on the schematic" for rows that hold the extracted column too.
 |---|---|---|---|
 | function_typical | 32 words | 32 words | macro, tt, 1.2 V, 25 C |
 | function_corners | 4 words | 4 words at every corner and both temperatures | column (critical row and column), drawn column 0 with 15 load columns |
-| access_time | at most 4.0 ns | 2.81 ns (ss, 1.08 V, -20 C) | column, every corner, drawn column 0 |
+| access_time | at most 4.0 ns | 2.813 ns (ss, 1.08 V, -20 C) | column, every corner, drawn column 0 |
 | critical_supply | at most 0.90 V | 0.253 V | butterfly, fs, 1.08 V, 85 C, cell schematic |
 | retention_match | at most 30 mV | 3.3 mV (retention holds down to 0.25 V) | retention, fs, 85 C, cell schematic |
 | hold_snm | at least 120 mV | 391 mV (worst of 240 samples, fs, 85 C) | snm, ss fs sf at -20 and 85 C, 40 seeds, cell schematic |
-| supply_current | at most 70 uA | 52.0 uA | power, tt, 1.2 V, 20 MHz, drawn columns |
-| standby_leakage (stretch) | at most 1 uA | 2.64 uA, missed (out of reach, three attempts in doc/failures.rst) | standby, ff, 1.32 V, 85 C, drawn columns |
+| supply_current | at most 70 uA | 52.4 uA | power, tt, 1.2 V, 20 MHz, drawn columns |
+| standby_leakage (stretch) | at most 1 uA | 2.62 uA, missed (out of reach, three attempts in doc/failures.rst) | standby, ff, 1.32 V, 85 C, drawn columns, from the preloaded array |
 | column_alone (rf_column) | 4 reads | 4 reads at every corner and both temperatures | alone, drawn column alone, every corner |
-| release_margin (own row) | above 0 ns | 0.48 ns (ff, -20 C) | column, every corner |
-| standby_cells_held (own row) | 256 cells | 256 cells (run of `signoff sim`, not yet in a CI run) | standby, ff, 1.32 V, 85 C, drawn columns |
+| release_margin (own row) | above 0 ns | 0.482 ns (ff, -20 C) | column, every corner |
+| standby_cells_held (own row) | 256 cells | 256 cells | standby, ff, 1.32 V, 85 C, drawn columns |
 | reset_during_write (own row) | 15 words | 15 words | reset, ff, 1.32 V, -20 C, drawn columns |
 | sag (own row) | 2 words | 2 words at fs, 85 C (floor 0.303 V) and ss, -20 C (floor 0.224 V) | sag, critical-row netlist with the drawn column |
-| read_margin (own row) | at least 0.20 ns | 0.282 ns (sf, -20 C, worst of 40 seeds; 0.381 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
-| read_zero_held (own row) | at most 100 mV | 0.26 mV | read_margin, as above, column of the blocks reading 0 |
+| read_margin (own row) | at least 0.20 ns | 0.279 ns (sf, -20 C, worst of 40 seeds; 0.378 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
+| read_zero_held (own row) | at most 100 mV | 0.28 mV | read_margin, as above, column of the blocks reading 0 |
 | writability (own row) | at least 100 mV | 157 mV (sf, -20 C; 198 mV at ss) | writability, cell schematic with 2.5 sigma offsets against the write |
-| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.50, 0.37 and 0.18 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
+| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.501, 0.374 and 0.182 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
+| model_agreement_typical (own row) | at most 15% | 0.92% | model at tt, from the same run as model_agreement; the row that the output_driver_long fault reruns |
+| column_alone_typical (own row, rf_column) | 4 reads | 4 reads | alone at tt, -20 C, from the same run as column_alone; the row that the read_port_on_qb fault reruns |
 | lu_b (own row, make rules) | at most 20 um | 4.99 um | own rule script on the drawn column's GDS |
 | wide_metal_spacing (own row, make rules) | 0 | 0 | own rule script on the drawn column's GDS |
-| model_agreement | at most 15% | 1.62% (sf, -20 C), 0.30 to 1.62% over the five corners | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
+| model_agreement | at most 15% | 1.48% (sf, -20 C), 0.14 to 1.48% over the five corners | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
 | controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl RTL around the model in Icarus |
 | controller_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlist on the kit's cell models in Icarus |
 | controller_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow, detailed route and antennas |
@@ -93,8 +95,8 @@ through the kit's stock OpenROAD flow.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| read_port_on_qb (rf_column.toml) | the cell's read stack on QB, in the cell's schematic and its layout script alike | column_alone, 0 of 4 reads at every corner (drawn column, rebuilt by the fault's build step) |
-| output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement (23.5 to 36.3% at the five corners) |
+| read_port_on_qb (rf_column.toml) | the cell's read stack on QB, in the cell's schematic and its layout script alike | column_alone_typical, 0 of 4 reads at tt, -20 C (drawn column, rebuilt by the fault's build step) |
+| output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement_typical (30.8% at tt) |
 | ctrl_write_regs_reset | write registers cleared by RST_N while WE is high | controller_bench (11 failures) |
 | cell_without_tie (rf_column.toml) | the cell drawn without its substrate tie | `make rules` (LU.b) |
 
@@ -173,30 +175,33 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | function_typical, bank 1 | 32 words | 32 words | as above |
 | function_corners | 8 words | 8 words at every corner | column (both banks reduced, drawn column 0 in each), five corners, 6.0 ns |
 | function_fast_cold | 8 words | 8 words | column, ff, 1.32 V, -20 C |
-| access_time | at most 4.0 ns | 3.441 ns (ss, 1.08 V, -20 C); 1.381 to 3.441 ns over the five corners, 1.305 ns at ff, -20 C (run of `signoff sim`) | column, every corner, reads in both banks and reads that change bank |
-| supply_current | at most 70 uA | 56.2 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux without the logic |
-| standby_leakage (stretch) | at most 1 uA | 5.18 uA, missed (a stretch; the sleep mode is not built); 5.22 uA from the preloaded bench (run of `signoff sim`) | standby, ff, 1.32 V, 85 C, whole macro |
-| standby_cells_held (own row) | 512 cells | 512 cells (run of `signoff sim`, not yet in a CI run) | standby, as above |
+| access_time | at most 4.0 ns | 3.351 ns (ss, 1.08 V, -20 C); 1.386 to 3.351 ns over the five corners, 1.308 ns at ff, -20 C (run of `signoff sim`) | column, every corner, reads in both banks and reads that change bank |
+| supply_current | at most 70 uA | 54.9 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux on the measured supply, the logic (rf_pulse included) on its own |
+| standby_leakage (stretch) | at most 1 uA | 5.17 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro from the preloaded array, window 80 to 100 ns |
+| standby_cells_held (own row) | 512 cells | 512 cells | standby, as above |
+| bank_loop_skew (own row) | at most 0.2 ns | 0.015 ns (ff, 85 C); 0.002 to 0.015 ns over the five corners | column, every corner: latest loop end of bank 1 against bank 0, write and read ports |
+| bank_loop_skew_fast_cold (own row) | at most 0.2 ns | 0.010 ns | column, ff, 1.32 V, -20 C |
 | model_agreement | at most 15% | not built: the rosmid32 model bench is not written, and the row stays in signoff/pending | |
 | controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl32 RTL around two rf_core_model banks in Icarus |
 | bist_bench | 0 failures | 0 (640 accesses, BIST_DONE at cycle 641) | bist_bench, rf_bist and rf_ctrl32 RTL around the model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlists in Icarus |
-| logic_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow on rf_ctrl32, rf_bist and rf_outmux |
-| logic_setup_slack | at least 0 ns | 0.040 ns | ctrl_flow, slow and fast Liberty, 5% derate, both modes |
-| logic_hold_slack | at least 0 ns | 0.074 ns | ctrl_flow, as above |
+| logic_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow on rf_ctrl32, both rf_pulse, rf_bist and rf_outmux |
+| logic_setup_slack | at least 0 ns | 0.033 ns | ctrl_flow, slow and fast Liberty, 5% derate, both modes |
+| logic_hold_slack | at least 0 ns | 0.069 ns | ctrl_flow, as above |
 
 In that run signoff/rosmid32.toml ended SIGNOFF OPEN: every row passed except model_agreement,
 whose bench is not written and which stands in signoff/pending, and the standby stretch, printed as
 missed. No read crossed half supply twice in any column run.
 
-The shortest cycle of rosmid32 at ss, 1.08 V, -20 C is 5.5 ns (`make cycle32`, run once outside
-CI on this change: 7 of 8 word checks at 4.0, 4.5 and 5.0 ns, 8 of 8 at 5.5 ns), against 5.0 ns for
-rosmid. Bank 1 sits beyond bank 0, so its self-timed loops cross about 18 fF of wire in both
-directions. Its returns are repeated by kit buffers at its edge, and its loops still end about
-0.7 to 0.8 ns later than bank 0's at ss; at 5.0 ns the second of two back-to-back reads of bank 1
-is lost. At tt the macro bench runs at rosmid's 4.0 ns, because at 3.5 ns every second write to
-bank 1 was lost (bank 0 passed at 3.5 ns). The design failures give the runs and the remedy not
-built yet: bank 1's pulse registers placed beside bank 1.
+The shortest cycle of rosmid32 at ss, 1.08 V, -20 C is 5.0 ns, rosmid's (`make cycle32`, run once
+outside CI on this circuit with the column deck at its earlier options, gear at 25 ps: 7 of 8 word
+checks at 4.5 ns, 8 of 8 at 5.0 ns). It was 5.5 ns while bank 1's pulse registers sat beside
+bank 0 and its loops crossed 18 fF of wire both ways (design failures, "Every second write to
+bank 1 lost at tt" and "Bank 1's loops still later than bank 0's behind a clock repeater"). At tt
+the shortest cycle is 3.5 ns for both macros (rosmid32: 7 of 8 at 3.25 ns, 8 of 8 at 3.5 ns;
+rosmid: 2 of 4 at 3.0 ns, 4 of 4 at 3.5 ns; `scripts/cycle.tcl PERIOD rosmid32 tt 25`, once
+outside CI). Both macro benches keep 4.0 ns, 0.5 ns above it, as the column benches keep 6.0 ns
+against 5.0 ns at ss.
 
 ### Self-test
 
@@ -280,50 +285,56 @@ when it runs without a display, and it is not part of CI.
 
 ## Run times
 
-Single-thread CPU, from the clean-clone CI run of this change (`env -i` with an empty HOME, eight
-cores), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's
-`times`. The rows of one configuration are split by the wall time of each run folder in that run (from
-its first to its last file), where eight single-thread runs shared eight cores, so each is close
-to its CPU; those splits are readings of file times, and only the per-configuration and whole
-figures are measured CPU.
+Single-thread CPU, from the clean-clone CI run of this change on 2026-12-25 (`env -i` with an
+empty HOME, eight cores, nothing else running), where .ci/run times each `signoff run` with
+/usr/bin/time and ends with the shell's `times`. .ci/run runs the three configurations side by
+side, with the cores split by `signoff run -j` in proportion to the CPU weights it holds (4, 4
+and 1 jobs on eight cores). The rows of one configuration are split by the wall time of each run
+folder in that run (from its first to its last file), where the runs shared the eight cores, so
+each is close to its CPU; those splits are readings of file times, and only the per-configuration
+and whole figures are measured CPU. The last column is the run before this change (README of
+the earlier CI run).
 
-| Configuration or run | Runs | CPU |
-|---|---|---|
-| build, layout, rule script, wiring report, tests | 1 | 0.2 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 2.8 min |
-| signoff/rosmid.toml (every row and both faults) | | 118.9 min |
-| of which rosmid column, five corners at both temperatures | 10 | 32.2 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 12.8 min |
-| of which rosmid macro and reset | 1 and 1 | 10.5 and 12.5 min |
-| of which rosmid model, and the output_driver_long fault that reruns it | 5 and 5 | 13.2 min, and about as much again (its five runs ran side by side in 4.8 min of wall time) |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 7.1, 3.1 and 6.1 min |
-| of which rosmid coupling | 15 | 6.4 min |
-| of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min |
-| signoff/rosmid32.toml | | 128.9 min |
-| of which rosmid32 macro, bank 0 and bank 1 | 2 | 24.5 and 30.7 min |
-| of which rosmid32 column, five corners and ff, -20 C | 6 | 7.6 to 8.2 min each, 47.9 min |
-| of which rosmid32 standby and power | 2 | 18.7 and 6.3 min |
-| of which logic benches and the flow in two modes | 4 | about 2 min |
-| whole CI | | 250.7 min (249.4 min user, 1.3 min system) |
+| Configuration or run | Runs | CPU | Before |
+|---|---|---|---|
+| build, layout, rule script, wiring report, tests | 1 | 0.2 min | 0.2 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.8 min | 2.8 min |
+| of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.3 min of folder time | ten runs |
+| signoff/rosmid.toml (every row and both faults) | | 85.3 min | 118.9 min |
+| of which rosmid column, five corners at both temperatures | 10 | 25.7 min | 32.2 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 12.0 min | 12.8 min |
+| of which rosmid macro and reset | 1 and 1 | 9.6 and 7.7 min | 10.5 and 12.5 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.0 and 2.2 min | 13.2 min and about as much again |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 5.4, 3.1 and 2.3 min | 7.1, 3.1 and 6.1 min |
+| of which rosmid coupling | 15 | 5.6 min | 6.4 min |
+| of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min | about 3 min |
+| signoff/rosmid32.toml | | 79.8 min | 128.9 min |
+| of which rosmid32 macro, bank 0 and bank 1 | 2 | 17.8 and 19.1 min | 24.5 and 30.7 min |
+| of which rosmid32 column, five corners and ff, -20 C | 6 | 5.0 to 5.9 min each, 33.3 min | 47.9 min |
+| of which rosmid32 standby and power | 2 | 2.7 and 6.1 min | 18.7 and 6.3 min |
+| of which logic benches and the flow in two modes | 4 | about 2 min | about 2 min |
+| whole CI | | 167.1 min (166.1 min user, 1.1 min system) | 250.7 min |
 
-The whole of .ci/run took 55.4 min of wall time. Its CPU, 250.7 min, is over the 180 minutes that
-keep CI inside 120 minutes on a 2-core machine, by 71 min, so CI does not land on a 2-core machine
-today. Rosmid's part fell from the earlier clean-clone runs to 118.9 min through the step study
-(the document "Maximum time step of the long decks"), the macro bench judged on words alone at a
-100 ps step, and the read-port fault moved to column_alone. What is over is rosmid32's:
-- Each macro run holds the whole 32-word macro (about 10,400 devices by the review's count from
-  the netlists, not recounted) for 33 cycles at 4.0 ns, and
-  takes 24 to 31 min against the 10-minute rule for a single run. The locked row asks 32 word
-  checks in each bank's run, so the run cannot be split further by half of its sequence.
-- The standby run took 18.7 min in that CI run, when it wrote all 32 words before the clocks
-  stopped. It now starts from the words held on the cell nodes, which cut one run of
-  `signoff sim` at ff from 850 to 735 s of CPU, because its operating point with the cells held
-  takes about 10 minutes (the document "Maximum time step of the long decks", section
-  "Preloaded array").
-- Shorter periods at tt and ff were not taken: the corners are locked, the vectors carry one period
-  for every corner, and bank 1's longer loops leave little room at tt (every second write to bank 1
-  was lost at 3.5 ns).
-The measured sum and its breakdown stand here until rosmid32's decks are cut further. Since that
-run, the standby and reset decks of rosmid start from a preloaded array as well. In runs of
-`signoff sim` at the rows' corners they took 142 s against 298 s (standby) and 612 s against
-695 s (reset). CI has not been run on that change.
+The whole of .ci/run took 23.7 min of wall time (1420 s), against 55.4 min before, and 167.1 min
+of CPU, inside the 180 minutes that keep CI within 120 minutes on a 2-core machine. An earlier
+clean-clone run of this change, without the read margin deck's new method and the column fault's
+single corner, took 25.3 min of wall time and 180.9 min of CPU (rosmid 91.5, rosmid32 86.2,
+rf_column 3.1 min): rosmid32's share fell by 6.4 min between the two runs with no change to it,
+so a run's CPU moves by a few per cent with the load of the machine. The longest single runs are
+the rosmid32 macro runs, 17.8 and 19.1 min; the locked row asks 32 word checks in each bank's run
+of the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other
+run is under 10 minutes.
+
+What cut it:
+- Bank 1's loops now end with bank 0's (design review B9), and rosmid32's shortest cycle at ss
+  is rosmid's 5.0 ns. The tt macro benches keep 4.0 ns against a tt shortest cycle of 3.5 ns.
+- The standby and reset decks start from a preloaded array, and the rosmid32 standby and reset
+  decks start their transient from the initial conditions (the document "Maximum time step of the
+  long decks", sections "Preloaded array" and "Start from the initial conditions").
+- The step study's rule applied to the integration method: trapezoidal integration on both
+  column decks at a 40 ps maximum step and on the rosmid32 macro, model, sag, coupling, read
+  margin and standby decks, and reltol=2e-3 on the rosmid macro deck (section "Integration
+  method"). The reset, power and power32 decks keep gear.
+- Each planted fault of rosmid and rf_column reruns one run of its bench, through a project row
+  that holds the locked row at one corner from the same run.
+- The three configurations run side by side.
