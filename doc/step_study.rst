@@ -905,3 +905,86 @@ rosmid32 column bench at its six (in "Figures and CPU after the integration meth
 model bench at the five corners (model_agreement 0.137 to 1.477%) and the coupling bench at its 15
 runs, at 50 ps (2 reads in each, margins from 0.501, 0.374 and 0.182 ns at ss, sf and ff) and again
 at 25 ps (2 reads in each). None stopped.
+
+Figures and CPU after the integration method
+--------------------------------------------
+
+Every row's figure before this change (the clean-clone CI run that this document's first study
+closed with, or where it is given in brackets a run of ``signoff sim`` on the day of the study)
+and after it (the clean-clone CI run of this change on 2026-12-25), at the row's worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Change
+   * - rosmid function_typical, function_corners, reset_during_write, sag
+     - 32, 4, 15 and 2 words
+     - 32, 4, 15 and 2 words (sag floors 0.30325 and 0.22425 V, unchanged)
+     - equal
+   * - rosmid access_time (column, ss, -20 C)
+     - 2.8217 ns
+     - 2.8129 ns
+     - -0.31%
+   * - rosmid release_margin (ff, -20 C)
+     - 0.4823 ns
+     - 0.4821 ns
+     - -0.04%
+   * - rosmid supply_current (power deck unchanged)
+     - 52.365 uA
+     - 52.365 uA
+     - equal
+   * - rosmid standby_leakage (ff, 85 C)
+     - 2.637 uA
+     - 2.6168 uA, 256 cells held
+     - -0.77%
+   * - rosmid model_agreement (sf)
+     - 1.318%
+     - 1.477%
+     - +0.16 points
+   * - rosmid read_margin (sf, -20 C, worst of 40 seeds)
+     - 0.282 ns
+     - 0.2787 ns
+     - -1.2%
+   * - rosmid read_zero_held
+     - 0.26 mV
+     - 0.283 mV
+     - +0.02 mV
+   * - rosmid coupling (2 reads in all 15 runs), smallest margin at ss, sf and ff
+     - 0.503, 0.380 and 0.181 ns
+     - 0.497, 0.371 and 0.183 ns
+     - -1.2%, -2.4% and +0.9%
+   * - rosmid32 function_typical, function_corners, function_fast_cold
+     - 32, 32, 8 and 8 words
+     - 32, 32, 8 and 8 words
+     - equal
+   * - rosmid32 access_time (ss, -20 C)
+     - 3.441 ns, and 3.358 ns with bank 1's loops beside it (``signoff sim``, gear at 25 ps)
+     - 3.351 ns
+     - -0.21% against the second
+   * - rosmid32 supply_current (power deck unchanged)
+     - 56.2 uA, with four repeaters of bank 1's returns on the measured supply
+     - 54.928 uA
+     - -2.3%, from the circuit
+   * - rosmid32 standby_leakage (ff, 85 C)
+     - 5.1776 uA, and 5.1963 uA from the preloaded array and the operating point (``signoff sim``)
+     - 5.1731 uA, 512 cells held
+     - -0.09% and -0.45%
+   * - rosmid32 bank_loop_skew
+     - 0.0105 ns at ss (``signoff sim``, gear at 25 ps)
+     - 0.0147 ns at ff, 0.0099 ns at ss
+     - new row
+
+Three rows moved by more than 1%. Each moved toward its deck's run at a fifth of the step: the
+read margin and the coupling margins had come from decks whose steps failed this document's rule
+at those corners (gear at 30 ps on the read margin deck, +1.48% against its fifth, and gear at
+50 ps on the coupling deck at sf, +3.06%), and the new decks pass it. The rosmid32 supply current
+moved with the circuit, not the simulator: its power deck did not change, while rf_banks now
+holds two buffers on the measured supply where it held four repeaters (design review B9), and
+rosmid32's slacks moved with the logic split into rf_pulse (setup 0.040 to 0.033 ns, hold 0.074 to
+0.069 ns). The other controller, flow, cell and layout rows ran unchanged decks and kept their
+figures.
+
+The CPU of each bench before and after is in the README's run-time table, from the same CI runs.

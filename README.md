@@ -61,7 +61,7 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | read_margin (own row) | at least 0.20 ns | 0.279 ns (sf, -20 C, worst of 40 seeds; 0.378 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
 | read_zero_held (own row) | at most 100 mV | 0.28 mV | read_margin, as above, column of the blocks reading 0 |
 | writability (own row) | at least 100 mV | 157 mV (sf, -20 C; 198 mV at ss) | writability, cell schematic with 2.5 sigma offsets against the write |
-| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.501, 0.374 and 0.182 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
+| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.497, 0.371 and 0.183 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
 | model_agreement_typical (own row) | at most 15% | 0.92% | model at tt, from the same run as model_agreement; the row that the output_driver_long fault reruns |
 | column_alone_typical (own row, rf_column) | 4 reads | 4 reads | alone at tt, -20 C, from the same run as column_alone; the row that the read_port_on_qb fault reruns |
 | lu_b (own row, make rules) | at most 20 um | 4.99 um | own rule script on the drawn column's GDS |
@@ -175,7 +175,7 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | function_typical, bank 1 | 32 words | 32 words | as above |
 | function_corners | 8 words | 8 words at every corner | column (both banks reduced, drawn column 0 in each), five corners, 6.0 ns |
 | function_fast_cold | 8 words | 8 words | column, ff, 1.32 V, -20 C |
-| access_time | at most 4.0 ns | 3.351 ns (ss, 1.08 V, -20 C); 1.386 to 3.351 ns over the five corners, 1.308 ns at ff, -20 C (run of `signoff sim`) | column, every corner, reads in both banks and reads that change bank |
+| access_time | at most 4.0 ns | 3.351 ns (ss, 1.08 V, -20 C); 1.386 to 3.351 ns over the five corners, 1.308 ns at ff, -20 C (printed by the run of function_fast_cold) | column, every corner, reads in both banks and reads that change bank |
 | supply_current | at most 70 uA | 54.9 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux on the measured supply, the logic (rf_pulse included) on its own |
 | standby_leakage (stretch) | at most 1 uA | 5.17 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro from the preloaded array, window 80 to 100 ns |
 | standby_cells_held (own row) | 512 cells | 512 cells | standby, as above |
@@ -286,44 +286,48 @@ when it runs without a display, and it is not part of CI.
 ## Run times
 
 Single-thread CPU, from the clean-clone CI run of this change on 2026-12-25 (`env -i` with an
-empty HOME, eight cores, nothing else running), where .ci/run times each `signoff run` with
-/usr/bin/time and ends with the shell's `times`. .ci/run runs the three configurations side by
-side, with the cores split by `signoff run -j` in proportion to the CPU weights it holds (4, 4
-and 1 jobs on eight cores). The rows of one configuration are split by the wall time of each run
-folder in that run (from its first to its last file), where the runs shared the eight cores, so
-each is close to its CPU; those splits are readings of file times, and only the per-configuration
-and whole figures are measured CPU. The last column is the run before this change (README of
-the earlier CI run).
+empty HOME, eight cores, nothing else started on the machine), where .ci/run times each
+`signoff run` with /usr/bin/time and ends with the shell's `times`. .ci/run runs the three
+configurations side by side, with the cores split by `signoff run -j` in proportion to the CPU
+weights it holds (4, 4 and 1 jobs on eight cores). The rows of one configuration are split by the
+wall time of each run folder in that run (from its first to its last file), where nine runs
+shared the eight cores, so each is close to its CPU; those splits are readings of file times, and
+only the per-configuration and whole figures are measured CPU. The last column is the clean-clone
+CI run before this change (the README of that run).
 
 | Configuration or run | Runs | CPU | Before |
 |---|---|---|---|
-| build, layout, rule script, wiring report, tests | 1 | 0.2 min | 0.2 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.8 min | 2.8 min |
+| build, layout, rule script, wiring report, tests | 1 | 0.3 min | 0.2 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.9 min | 2.8 min |
 | of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.3 min of folder time | ten runs |
-| signoff/rosmid.toml (every row and both faults) | | 85.3 min | 118.9 min |
-| of which rosmid column, five corners at both temperatures | 10 | 25.7 min | 32.2 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 12.0 min | 12.8 min |
-| of which rosmid macro and reset | 1 and 1 | 9.6 and 7.7 min | 10.5 and 12.5 min |
-| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.0 and 2.2 min | 13.2 min and about as much again |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 5.4, 3.1 and 2.3 min | 7.1, 3.1 and 6.1 min |
+| signoff/rosmid.toml (every row and both faults) | | 96.6 min | 118.9 min |
+| of which rosmid column, five corners at both temperatures | 10 | 30.7 min | 32.2 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.9 min | 12.8 min |
+| of which rosmid macro and reset | 1 and 1 | 11.5 and 8.0 min | 10.5 and 12.5 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 11.8 and 1.8 min | 13.2 min and about as much again |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 6.7, 3.8 and 2.8 min | 7.1, 3.1 and 6.1 min |
 | of which rosmid coupling | 15 | 5.6 min | 6.4 min |
 | of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min | about 3 min |
-| signoff/rosmid32.toml | | 79.8 min | 128.9 min |
-| of which rosmid32 macro, bank 0 and bank 1 | 2 | 17.8 and 19.1 min | 24.5 and 30.7 min |
-| of which rosmid32 column, five corners and ff, -20 C | 6 | 5.0 to 5.9 min each, 33.3 min | 47.9 min |
-| of which rosmid32 standby and power | 2 | 2.7 and 6.1 min | 18.7 and 6.3 min |
+| signoff/rosmid32.toml | | 90.6 min | 128.9 min |
+| of which rosmid32 macro, bank 0 and bank 1 | 2 | 20.7 and 22.3 min | 24.5 and 30.7 min |
+| of which rosmid32 column, five corners and ff, -20 C | 6 | 5.9 to 7.1 min each, 39.2 min | 47.9 min |
+| of which rosmid32 standby and power | 2 | 2.5 and 5.5 min | 18.7 and 6.3 min |
 | of which logic benches and the flow in two modes | 4 | about 2 min | about 2 min |
-| whole CI | | 167.1 min (166.1 min user, 1.1 min system) | 250.7 min |
+| whole CI | | 189.4 min (188.2 min user, 1.2 min system) | 250.7 min |
 
-The whole of .ci/run took 23.7 min of wall time (1420 s), against 55.4 min before, and 167.1 min
-of CPU, inside the 180 minutes that keep CI within 120 minutes on a 2-core machine. An earlier
-clean-clone run of this change, without the read margin deck's new method and the column fault's
-single corner, took 25.3 min of wall time and 180.9 min of CPU (rosmid 91.5, rosmid32 86.2,
-rf_column 3.1 min): rosmid32's share fell by 6.4 min between the two runs with no change to it,
-so a run's CPU moves by a few per cent with the load of the machine. The longest single runs are
-the rosmid32 macro runs, 17.8 and 19.1 min; the locked row asks 32 word checks in each bank's run
-of the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other
-run is under 10 minutes.
+The whole of .ci/run took 26.3 min of wall time (1580 s), against 55.4 min before, and 189.4 min
+of CPU, which is 9.4 min over the 180 minutes that keep CI within 120 minutes on a 2-core machine.
+The same machine's CPU times move by more than that from run to run. Two earlier clean-clone runs
+of this change took 180.9 min (25.3 min of wall time; before the read margin deck's method, the
+coupling deck's step and the column fault's single corner) and 167.1 min (23.7 min; before the
+coupling deck's step alone). Between the second run and this one no rosmid32 deck changed, yet
+rosmid32's CPU rose from 79.8 to 90.6 min, and the unchanged rosmid power deck from 3.1 to
+3.8 min: on rosmid32's unchanged decks this run met a machine about 13% slower. The coupling
+runs took 5.6 min of folder time in both runs. So the figure of record, this run's, is over
+180 minutes by 5%, and the run before it, of the same decks but the coupling deck, measured
+under it. The longest single runs are the rosmid32 macro runs, 20.7 and
+22.3 min; the locked row asks 32 word checks in each bank's run of the whole 32-word macro, so
+they stay over the 10-minute rule for a single run. Every other run is under 10 minutes.
 
 What cut it:
 - Bank 1's loops now end with bank 0's (design review B9), and rosmid32's shortest cycle at ss
@@ -332,9 +336,14 @@ What cut it:
   decks start their transient from the initial conditions (the document "Maximum time step of the
   long decks", sections "Preloaded array" and "Start from the initial conditions").
 - The step study's rule applied to the integration method: trapezoidal integration on both
-  column decks at a 40 ps maximum step and on the rosmid32 macro, model, sag, coupling, read
-  margin and standby decks, and reltol=2e-3 on the rosmid macro deck (section "Integration
-  method"). The reset, power and power32 decks keep gear.
+  column decks at a 40 ps maximum step, on the coupling deck at 25 ps, and on the rosmid32 macro,
+  model, sag, read margin and standby decks, and reltol=2e-3 on the rosmid macro deck (section
+  "Integration method"). The reset, power and power32 decks keep gear.
 - Each planted fault of rosmid and rf_column reruns one run of its bench, through a project row
   that holds the locked row at one corner from the same run.
 - The three configurations run side by side.
+
+Levers left: the tt macro benches could run at 3.75 ns, 0.25 ns above the tt shortest cycle,
+which would take about 3 min; the column decks' step cannot grow, because 50 ps failed the rule
+under both methods; and the read margin deck's 80 runs spend about 7 s each reading the kit's
+models and cells, which signoff puts ahead of every deck, before a 3.8 ns transient.
