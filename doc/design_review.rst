@@ -244,10 +244,10 @@ when the shortest cycle of the built Rosmid32 was measured.
      - The run-time table is rebuilt from a measured column run at ss and macro run at tt of the
        first Rosmid32 netlist. The macro bench runs once a bank, and the decks that keep
        BIST_EN low hold rf_bist as tie cells.
-     - The run-time table of the README, from the clean-clone CI run: 189.4 min of CPU and
-       26.3 min of wall time on eight cores, over 180 minutes by 5%, with the breakdown by bench
-       (two earlier runs of this change took 180.9 and 167.1 min). The two rosmid32 macro runs
-       take 20.7 and 22.3 min of CPU, over the 10-minute rule for a single run, because the
+     - The run-time table of the README, from the clean-clone CI run: 182.6 min of CPU and
+       26.2 min of wall time on eight cores, over 180 minutes by 1.4%, with the breakdown by bench
+       (three earlier runs of this change took 180.9, 167.1 and 189.4 min). The two rosmid32 macro
+       runs take 19.0 and 20.5 min of CPU, over the 10-minute rule for a single run, because the
        locked row, 32 word checks in each bank's run, leaves no finer split; every other run is
        under 10 minutes.
    * - B3

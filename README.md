@@ -285,9 +285,9 @@ when it runs without a display, and it is not part of CI.
 
 ## Run times
 
-Single-thread CPU, from the clean-clone CI run of this change on 2026-12-25 (`env -i` with an
-empty HOME, eight cores, nothing else started on the machine), where .ci/run times each
-`signoff run` with /usr/bin/time and ends with the shell's `times`. .ci/run runs the three
+Single-thread CPU, from the last clean-clone CI run of this change on 2026-12-25 (later commits
+change documents only; `env -i` with an empty HOME, eight cores, nothing else started on the
+machine), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's `times`. .ci/run runs the three
 configurations side by side, with the cores split by `signoff run -j` in proportion to the CPU
 weights it holds (4, 4 and 1 jobs on eight cores). The rows of one configuration are split by the
 wall time of each run folder in that run (from its first to its last file), where nine runs
@@ -298,36 +298,36 @@ CI run before this change (the README of that run).
 | Configuration or run | Runs | CPU | Before |
 |---|---|---|---|
 | build, layout, rule script, wiring report, tests | 1 | 0.3 min | 0.2 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.9 min | 2.8 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.8 min | 2.8 min |
 | of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.3 min of folder time | ten runs |
-| signoff/rosmid.toml (every row and both faults) | | 96.6 min | 118.9 min |
-| of which rosmid column, five corners at both temperatures | 10 | 30.7 min | 32.2 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.9 min | 12.8 min |
-| of which rosmid macro and reset | 1 and 1 | 11.5 and 8.0 min | 10.5 and 12.5 min |
-| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 11.8 and 1.8 min | 13.2 min and about as much again |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 6.7, 3.8 and 2.8 min | 7.1, 3.1 and 6.1 min |
-| of which rosmid coupling | 15 | 5.6 min | 6.4 min |
+| signoff/rosmid.toml (every row and both faults) | | 94.3 min | 118.9 min |
+| of which rosmid column, five corners at both temperatures | 10 | 27.9 min | 32.2 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 13.8 min | 12.8 min |
+| of which rosmid macro and reset | 1 and 1 | 10.3 and 8.6 min | 10.5 and 12.5 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.0 and 2.3 min | 13.2 min and about as much again |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 6.2, 3.1 and 2.3 min | 7.1, 3.1 and 6.1 min |
+| of which rosmid coupling | 15 | 8.1 min | 6.4 min |
 | of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min | about 3 min |
-| signoff/rosmid32.toml | | 90.6 min | 128.9 min |
-| of which rosmid32 macro, bank 0 and bank 1 | 2 | 20.7 and 22.3 min | 24.5 and 30.7 min |
-| of which rosmid32 column, five corners and ff, -20 C | 6 | 5.9 to 7.1 min each, 39.2 min | 47.9 min |
-| of which rosmid32 standby and power | 2 | 2.5 and 5.5 min | 18.7 and 6.3 min |
+| signoff/rosmid32.toml | | 86.2 min | 128.9 min |
+| of which rosmid32 macro, bank 0 and bank 1 | 2 | 19.0 and 20.5 min | 24.5 and 30.7 min |
+| of which rosmid32 column, five corners and ff, -20 C | 6 | 5.2 to 6.4 min each, 35.7 min | 47.9 min |
+| of which rosmid32 standby and power | 2 | 3.0 and 6.9 min | 18.7 and 6.3 min |
 | of which logic benches and the flow in two modes | 4 | about 2 min | about 2 min |
-| whole CI | | 189.4 min (188.2 min user, 1.2 min system) | 250.7 min |
+| whole CI | | 182.6 min (181.4 min user, 1.1 min system) | 250.7 min |
 
-The whole of .ci/run took 26.3 min of wall time (1580 s), against 55.4 min before, and 189.4 min
-of CPU, which is 9.4 min over the 180 minutes that keep CI within 120 minutes on a 2-core machine.
-The same machine's CPU times move by more than that from run to run. Two earlier clean-clone runs
-of this change took 180.9 min (25.3 min of wall time; before the read margin deck's method, the
-coupling deck's step and the column fault's single corner) and 167.1 min (23.7 min; before the
-coupling deck's step alone). Between the second run and this one no rosmid32 deck changed, yet
-rosmid32's CPU rose from 79.8 to 90.6 min, and the unchanged rosmid power deck from 3.1 to
-3.8 min: on rosmid32's unchanged decks this run met a machine about 13% slower. The coupling
-runs took 5.6 min of folder time in both runs. So the figure of record, this run's, is over
-180 minutes by 5%, and the run before it, of the same decks but the coupling deck, measured
-under it. The longest single runs are the rosmid32 macro runs, 20.7 and
-22.3 min; the locked row asks 32 word checks in each bank's run of the whole 32-word macro, so
-they stay over the 10-minute rule for a single run. Every other run is under 10 minutes.
+The whole of .ci/run took 26.2 min of wall time (1569 s), against 55.4 min before, and 182.6 min
+of CPU, which is 2.6 min (1.4%) over the 180 minutes that keep CI within 120 minutes on a 2-core
+machine. The same machine's CPU times move by more than that from run to run. Three earlier
+clean-clone runs of this change took 180.9 min (25.3 min of wall time; before the read margin
+deck's method, the coupling deck's step and the column fault's single corner), 167.1 min
+(23.7 min; before the coupling deck's step) and 189.4 min (26.3 min; the same decks as this run).
+Between the second and the third run no rosmid32 deck changed, yet rosmid32's CPU rose from 79.8
+to 90.6 min; the coupling runs took 5.6 min of folder time in the third run and 8.1 min in this
+one with the same deck. So the figure of record, this run's, is over 180 minutes by 1.4%, inside
+the spread of the machine, and the second run measured under it. The longest single runs are the
+rosmid32 macro runs, 19.0 and 20.5 min; the locked row asks 32 word checks in each bank's run of
+the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other run
+is under 10 minutes.
 
 What cut it:
 - Bank 1's loops now end with bank 0's (design review B9), and rosmid32's shortest cycle at ss
