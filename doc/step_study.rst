@@ -11,10 +11,9 @@ two times that are judged themselves, so its difference is given in points.
 
 ``make step-study`` applies the rule. It is run by hand, outside CI, with at most four runs at a
 time (``make -j4 step-study``). ``STEP_SETTINGS`` adds other settings of the options to the deck's
-own (``deck``): ``trap`` puts method=trap on every ``.options`` line, and ``reltol``, ``trtol`` and
-their combinations are defined beside it in scripts/step_study.tcl. A run named with another
-divisor (``build/step/column-0.625-trap.txt``, 40 ps where the deck has 25 ps) is judged against
-the run at five times that divisor. Each run copies the project under build/step, divides every
+own (``deck``): ``trap`` puts method=trap on every ``.options`` line, ``gear`` method=gear and
+``reltol`` reltol=2e-3. A run named with another divisor (``build/step/column-0.625-trap.txt``,
+40 ps where the deck has 25 ps) is judged against the run at five times that divisor. Each run copies the project under build/step, divides every
 maximum step of the deck by one or by five, keeps the print step at or below the maximum step,
 runs ``signoff sim`` on the bench at the corner where its row is hardest, and records the figures
 and the CPU time. The table that ends the target judges every figure and fails when one is

@@ -3,8 +3,9 @@
 # 'run' simulates one long deck at its worst corner in a copy of the project under build/step,
 # with every maximum step of the deck divided by DIVISOR and its options changed to SETTING,
 # and prints its figures and CPU.
-# 'table' sets the runs at divisor 1 beside those at divisor 5 of the same setting and judges
-# each figure, and prints the difference to the deck's own options at divisor 1 beside it.
+# 'table' sets each run beside the run of the same setting at a fifth of its step (divisor 1
+# beside 5, or 0.625 beside 3.125) and judges each figure, and prints the difference to the
+# deck's own options at divisor 1 beside it.
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # run name: configuration, bench, deck, corner, sweep values and other arguments of signoff sim
@@ -33,11 +34,6 @@ set settings {
     trap         {method=trap}
     gear         {method=gear}
     reltol       {reltol=2e-3}
-    trtol        {trtol=10}
-    reltol_trtol {reltol=2e-3 trtol=10}
-    trap_trtol   {method=trap trtol=10}
-    trap_reltol  {method=trap reltol=2e-3}
-    default_tol  {reltol=1e-3}
 }
 
 # every 'tran STEP STOP 0 MAX' in the deck, STEP and MAX in ps
