@@ -10,7 +10,7 @@ CTRL := build/ctrl
 REDUCED := build/spice/rf_core_reduced.sp
 REDUCED32 := build/spice/rosmid32_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32 march32
+BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32 march32 model32
 
 .PHONY: all ctrl reduced stimulus test macro macro32 signoff clean
 
@@ -125,7 +125,7 @@ flow32:
 
 # maximum step of each long deck against a fifth of it, with the deck's own options or another
 # setting of the study (make step-study STEP_SETTINGS="deck trap"), run by hand outside CI
-STEP_RUNS := column macro reset power standby sag_fs sag_ss coupling coupling_sf read_margin model column32 macro32 power32 standby32
+STEP_RUNS := column macro reset power standby sag_fs sag_ss coupling coupling_sf read_margin model model32 column32 macro32 power32 standby32
 STEP_SETTINGS := deck
 .PHONY: step-study
 step-study: $(foreach setting,$(STEP_SETTINGS),$(foreach run,$(STEP_RUNS),build/step/$(run)-1-$(setting).txt build/step/$(run)-5-$(setting).txt))

@@ -1,55 +1,11 @@
 * rosmid32 critical row and column, words 0, 15, 16 and 31, both banks with load columns
 .include $ROOT/spice/rf_column.sp
-.include $ROOT/spice/rf_column_wire.sp
-.include $ROOT/spice/rf_column_load.sp
-.include $ROOT/build/spice/rf_core_reduced.sp
-.include $ROOT/build/spice/rosmid32_reduced.sp
-.include $ROOT/spice/rf_bist_idle.sp
-.include $ROOT/build/ctrl/rf_ctrl32.sp
-.include $ROOT/build/ctrl/rf_pulse.sp
-.include $ROOT/build/ctrl/rf_outmux.sp
+.include $ROOT/benches/critical_row32.inc
 .include $ROOT/build/stim/column32.sp
 
 * supplies
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
-
-* macro with both banks reduced
-xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32_reduced
-
-* outputs loaded with a kit cell input and 20 fF
-xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1
-xcload0 rdata0 0 cparasitic c=20f
-xload1 rdata_load1 rdata1 vdrv 0 sg13g2_inv_1
-xcload1 rdata1 0 cparasitic c=20f
-xload2 rdata_load2 rdata2 vdrv 0 sg13g2_inv_1
-xcload2 rdata2 0 cparasitic c=20f
-xload3 rdata_load3 rdata3 vdrv 0 sg13g2_inv_1
-xcload3 rdata3 0 cparasitic c=20f
-xload4 rdata_load4 rdata4 vdrv 0 sg13g2_inv_1
-xcload4 rdata4 0 cparasitic c=20f
-xload5 rdata_load5 rdata5 vdrv 0 sg13g2_inv_1
-xcload5 rdata5 0 cparasitic c=20f
-xload6 rdata_load6 rdata6 vdrv 0 sg13g2_inv_1
-xcload6 rdata6 0 cparasitic c=20f
-xload7 rdata_load7 rdata7 vdrv 0 sg13g2_inv_1
-xcload7 rdata7 0 cparasitic c=20f
-xload8 rdata_load8 rdata8 vdrv 0 sg13g2_inv_1
-xcload8 rdata8 0 cparasitic c=20f
-xload9 rdata_load9 rdata9 vdrv 0 sg13g2_inv_1
-xcload9 rdata9 0 cparasitic c=20f
-xload10 rdata_load10 rdata10 vdrv 0 sg13g2_inv_1
-xcload10 rdata10 0 cparasitic c=20f
-xload11 rdata_load11 rdata11 vdrv 0 sg13g2_inv_1
-xcload11 rdata11 0 cparasitic c=20f
-xload12 rdata_load12 rdata12 vdrv 0 sg13g2_inv_1
-xcload12 rdata12 0 cparasitic c=20f
-xload13 rdata_load13 rdata13 vdrv 0 sg13g2_inv_1
-xcload13 rdata13 0 cparasitic c=20f
-xload14 rdata_load14 rdata14 vdrv 0 sg13g2_inv_1
-xcload14 rdata14 0 cparasitic c=20f
-xload15 rdata_load15 rdata15 vdrv 0 sg13g2_inv_1
-xcload15 rdata15 0 cparasitic c=20f
 
 * trapezoidal integration at a 40 ps maximum step: within 1% of its run at a fifth of the step
 * and of gear at 25 ps, in 30% less CPU (step study)
@@ -57,8 +13,8 @@ xcload15 rdata15 0 cparasitic c=20f
 .control
 set wr_vecnames
 set wr_singlescale
-save rclk wclk xdut.sel xdut.xbanks.wdone0 xdut.xbanks.wdone1 xdut.rdone0 xdut.xbanks.rdone1 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
-tran 20p 64n 0 40p
-wrdata waves.txt rclk wclk xdut.sel xdut.xbanks.wdone0 xdut.xbanks.wdone1 xdut.rdone0 xdut.xbanks.rdone1 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+save rclk wclk xdut.sel xdut.xbanks.wdone0 xdut.xbanks.wdone1 xdut.rdone0 xdut.xbanks.rdone1 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15 xdut.xbanks.seld xdut.xbanks.selb xdut.xbanks.dout0_0 xdut.xbanks.dout0_1 xdut.xbanks.dout0_2 xdut.xbanks.dout0_3 xdut.xbanks.dout0_4 xdut.xbanks.dout0_5 xdut.xbanks.dout0_6 xdut.xbanks.dout0_7 xdut.xbanks.dout0_8 xdut.xbanks.dout0_9 xdut.xbanks.dout0_10 xdut.xbanks.dout0_11 xdut.xbanks.dout0_12 xdut.xbanks.dout0_13 xdut.xbanks.dout0_14 xdut.xbanks.dout0_15 xdut.xbanks.dout1_0 xdut.xbanks.dout1_1 xdut.xbanks.dout1_2 xdut.xbanks.dout1_3 xdut.xbanks.dout1_4 xdut.xbanks.dout1_5 xdut.xbanks.dout1_6 xdut.xbanks.dout1_7 xdut.xbanks.dout1_8 xdut.xbanks.dout1_9 xdut.xbanks.dout1_10 xdut.xbanks.dout1_11 xdut.xbanks.dout1_12 xdut.xbanks.dout1_13 xdut.xbanks.dout1_14 xdut.xbanks.dout1_15
+tran 20p 59n 0 40p
+wrdata waves.txt rclk wclk xdut.sel xdut.xbanks.wdone0 xdut.xbanks.wdone1 xdut.rdone0 xdut.xbanks.rdone1 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15 xdut.xbanks.seld xdut.xbanks.selb xdut.xbanks.dout0_0 xdut.xbanks.dout0_1 xdut.xbanks.dout0_2 xdut.xbanks.dout0_3 xdut.xbanks.dout0_4 xdut.xbanks.dout0_5 xdut.xbanks.dout0_6 xdut.xbanks.dout0_7 xdut.xbanks.dout0_8 xdut.xbanks.dout0_9 xdut.xbanks.dout0_10 xdut.xbanks.dout0_11 xdut.xbanks.dout0_12 xdut.xbanks.dout0_13 xdut.xbanks.dout0_14 xdut.xbanks.dout0_15 xdut.xbanks.dout1_0 xdut.xbanks.dout1_1 xdut.xbanks.dout1_2 xdut.xbanks.dout1_3 xdut.xbanks.dout1_4 xdut.xbanks.dout1_5 xdut.xbanks.dout1_6 xdut.xbanks.dout1_7 xdut.xbanks.dout1_8 xdut.xbanks.dout1_9 xdut.xbanks.dout1_10 xdut.xbanks.dout1_11 xdut.xbanks.dout1_12 xdut.xbanks.dout1_13 xdut.xbanks.dout1_14 xdut.xbanks.dout1_15
 .endc
 .end

@@ -37,6 +37,7 @@ if {$mode eq "release"} {
 if {$once} {
     lappend figures double_crossings {readout::double_crossings $vectors $waves $vdd} %d
     lappend figures loop_skew_ns {readout::loop_skew_ns $vectors $waves $vdd} %.4f
+    lappend figures select_spare_ns {readout::select_spare_ns $vectors $waves $vdd} %.4f
 }
 set printed 0
 foreach {name script format} $figures {

@@ -69,3 +69,56 @@ Liberty. The fast Liberty (1.32 V, -40 C) gives at most 0.073 ns for the same ed
 at fast corners is about three times the register's need. The read-margin row is held at ss and
 sf, where the strobe margin is largest in time but the setup need is highest. Its 40-seed runs at
 fast corners were not made.
+
+Rosmid32
+--------
+
+The rosmid32 critical-row-and-column bench (both banks reduced, the drawn column in each) was run
+once, outside CI, at the same three crossings: ``signoff sim`` on a scratch configuration that
+adds ff_low, ss_fastwire and ff_slowwire to signoff/rosmid32.toml, with its column bench at 6.0 ns.
+Slow and cold at low supply is again the ss corner of CI. Each crossing ran at its own temperature
+and at -20 C, because the fast and cold rows of rosmid32 also take the column bench at -20 C. The
+figures are from the circuit with the select delay cell (design failures, "Output select 0.04 ns
+behind bank 0's data").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Word checks
+     - Access time
+     - Select spare
+     - Bank loop skew
+   * - ff_low, 85 C
+     - 8 of 8
+     - 2.090 ns
+     - 0.101 ns
+     - 0.008 ns
+   * - ff_low, -20 C
+     - 8 of 8
+     - 2.092 ns
+     - 0.085 ns
+     - 0.002 ns
+   * - ss_fastwire, -20 C
+     - 8 of 8
+     - 3.436 ns
+     - 0.102 ns
+     - 0.009 ns
+   * - ff_slowwire, 85 C
+     - 8 of 8
+     - 1.515 ns
+     - 0.084 ns
+     - 0.016 ns
+   * - ff_slowwire, -20 C
+     - 8 of 8
+     - 1.437 ns
+     - 0.068 ns
+     - 0.007 ns
+
+No read crossed half supply twice, and every row of the bench (function_corners,
+function_fast_cold, access_time, select_spare, bank_loop_skew and their fast and cold copies) was
+met at every crossing. The smallest select spare, 0.068 ns, is with fast transistors, slow wires
+and cold. It is 0.010 ns under the spare of the fast and cold run with the kit's matched wires
+(0.078 ns, ``signoff sim`` of the same circuit), and it stays above zero, so nothing was mended. Slow transistors with fast
+wires read in 3.436 ns, 0.10 ns under the ss corner of CI (3.537 ns in the run that measured the
+delay cell).

@@ -336,3 +336,16 @@ Operating point of the preloaded rosmid32 standby bench took ten minutes
    and 5.170 uA. The window now runs from 80 to 100 ns. The deck gives 5.1905 uA and 512 held
    cells in 222 s of CPU, against 5.1963 uA in 735 s from the operating point (step study,
    section "Preloaded array"). The reset deck starts the same way.
+
+Output select 0.04 ns behind bank 0's data
+   The rule of the output select is that it reaches the multiplexer at least one gate delay after
+   the new bank's data. The rosmid32 column bench, once it printed that spare, gave -0.158 ns at tt
+   and -0.31 ns at ss, -20 C. On a read that changes to bank 0, the select came 0.047 ns (tt) and
+   0.036 ns (ss) after bank 0's last output, less than its own buffer's 0.10 and 0.16 ns, and on a
+   change to bank 1 it came 0.11 and 0.13 ns after. RDONE0 clocks the select register over no
+   wire, while bank 0's outputs reach the multiplexer over 4 fF, so the two paths from one
+   return end within a gate of each other. No RDATA bit crossed half supply twice in these runs,
+   but nothing held the order. Fix: the kit's shortest delay cell, sg13g2_dlygate4sd1_1, sits
+   between the select register and the select buffer. The spare is now 0.097 ns at ss, -20 C,
+   0.087 ns at ff, 85 C and 0.078 ns at ff, -20 C, and the access time of a read that changes
+   bank rose from 3.351 to 3.537 ns at ss, -20 C (column bench, drawn column in both banks).

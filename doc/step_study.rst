@@ -987,3 +987,54 @@ rosmid32's slacks moved with the logic split into rf_pulse (setup 0.040 to 0.033
 figures.
 
 The CPU of each bench before and after is in the README's run-time table, from the same CI runs.
+
+Model bench of rosmid32
+-----------------------
+
+The model bench of rosmid32 came after the studies above. Its block decks (the read and write
+blocks of rosmid's model bench, now in benches/model_blocks.tcl, and the select block of
+rosmid32, 6.3 ns) keep the options and the 10 ps step of rosmid's blocks. Its read path is the
+rosmid32 critical-row-and-column netlist, the column bench's, so it takes that deck's trapezoidal
+rule at 40 ps with the default tolerances, not the reltol=1e-4 of rosmid's read path, which ran
+it in 213 s at tt against 140 s. The study ran the whole bench at ss, -20 C at its own steps and at
+a fifth of them (``tclsh scripts/step_study.tcl run model32 1`` and ``5``, one thread each, on this
+machine with other runs beside them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 40 ps (blocks 10 ps)
+     - 8 ps (blocks 2 ps)
+     - Difference
+   * - words_passed
+     - 3
+     - 3
+     - equal
+   * - change_transistor_ns
+     - 3.6612
+     - 3.6268
+     - +0.95%
+   * - within_transistor_ns
+     - 3.1979
+     - 3.1801
+     - +0.56%
+   * - change_model_ns; within_model_ns
+     - 3.530; 3.094
+     - 3.528; 3.092
+     - +0.06%; +0.06%
+   * - select_ns; outmux_ns
+     - 1.2369; 0.29306
+     - 1.2362; 0.29305
+     - +0.06%; 0.00%
+   * - read_pj; write_pj
+     - 2.6504; 2.1238
+     - 2.6513; 2.1131
+     - -0.03%; +0.51%
+   * - access_error_pct
+     - 3.584
+     - 2.771
+     - +0.81 points, not judged
+
+Every judged figure is within the 1% rule, the transistor access of the read that changes bank at
+0.95%, closest to it. The runs took 188 s and 633 s of CPU.

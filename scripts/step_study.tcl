@@ -20,7 +20,8 @@ set runs {
     sag_ss    {rosmid   sag      benches/sag.tcl      ss {}}
     coupling  {rosmid   coupling benches/coupling.sp  ss {temp=-20 offset=-0.25}}
     coupling_sf {rosmid coupling benches/coupling.sp sf {temp=-20 offset=0.5}}
-    model     {rosmid   model    benches/model.tcl    ss {}}
+    model     {rosmid   model    {benches/model.tcl benches/model_blocks.tcl} ss {}}
+    model32   {rosmid32 model    {benches/model32.tcl benches/model_blocks.tcl} ss {}}
     column32  {rosmid32 column   benches/column32.sp  ss {temp=-20}}
     macro32   {rosmid32 macro    benches/macro32.sp   tt {bank=1}}
     power32   {rosmid32 power    benches/power32.sp   tt {}}
@@ -94,35 +95,39 @@ proc run {name divisor {setting deck}} {
         exec rsync -a $root/build/$folder $copy/build/
     }
 
-    # A deck without a maximum step would fall back to its print step, so it stops the study.
-    set text [slurp [file join $copy $deck]]
-    set steps [maximum_steps $text]
-    if {[llength $steps] == 0} {
-        error "$deck has no tran line with a maximum step"
-    }
-    # The print step is held at or below the maximum step.
+    # A deck without a maximum step would fall back to its print step, so it stops the study. A
+    # bench whose decks are spread over files (the model benches and their block runs) names them
+    # all, and each file is changed alike.
     set finer {}
-    set rest $text
-    set text ""
-    while {[regexp -indices $tran_pattern $rest match print stop step]} {
-        set value [expr {[string range $rest {*}$step] / double($divisor)}]
-        set print [expr {min([string range $rest {*}$print], $value)}]
-        append text [string range $rest 0 [lindex $match 0]-1] \
-            [format "tran %gp %s 0 %gp" $print [string range $rest {*}$stop] $value]
-        set rest [string range $rest [lindex $match 1]+1 end]
-        lappend finer [format %g $value]
-    }
-    append text $rest
     set options [dict get $settings $setting]
-    if {[llength $options] > 0} {
-        if {![regexp {\.options} $text]} {
-            error "$deck has no .options line"
+    foreach file $deck {
+        set text [slurp [file join $copy $file]]
+        if {[llength [maximum_steps $text]] == 0} {
+            error "$file has no tran line with a maximum step"
         }
-        set text [set_options $text $options]
+        # The print step is held at or below the maximum step.
+        set rest $text
+        set text ""
+        while {[regexp -indices $tran_pattern $rest match print stop step]} {
+            set value [expr {[string range $rest {*}$step] / double($divisor)}]
+            set print [expr {min([string range $rest {*}$print], $value)}]
+            append text [string range $rest 0 [lindex $match 0]-1] \
+                [format "tran %gp %s 0 %gp" $print [string range $rest {*}$stop] $value]
+            set rest [string range $rest [lindex $match 1]+1 end]
+            lappend finer [format %g $value]
+        }
+        append text $rest
+        if {[llength $options] > 0 && [regexp {\.options} $text]} {
+            set text [set_options $text $options]
+            set optioned $file
+        }
+        set handle [open [file join $copy $file] w]
+        puts -nonewline $handle $text
+        close $handle
     }
-    set handle [open [file join $copy $deck] w]
-    puts -nonewline $handle $text
-    close $handle
+    if {[llength $options] > 0 && ![info exists optioned]} {
+        error "$deck has no .options line"
+    }
 
     set command [list signoff sim signoff/$config.toml $bench -j 1 --corner $corner]
     foreach value $sweep {

@@ -99,6 +99,10 @@ XWDOUT1_0 DOUT1_0 VSS cparasitic c=22f $ 20 um plus 90 um over bank 0
 
 * Output select, buffered at the middle of the multiplexer strip: 16 select inputs of 5 fF and
 * the wire are about 100 fF, which the kit register that holds the select drove itself before.
-XBSEL SELB SEL VDD VSS sg13g2_buf_8 $ 100 fF in under 0.1 ns at ss; its 8.6 fF input is light for the register
+* The select must reach the multiplexer at least one gate delay after the new bank's data. Without
+* a delay it came 0.036 ns after bank 0's data at ss, -20 C and 0.047 ns at tt, less than its own
+* buffer's 0.16 and 0.10 ns, because bank 0's RDONE0 clocks the select register over no wire.
+XDSEL SELD SEL VDD VSS sg13g2_dlygate4sd1_1 $ the kit's shortest delay cell, 0.13 ns at typical into the buffer: both banks' reads that change bank wait for it
+XBSEL SELB SELD VDD VSS sg13g2_buf_8 $ 100 fF in 0.10 ns at tt and 0.16 ns at ss; its 8.6 fF input is light for the delay cell
 XWSEL SELB VSS cparasitic c=17f $ along 16 multiplexers under the 83 um bank
 .ends rf_banks

@@ -4,11 +4,16 @@ namespace eval modelbench {
     # parameters of rosmid_model, in the order of its parameter list
     variable names {T_WCONTROL T_RCONTROL T_DECODE T_BITLINE T_OUTPUT T_PRECHARGE T_WRITE
         T_RELEASE STROBE_MARGIN E_READ E_WRITE V_REFERENCE V_CRITICAL}
+    # rosmid32_model adds the select path and the multiplexer
+    variable names32 [concat $names {T_SELECT T_OUTMUX}]
 }
 
-# Parameter override list of rosmid_model, included into the testbench's instance.
-proc modelbench::parameters {values} {
-    variable names
+# Parameter override list of rosmid_model (or of rosmid32_model with the names32 list),
+# included into the testbench's instance.
+proc modelbench::parameters {values {names ""}} {
+    if {$names eq ""} {
+        set names $modelbench::names
+    }
     set lines {}
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -23,7 +28,7 @@ proc modelbench::parameters {values} {
     }
     foreach name [dict keys $values] {
         if {$name ni $names} {
-            error "rosmid_model has no parameter $name"
+            error "the model has no parameter $name"
         }
     }
     return [join $lines ",\n"]\n
@@ -99,4 +104,24 @@ proc modelbench::error_pct {model transistor} {
         error "cannot compare a model access of '$model' ns with a transistor access of '$transistor' ns"
     }
     return [expr {100.0 * abs($model - $transistor) / $transistor}]
+}
+
+# The cycles with every read but the one of cycle KEEP disabled, so that a read is timed alone.
+proc modelbench::only_read {vectors keep} {
+    set cycles [dict get $vectors cycles]
+    if {![string is integer -strict $keep] || $keep < 0 || $keep >= [llength $cycles]
+            || ![dict get [lindex $cycles $keep] ren]} {
+        error "cycle $keep has no read to time"
+    }
+    set result {}
+    set index 0
+    foreach cycle $cycles {
+        if {$index != $keep} {
+            dict set cycle ren 0
+        }
+        lappend result $cycle
+        incr index
+    }
+    dict set vectors cycles $result
+    return $vectors
 }

@@ -145,6 +145,60 @@ proc readout::access_ns {vectors waves vdd} {
     return $worst
 }
 
+# Spare of the output select over the new bank's data, in ns (design review B5). In each read
+# that changes bank, the select crosses half supply once at the input of its buffer (seld) and
+# once at the multiplexer (selb), and every output of the new bank's register (dout0_N or dout1_N)
+# that moves in that read crosses it before. The spare is the lag of the select at the multiplexer
+# behind the last of those outputs, less one gate delay, which is taken as the delay of the kit
+# buffer that drives the select lines in the same read: a gate at the corner's process, supply and
+# temperature, on the select path itself. Above zero, the select moves at least one gate delay
+# after the new data, so RDATA turns once. (Lag less that delay is the select at the buffer input
+# behind the data.) The first read of the run follows the reset and changes no bank. The smallest
+# spare over the run is returned.
+proc readout::select_spare_ns {vectors waves vdd} {
+    set level [expr {$vdd / 2.0}]
+    set spares {}
+    set previous ""
+    set index 0
+    foreach cycle [dict get $vectors cycles] {
+        if {![dict get $cycle ren]} {
+            incr index
+            continue
+        }
+        set bank [expr {[dict get $cycle raddr] >> 4}]
+        if {$previous ne "" && $bank != $previous} {
+            set start [readout::clock_edge $vectors $waves $vdd $index]
+            set end [readout::clock_edge $vectors $waves $vdd [expr {$index + 1}]]
+            set times {}
+            foreach node {seld selb} {
+                set wave [readout::wave $waves $node]
+                set moves [concat [wave::crossings $wave $level rise $start $end] \
+                    [wave::crossings $wave $level fall $start $end]]
+                if {[llength $moves] != 1} {
+                    error "$node crossed half supply [llength $moves] times in the read of cycle $index, which changes bank"
+                }
+                lappend times [lindex $moves 0]
+            }
+            lassign $times buffered moved
+            set gate [expr {($moved - $buffered) * 1e9}]
+            for {set bit 0} {$bit < 16} {incr bit} {
+                set wave [readout::wave $waves dout${bank}_$bit]
+                set hits [lsort -real [concat [wave::crossings $wave $level rise $start $end] \
+                    [wave::crossings $wave $level fall $start $end]]]
+                if {[llength $hits] > 0} {
+                    lappend spares [expr {($moved - [lindex $hits end]) * 1e9 - $gate}]
+                }
+            }
+        }
+        set previous $bank
+        incr index
+    }
+    if {[llength $spares] == 0} {
+        error "no read that changes bank moved an output of the new bank, so the select was not timed"
+    }
+    return [tcl::mathfunc::min {*}$spares]
+}
+
 # Written wordline falling through 10% of supply to the first write bitline rising through 10%, in ns.
 # Only writes whose wordline was saved are timed.
 proc readout::release_margin_ns {vectors waves vdd} {

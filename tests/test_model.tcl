@@ -100,3 +100,12 @@ check model_stimulus_reset {abs([model_test::first $model_test::stimulus "rst_n 
 check model_stimulus_write {abs([model_test::first $model_test::stimulus "wen = 1'b1;"] - 0.1) < 1e-9}
 check model_stimulus_read {abs([model_test::first $model_test::stimulus "ren = 1'b1;"] - 6.0) < 1e-9}
 check model_stimulus_end {[string match "*finish_run();\nend\n" $model_test::stimulus]}
+
+# parameters of the 32-word model: rosmid's, then the select path and the multiplexer
+set model_test::values32 [dict merge $model_test::values {T_SELECT 0.76 T_OUTMUX 0.18}]
+set model_test::text32 [modelbench::parameters $model_test::values32 $modelbench::names32]
+check model32_parameters_last {[string match "*.V_CRITICAL(0.253),\n    .T_SELECT(0.76),\n    .T_OUTMUX(0.18)\n" $model_test::text32]}
+check_error model32_parameters_missing {
+    modelbench::parameters $model_test::values $modelbench::names32
+} "*T_SELECT was not measured*"
+check_error model_parameters_not_rosmid {modelbench::parameters $model_test::values32} "*no parameter T_SELECT*"

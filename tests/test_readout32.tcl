@@ -247,3 +247,73 @@ cycle 1 16 5555 0 - -
 set waves [readout32_test::loops onebank.txt [dict create \
     wdone0 {10 4.0} wdone1 {20 3.5} rdone1 {10 3.7}]]
 check_error "a bank without a read fails" {readout::loop_skew_ns $oneBank $waves 1.2} "*read of bank 0*"
+
+# output select spare: read 0, then 16 (bank change), 31 (same bank), 15 (bank change), at the
+# edges of 10 to 40 ns with RCLK 0.1 ns late at the pin
+set spareVectors [vectors::read [readout32_test::write spare.vec {words 32
+period 10
+start 10
+cycle 0 - - 1 0 aaaa
+cycle 0 - - 1 16 5555
+cycle 0 - - 1 31 aaaa
+cycle 0 - - 1 15 5555
+}]]
+proc readout32_test::spare {name changes} {
+    variable vdd
+    set clock [list 0]
+    foreach edge {10 20 30 40 50} {
+        lappend clock [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
+    }
+    set signals [dict create rclk $clock]
+    for {set bit 0} {$bit < 16} {incr bit} {
+        foreach name [list dout0_$bit dout1_$bit rdata$bit] {
+            dict set signals $name 0
+        }
+    }
+    dict for {signal steps} $changes {
+        if {$steps eq "none"} {
+            dict unset signals $signal
+        } else {
+            dict set signals xdut.xbanks.$signal $steps
+            dict unset signals $signal
+        }
+    }
+    return [readout32_test::waves $name $signals]
+}
+# Bank 1's change: the buffer takes 0.1 ns and the select reaches the multiplexer 0.4 ns after
+# the last new bit, so 0.3 ns to spare. Bank 0's: 0.2 ns and 1.5 ns, so 1.3 ns. The read that
+# stays in bank 1 moves data and no select, and is not timed.
+set spareBase [dict create seld {0 21.9 1.2 42.3 0} selb {0 22.0 1.2 42.5 0} \
+    dout1_0 {0 21.5 1.2 31.5 0} dout1_1 {0 21.6 1.2} dout0_2 {0 41.0 1.2}]
+set waves [readout32_test::spare spare1.txt $spareBase]
+check "select spare from the bank 1 change" {abs([readout::select_spare_ns $spareVectors $waves 1.2] - 0.3) < 0.01}
+set waves [readout32_test::spare spare2.txt [dict merge $spareBase {dout0_2 {0 42.2 1.2}}]]
+check "select spare from the bank 0 change" {abs([readout::select_spare_ns $spareVectors $waves 1.2] - 0.1) < 0.01}
+set waves [readout32_test::spare spare3.txt [dict merge $spareBase {seld {0 21.7 1.2 42.3 0}}]]
+check "a slower buffer takes its delay off the spare" {abs([readout::select_spare_ns $spareVectors $waves 1.2] - 0.1) < 0.01}
+set waves [readout32_test::spare spare4.txt [dict merge $spareBase {dout1_1 {0 22.3 1.2}}]]
+check "select ahead of the data gives a negative spare" {abs([readout::select_spare_ns $spareVectors $waves 1.2] + 0.4) < 0.01}
+set waves [readout32_test::spare spare5.txt [dict merge $spareBase {dout1_1 {0 21.6 1.2 21.8 0 21.85 1.2}}]]
+check "the last crossing of a bit is the one timed" {abs([readout::select_spare_ns $spareVectors $waves 1.2] - 0.05) < 0.01}
+set waves [readout32_test::spare spare6.txt [dict merge $spareBase {selb {0 22.0 1.2 22.5 0 22.7 1.2 42.5 0}}]]
+check_error "a select that moves three times fails" {readout::select_spare_ns $spareVectors $waves 1.2} "*selb crossed half supply 3 times*"
+set waves [readout32_test::spare spare7.txt [dict merge $spareBase {seld {0}}]]
+check_error "a buffer input that never moves fails" {readout::select_spare_ns $spareVectors $waves 1.2} "*seld crossed half supply 0 times*"
+set waves [readout32_test::spare spare8.txt [dict merge $spareBase {selb none}]]
+check_error "a missing select fails" {readout::select_spare_ns $spareVectors $waves 1.2} "*selb*"
+set waves [readout32_test::spare spare9.txt [dict merge $spareBase {dout1_7 none}]]
+check_error "a missing bank output fails" {readout::select_spare_ns $spareVectors $waves 1.2} "*dout1_7*"
+set waves [readout32_test::spare spare10.txt [dict merge $spareBase {dout1_0 {0 31.5 1.2} dout1_1 {0} dout0_2 {0}}]]
+check_error "no new bit in a bank change fails" {readout::select_spare_ns $spareVectors $waves 1.2} "*not timed*"
+
+# one read timed alone, as the rosmid32 model bench times each read of bank 1
+source [file join [file dirname [info script]] .. tcl modelbench.tcl]
+set waves [readout32_test::waves alone1.txt [readout32_test::signals 3.4]]
+check "first read alone" {abs([readout::access_ns [modelbench::only_read $readout32_test::data 2] $waves 1.2] - 1.4) < 0.01}
+check "second read alone, the slower" {abs([readout::access_ns [modelbench::only_read $readout32_test::data 3] $waves 1.2] - 3.3) < 0.01}
+set waves [readout32_test::waves alone2.txt [readout32_test::signals 0.5]]
+check "second read alone, the faster" {abs([readout::access_ns [modelbench::only_read $readout32_test::data 3] $waves 1.2] - 0.4) < 0.01}
+check "the other reads are left out" {[llength [lsearch -all -index 1 -exact [lmap cycle [dict get [modelbench::only_read $readout32_test::data 3] cycles] {list ren [dict get $cycle ren]}] 1]] == 1}
+check_error "a cycle without a read fails" {modelbench::only_read $readout32_test::data 0} "*no read*"
+check_error "a cycle past the end fails" {modelbench::only_read $readout32_test::data 4} "*no read*"
+check_error "a garbled cycle fails" {modelbench::only_read $readout32_test::data x} "*no read*"

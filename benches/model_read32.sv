@@ -1,0 +1,63 @@
+`timescale 1ns / 1ps
+
+// rosmid32_model on the cycles of the model bench's transistor read path, writing RDATA in the
+// layout of an ngspice wrdata file so that the same readout judges both
+module model_read32;
+
+  logic        wclk = 1'b0;
+  logic        rclk = 1'b0;
+  logic        wen = 1'b0;
+  logic        ren = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        bist_en = 1'b0;
+  logic [4:0]  waddr = '0;
+  logic [4:0]  raddr = '0;
+  logic [15:0] wdata = '0;
+  logic [15:0] rdata;
+  logic        bist_done, bist_fail;
+  real         vdd = 0.0;
+  real         energy;
+  integer      waves;
+
+  rosmid32_model #(
+`include "parameters.svh"
+  ) dut (
+      .WCLK(wclk), .WEN(wen), .WADDR(waddr), .WDATA(wdata),
+      .RCLK(rclk), .REN(ren), .RADDR(raddr), .RST_N(rst_n), .BIST_EN(bist_en),
+      .VDD(vdd), .RDATA(rdata), .BIST_DONE(bist_done), .BIST_FAIL(bist_fail), .ENERGY(energy)
+  );
+
+  // An unknown bit is written at half supply, so it never counts as either level.
+  function automatic real level(input logic value);
+    if (value === 1'b1)
+      return vdd;
+    if (value === 1'b0)
+      return 0.0;
+    return vdd / 2.0;
+  endfunction
+
+  // rows every 2 ps
+  initial begin
+    waves = $fopen("model_waves.txt", "w");
+    $fwrite(waves, "time rclk");
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      $fwrite(waves, " rdata%0d", bit_index);
+    $fwrite(waves, "\n");
+    forever begin
+      $fwrite(waves, "%.6e %.4f", $realtime * 1.0e-9, level(rclk));
+      for (int bit_index = 0; bit_index < 16; bit_index++)
+        $fwrite(waves, " %.4f", level(rdata[bit_index]));
+      $fwrite(waves, "\n");
+      #0.002;
+    end
+  end
+
+  task automatic finish_run();
+    $fclose(waves);
+    $display("energy_pj = %.6f", energy);
+    $finish;
+  endtask
+
+`include "stimulus.svh"
+
+endmodule
