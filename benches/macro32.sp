@@ -57,7 +57,7 @@ xcload15 rdata15 0 cparasitic c=20f
 set wr_vecnames
 set wr_singlescale
 save rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
-tran 20p 142n 0 100p
+tran 20p 134n 0 100p
 wrdata waves.txt rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 .endc
 .end
