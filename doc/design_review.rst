@@ -244,12 +244,13 @@ when the shortest cycle of the built Rosmid32 was measured.
      - The run-time table is rebuilt from a measured column run at ss and macro run at tt of the
        first Rosmid32 netlist. The macro bench runs once a bank, and the decks that keep
        BIST_EN low hold rf_bist as tie cells.
-     - The run-time table of the README, from the clean-clone CI run: 182.6 min of CPU and
-       26.2 min of wall time on eight cores, over 180 minutes by 1.4%, with the breakdown by bench
-       (three earlier runs of this change took 180.9, 167.1 and 189.4 min). The two rosmid32 macro
-       runs take 19.0 and 20.5 min of CPU, over the 10-minute rule for a single run, because the
-       locked row, 32 word checks in each bank's run, leaves no finer split; every other run is
-       under 10 minutes.
+     - The run-time table of the README, from the clean-clone CI run: 181.0 min of CPU and
+       27.9 min of wall time on eight cores, over 180 minutes by 0.5%, with the breakdown by
+       bench; the rosmid32 model bench, added since, takes 17.2 min of it and its fault 3.2 min
+       (an earlier run of this change took 189.9 min). The two rosmid32 macro runs take 17.6 and
+       17.7 min of CPU, over the 10-minute rule for a single run, because the locked row, 32
+       word checks in each bank's run, leaves no finer split; every other run is under 10
+       minutes.
    * - B3
      - The budget started from 146 CPU minutes, though a clean-clone run had measured 179, and
        it counted on a 100 ps maximum step that moves the access time by 3.2%.
@@ -261,8 +262,10 @@ when the shortest cycle of the built Rosmid32 was measured.
        of the long decks". The macro benches are now judged on their word count alone, which let
        their step rise to 100 ps, and the read-port fault runs on column_alone. The study was
        extended to the integration method and the tolerances, and the decks that pass its rule
-       under the trapezoidal rule or reltol=2e-3 take it. The tt macro benches keep 4.0 ns,
-       0.5 ns above the shortest cycle at tt (3.5 ns for both macros).
+       under the trapezoidal rule or reltol=2e-3 take it. The tt macro bench of rosmid keeps 4.0 ns
+       and that of rosmid32 runs at 3.75 ns, against a shortest cycle at tt of 3.5 ns for both
+       macros. The rosmid32 column bench runs at 5.5 ns against 5.0 ns at ss. A step study of the
+       rosmid32 model bench, added later, is in the same document.
    * - B4
      - One read pulse register gated by the bank bit and cleared by either bank's return put an
        AND and an OR inside each self-timed loop, which at ss, -20 C would have ended the read
@@ -275,25 +278,36 @@ when the shortest cycle of the built Rosmid32 was measured.
        ``make cycle32`` first measured the shortest cycle at ss, -20 C as 5.5 ns, against 5.0 ns
        for rosmid, because bank 1's loops crossed 18 fF of wire both ways (design failures,
        "Every second write to bank 1 lost at tt"). With bank 1's loops beside bank 1 (B9) it
-       passed 8 of 8 word checks at 5.0 ns and 7 of 8 at 4.5 ns. The figure is not in the
-       datasheet yet.
+       passed 8 of 8 word checks at 5.0 ns and 7 of 8 at 4.5 ns. The datasheet gives 5.0 ns as
+       the shortest cycle of rosmid32 at ss and sets the march's cycle from it (3.2 us at
+       5.0 ns). CI runs the column bench at 5.5 ns.
    * - B5
      - The output select took RADDR[4] from the pin at the strobe, so an address moved within the
        hold time turned RDATA to the other bank's old word. The select and data paths had no
        fixed order, so RDATA could change twice in one read.
      - medium
      - The select register is clocked by RDONE0 or RDONE1 and loaded from the registered RA[4],
-       and it must change after the new bank's data.
-     - The rosmid32 column bench at the five corners and at ff, -20 C: 8 of 8 word checks and no
-       double crossing in every run.
+       and it must reach the multiplexer at least one gate delay after the new bank's data. It
+       did not: on a change to bank 0 it came 0.036 ns after the data at ss, -20 C, less than its
+       own buffer's delay, so a delay cell now sits between the register and the buffer (design
+       failures, "Output select 0.04 ns behind bank 0's data").
+     - The rosmid32 column bench changes bank in both directions, moves RADDR 0.3 ns after RCLK
+       on those reads and fails a read whose bit crosses half supply twice: 8 of 8 word checks and
+       no double crossing at the five corners and at ff, -20 C. It prints select_spare_ns, the
+       select's lag behind the last moving output of the new bank less its buffer's delay, held
+       above zero by the project rows select_spare and select_spare_fast_cold: 0.082 to 0.105 ns over the five corners and 0.073 ns at ff, -20 C in
+       the sign-off run of CI, and 0.068 ns at the lowest of the crossing runs (ff, slow wires,
+       -20 C, doc/crossings.rst). The access time of a read that changes bank is in the access
+       row: 3.534 ns at ss, -20 C.
    * - B6
      - rf_outmux, synthesised with the controller, would have been fed from the controller's
        supply and dropped its own current and that of the RDATA loads from the supply-current
        row.
      - low
      - rf_outmux is its own netlist and sits on the core supply with the RDATA loads.
-     - The rosmid32 power bench: 56.2 uA at tt against 70 uA, with rf_outmux and the RDATA
-       loads on the measured supply.
+     - The rosmid32 power bench (row supply_current): 55.1 uA at tt against 70 uA in the
+       sign-off run of CI, with rf_outmux, the select's delay cell and buffer and the RDATA loads
+       on the measured supply.
    * - B7
      - With the two clocks asynchronous in the flow, the paths from rf_bist to the read port and
        from RDATA into its compare register were cut, and the select register's clock was
@@ -301,8 +315,9 @@ when the shortest cycle of the built Rosmid32 was measured.
      - low
      - A second constraint mode with one clock on both pins, and the returns as generated clocks
        of the select register. The slack rows take the worst of both modes.
-     - ctrl_flow on rf_ctrl32, rf_bist and rf_outmux in both modes: no route violation, worst
-       setup slack 0.040 ns and hold slack 0.074 ns.
+     - ctrl_flow on rf_ctrl32, both rf_pulse, rf_bist and rf_outmux in both modes (rows
+       logic_route, logic_setup_slack and logic_hold_slack): no route violation, worst setup
+       slack 0.033 ns and hold slack 0.069 ns in the sign-off run of CI.
    * - B8
      - BIST_EN is registered, so the pins still act at the first WCLK edge after it rises, and
        rf_bist issued one more access at the first edge after it fell.
@@ -310,8 +325,10 @@ when the shortest cycle of the built Rosmid32 was measured.
      - The latency of one WCLK edge at both ends is stated in the datasheet, WCLK and RCLK stay
        one clock until one edge after BIST_EN falls, and rf_bist drives WEN and REN low
        whenever no march runs.
-     - bist_bench checks the first access from the pins after BIST_EN falls, and it passes. The
-       latency is not stated in a datasheet yet, because the datasheet of rosmid32 is not written.
+     - bist_bench checks the pins' access at the edge that samples BIST_EN high, the idle cycle
+       at the edge that samples it low and the first access from the pins after it, and it
+       passes. The datasheet's self-test section states the latency at both ends and the clock
+       rule.
    * - B9
      - Bank 1's pulse registers and its WE1 and PRE_N1 gates sat in rf_ctrl32 beside bank 0, so
        both of bank 1's self-timed loops crossed 18 fF of wire over bank 0 twice, through

@@ -1037,4 +1037,5 @@ machine with other runs beside them):
      - +0.81 points, not judged
 
 Every judged figure is within the 1% rule, the transistor access of the read that changes bank at
-0.95%, closest to it. The runs took 188 s and 633 s of CPU.
+0.95%, closest to it. The runs took 188 s and 633 s of CPU. The study ran the bench's cycles at
+6.0 ns; CI runs them at 5.5 ns with the same steps.

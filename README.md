@@ -86,6 +86,13 @@ energies and the critical supply) are measured at each corner by the model bench
 the model in Icarus and a transistor deck of the whole read path on the same cycles and prints the
 error of the model's access time. The datasheet tells how to use it.
 
+model/rosmid32_model.sv is the same for rosmid32: the RTL of rf_ctrl32, rf_pulse, rf_outmux and
+rf_bist around two rf_core_model banks, with two more parameters, the select path (a bank's return
+to RDATA through the output select) and the multiplexer. Its model bench runs rosmid's read and
+write blocks and a select block at each corner, then the model in Icarus and a transistor deck of
+the read path of bank 1 (a read after a read of bank 0, and a read within bank 1) on the same
+cycles, and prints the larger error of the two reads.
+
 The controller's own benches run it around the model: ctrl_bench checks random reads and writes,
 back-to-back accesses, asynchronous clocks and resets inside writes and reads, and ctrl_reset
 holds RST_N low from time zero on the RTL and on the synthesised netlist. ctrl_flow runs it
@@ -99,6 +106,8 @@ through the kit's stock OpenROAD flow.
 | output_driver_long | output PMOS of rf_sense at 1.30 um long | model_agreement_typical (30.8% at tt) |
 | ctrl_write_regs_reset | write registers cleared by RST_N while WE is high | controller_bench (11 failures) |
 | cell_without_tie (rf_column.toml) | the cell drawn without its substrate tie | `make rules` (LU.b) |
+| select_from_bank0 (rosmid32.toml) | the output select register's RDONE1 input tied to RDONE0 in the netlist, so a read of bank 1 shows bank 0's word | model_read_path_typical, 2 of 3 words (model bench's transistor read path at tt, netlist rebuilt by the fault's build step) |
+| bist_down_early (rosmid32.toml) | the march's down elements start at word 30 and end at 31 | bist_bench (416 failures) |
 
 ## Layout
 
@@ -133,8 +142,9 @@ bit decoded ahead of their D inputs and each cleared by its own bank's return, s
 rf_ctrl's gate for gate. Those registers and each bank's WE and PRE_N gates sit in rf_pulse, one
 beside each bank, so only the clocks and the decoded enables WSEL1 and RSEL1 cross bank 0, and
 bank 1's rf_pulse takes WCLK and RCLK from the pins. The output select register is clocked by
-RDONE0 or RDONE1 and loaded from the registered RADDR[4], so RDATA changes once per read, also
-when consecutive reads change bank. rf_bist runs March C- over the 32 words with a solid and a
+RDONE0 or RDONE1 and loaded from the registered RADDR[4], and it reaches the multiplexers through
+a kit delay cell and a buffer, at least one gate delay after the new bank's data, so RDATA changes
+once per read, also when consecutive reads change bank. rf_bist runs March C- over the 32 words with a solid and a
 checkerboard background while BIST_EN is high, and drives WEN and REN low while no march runs.
 rf_ctrl32, rf_pulse, rf_outmux and rf_bist are synthesised onto kit cells as four netlists
 (spice/rosmid32.sp, spice/rf_banks.sp), with rf_outmux and the RDATA loads on the macro's core
@@ -149,7 +159,7 @@ supply.
   |            register clocked by RDONE0 | RDONE1                 |
   +---+------------------------+------------------------+---------+
       | WA, WD, WSEL0/1         | RA, RSEL0/1            | SEL
-      | (WCLK, RCLK)            |                        |  (sg13g2_buf_8)
+      | (WCLK, RCLK)            |                        |  (delay cell, buf_8)
   +---v-----------------+  +----v----------------+      |
   | rf_pulse 0          |  | rf_pulse 1          |      |
   | bank 0: rf_core     |  | bank 1: rf_core     |      |
@@ -171,17 +181,21 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical, bank 0 | 32 words | 32 words | macro, tt, 1.2 V, 25 C, whole 32-word macro, 4.0 ns |
+| function_typical, bank 0 | 32 words | 32 words | macro, tt, 1.2 V, 25 C, whole 32-word macro, 3.75 ns |
 | function_typical, bank 1 | 32 words | 32 words | as above |
-| function_corners | 8 words | 8 words at every corner | column (both banks reduced, drawn column 0 in each), five corners, 6.0 ns |
+| function_corners | 8 words | 8 words at every corner | column (both banks reduced, drawn column 0 in each), five corners, 5.5 ns |
 | function_fast_cold | 8 words | 8 words | column, ff, 1.32 V, -20 C |
-| access_time | at most 4.0 ns | 3.351 ns (ss, 1.08 V, -20 C); 1.386 to 3.351 ns over the five corners, 1.308 ns at ff, -20 C (printed by the run of function_fast_cold) | column, every corner, reads in both banks and reads that change bank |
-| supply_current | at most 70 uA | 54.9 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux on the measured supply, the logic (rf_pulse included) on its own |
-| standby_leakage (stretch) | at most 1 uA | 5.17 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro from the preloaded array, window 80 to 100 ns |
+| access_time | at most 4.0 ns | 3.534 ns (ss, 1.08 V, -20 C); 1.473 to 3.534 ns over the five corners | column, every corner, reads in both banks and reads that change bank |
+| access_time_fast_cold (own row) | at most 4.0 ns | 1.394 ns | column, ff, 1.32 V, -20 C, the run of function_fast_cold |
+| supply_current | at most 70 uA | 55.1 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux on the measured supply, the logic (rf_pulse included) on its own |
+| standby_leakage (stretch) | at most 1 uA | 5.18 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro from the preloaded array, window 80 to 100 ns |
 | standby_cells_held (own row) | 512 cells | 512 cells | standby, as above |
-| bank_loop_skew (own row) | at most 0.2 ns | 0.015 ns (ff, 85 C); 0.002 to 0.015 ns over the five corners | column, every corner: latest loop end of bank 1 against bank 0, write and read ports |
-| bank_loop_skew_fast_cold (own row) | at most 0.2 ns | 0.010 ns | column, ff, 1.32 V, -20 C |
-| model_agreement | at most 15% | not built: the rosmid32 model bench is not written, and the row stays in signoff/pending | |
+| bank_loop_skew (own row) | at most 0.2 ns | 0.013 ns (ff); 0.003 to 0.013 ns over the five corners | column, every corner: latest loop end of bank 1 against bank 0, write and read ports |
+| bank_loop_skew_fast_cold (own row) | at most 0.2 ns | 0.008 ns | column, ff, 1.32 V, -20 C |
+| select_spare (own row) | at least 0 ns | 0.082 ns (tt); 0.082 to 0.105 ns over the five corners | column, every corner: the select at the multiplexer after the last moving output of the new bank, less the delay of the select's buffer, over the reads that change bank |
+| select_spare_fast_cold (own row) | at least 0 ns | 0.073 ns | column, ff, 1.32 V, -20 C |
+| model_agreement | at most 15% | 6.51% (ff); 3.33 to 6.51% over the five corners | model, every corner: rosmid's block runs and the select block, rosmid32_model in Icarus and a transistor read path of bank 1 with the drawn column, the larger error of a read that changes bank and a read within bank 1 |
+| model_read_path_typical (own row) | 3 words | 3 words | model at tt, the transistor read path's words read right, each once; the row that the select_from_bank0 fault reruns |
 | controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl32 RTL around two rf_core_model banks in Icarus |
 | bist_bench | 0 failures | 0 (640 accesses, BIST_DONE at cycle 641) | bist_bench, rf_bist and rf_ctrl32 RTL around the model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlists in Icarus |
@@ -189,9 +203,8 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | logic_setup_slack | at least 0 ns | 0.033 ns | ctrl_flow, slow and fast Liberty, 5% derate, both modes |
 | logic_hold_slack | at least 0 ns | 0.069 ns | ctrl_flow, as above |
 
-In that run signoff/rosmid32.toml ended SIGNOFF OPEN: every row passed except model_agreement,
-whose bench is not written and which stands in signoff/pending, and the standby stretch, printed as
-missed. No read crossed half supply twice in any column run.
+In that run signoff/rosmid32.toml ended SIGNOFF PASS, with the standby stretch printed as missed
+and both planted faults caught. No read crossed half supply twice in any of the six column runs.
 
 The shortest cycle of rosmid32 at ss, 1.08 V, -20 C is 5.0 ns, rosmid's (`make cycle32`, run once
 outside CI on this circuit with the column deck at its earlier options, gear at 25 ps: 7 of 8 word
@@ -200,8 +213,11 @@ bank 0 and its loops crossed 18 fF of wire both ways (design failures, "Every se
 bank 1 lost at tt" and "Bank 1's loops still later than bank 0's behind a clock repeater"). At tt
 the shortest cycle is 3.5 ns for both macros (rosmid32: 7 of 8 at 3.25 ns, 8 of 8 at 3.5 ns;
 rosmid: 2 of 4 at 3.0 ns, 4 of 4 at 3.5 ns; `scripts/cycle.tcl PERIOD rosmid32 tt 25`, once
-outside CI). Both macro benches keep 4.0 ns, 0.5 ns above it, as the column benches keep 6.0 ns
-against 5.0 ns at ss.
+outside CI). rosmid's macro bench keeps 4.0 ns, 0.5 ns above it, and rosmid32's runs at 3.75 ns,
+0.25 ns above it, which takes 2 min of CPU off CI. The rosmid32 column bench runs at
+5.5 ns against 5.0 ns at ss, and rosmid's at 6.0 ns. The select delay cell came after `make
+cycle32`; it sits outside every self-timed loop, and the column bench at ss passed 8 of 8 word
+checks at 5.5 ns with it.
 
 ### Self-test
 
@@ -265,7 +281,9 @@ pending list.
 The build needs Yosys, ngspice 45, Magic, Netgen, Icarus Verilog, OpenROAD with the
 OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
 The layout plot alone needs KLayout's Python module, because Magic's plot draws only the contacts
-when it runs without a display, and it is not part of CI.
+when it runs without a display, and it is not part of CI. The datasheet's curves need gnuplot
+(`tclsh scripts/plots.tcl BUTTERFLY_RUN RETENTION_RUN VALUES_CSV VALUES32_CSV`, from the run
+folders and values.csv files of a sign-off run), which is not part of CI either.
 
 ## Layout of the repository
 
@@ -273,7 +291,7 @@ when it runs without a display, and it is not part of CI.
 |---|---|
 | spice | one SPICE subcircuit a block |
 | layout | the Magic scripts of the cell, the periphery, the column and the abutted columns, and the wiring report |
-| rtl | rf_ctrl, rf_ctrl32, rf_outmux and rf_bist in SystemVerilog |
+| rtl | rf_ctrl, rf_ctrl32, rf_pulse, rf_outmux and rf_bist in SystemVerilog |
 | model | the timed real-number model, rf_core_model, rosmid_model and rosmid32_model |
 | flow | the OpenROAD flow configurations and constraints of rf_ctrl and of rosmid32's logic in its two modes |
 | scripts | logic synthesis, its SPICE writer, the stimulus writer, the reduced core and bank writers, the cycle sweep, the step study, the march start, the datasheet plots |
@@ -287,63 +305,53 @@ when it runs without a display, and it is not part of CI.
 
 Single-thread CPU, from the last clean-clone CI run of this change on 2026-12-25 (later commits
 change documents only; `env -i` with an empty HOME, eight cores, nothing else started on the
-machine), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's `times`. .ci/run runs the three
-configurations side by side, with the cores split by `signoff run -j` in proportion to the CPU
-weights it holds (4, 4 and 1 jobs on eight cores). The rows of one configuration are split by the
-wall time of each run folder in that run (from its first to its last file), where nine runs
-shared the eight cores, so each is close to its CPU; those splits are readings of file times, and
-only the per-configuration and whole figures are measured CPU. The last column is the clean-clone
-CI run before this change (the README of that run).
+machine), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's
+`times`. .ci/run runs the three configurations side by side, with the cores split by `signoff run
+-j` in proportion to the CPU weights it holds (1, 4 and 4 jobs on eight cores). The rows of one
+configuration are split by the wall time of each run folder in that run (from its first to its
+last file), where nine runs shared the eight cores, so each is close to its CPU; those splits are
+readings of file times, and only the per-configuration and whole figures are measured CPU. The
+last column is the clean-clone CI run before this change (the README of that run).
 
 | Configuration or run | Runs | CPU | Before |
 |---|---|---|---|
-| build, layout, rule script, wiring report, tests | 1 | 0.3 min | 0.2 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.8 min | 2.8 min |
-| of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.3 min of folder time | ten runs |
-| signoff/rosmid.toml (every row and both faults) | | 94.3 min | 118.9 min |
-| of which rosmid column, five corners at both temperatures | 10 | 27.9 min | 32.2 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 13.8 min | 12.8 min |
-| of which rosmid macro and reset | 1 and 1 | 10.3 and 8.6 min | 10.5 and 12.5 min |
-| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.0 and 2.3 min | 13.2 min and about as much again |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 6.2, 3.1 and 2.3 min | 7.1, 3.1 and 6.1 min |
-| of which rosmid coupling | 15 | 8.1 min | 6.4 min |
+| build, layout, rule script, wiring report, tests | 1 | 0.2 min | 0.3 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.6 min | 1.8 min |
+| of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.2 min of folder time | 0.3 min |
+| signoff/rosmid.toml (every row and both faults) | | 83.0 min | 94.3 min |
+| of which rosmid column, five corners at both temperatures | 10 | 23.7 min | 27.9 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.9 min | 13.8 min |
+| of which rosmid macro and reset | 1 and 1 | 9.0 and 7.5 min | 10.3 and 8.6 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 9.8 and 1.9 min | 10.0 and 2.3 min |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 5.4, 3.0 and 2.2 min | 6.2, 3.1 and 2.3 min |
+| of which rosmid coupling | 15 | 6.6 min | 8.1 min |
 | of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min | about 3 min |
-| signoff/rosmid32.toml | | 86.2 min | 128.9 min |
-| of which rosmid32 macro, bank 0 and bank 1 | 2 | 19.0 and 20.5 min | 24.5 and 30.7 min |
-| of which rosmid32 column, five corners and ff, -20 C | 6 | 5.2 to 6.4 min each, 35.7 min | 47.9 min |
-| of which rosmid32 standby and power | 2 | 3.0 and 6.9 min | 18.7 and 6.3 min |
-| of which logic benches and the flow in two modes | 4 | about 2 min | about 2 min |
-| whole CI | | 182.6 min (181.4 min user, 1.1 min system) | 250.7 min |
+| signoff/rosmid32.toml (every row and both faults) | | 96.2 min | 86.2 min |
+| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 17.6 and 17.7 min | 19.0 and 20.5 min at 4.0 ns |
+| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 4.6 to 5.7 min each, 30.8 min | 35.7 min at 6.0 ns |
+| of which rosmid32 model, five corners (new) | 5 | 3.1 to 3.8 min each, 17.2 min | not built |
+| of which the select_from_bank0 fault, the model bench at tt (new) | 1 | 3.2 min | not built |
+| of which rosmid32 standby and power | 2 | 2.7 and 6.0 min | 3.0 and 6.9 min |
+| of which logic benches, the bist_down_early fault and the flow in two modes | 5 | about 1.5 min | about 2 min |
+| whole CI | | 181.0 min (179.8 min user, 1.2 min system) | 182.6 min |
 
-The whole of .ci/run took 26.2 min of wall time (1569 s), against 55.4 min before, and 182.6 min
-of CPU, which is 2.6 min (1.4%) over the 180 minutes that keep CI within 120 minutes on a 2-core
-machine. The same machine's CPU times move by more than that from run to run. Three earlier
-clean-clone runs of this change took 180.9 min (25.3 min of wall time; before the read margin
-deck's method, the coupling deck's step and the column fault's single corner), 167.1 min
-(23.7 min; before the coupling deck's step) and 189.4 min (26.3 min; the same decks as this run).
-Between the second and the third run no rosmid32 deck changed, yet rosmid32's CPU rose from 79.8
-to 90.6 min; the coupling runs took 5.6 min of folder time in the third run and 8.1 min in this
-one with the same deck. So the figure of record, this run's, is over 180 minutes by 1.4%, inside
-the spread of the machine, and the second run measured under it. The longest single runs are the
-rosmid32 macro runs, 19.0 and 20.5 min; the locked row asks 32 word checks in each bank's run of
-the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other run
-is under 10 minutes.
+The whole of .ci/run took 27.9 min of wall time, against 26.2 min before, and 181.0 min of CPU,
+1.0 min (0.5%) over the 180 minutes that keep CI within 120 minutes on a 2-core machine. The
+rosmid32 model bench and the fault that reruns it add 20.4 min. To pay for them, the rosmid32
+whole-macro bench runs at 3.75 ns, 0.25 ns above the shortest cycle at tt, the rosmid32 column
+bench at 5.5 ns, 0.5 ns above the shortest cycle at ss, and the rosmid32 model bench's read path
+under the column bench's options (the document "Maximum time step of the long decks", section
+"Model bench of rosmid32"). An earlier clean-clone run of this change, with the rosmid32 macro at
+4.0 ns and the model bench at 6.0 ns, took 189.9 min of CPU and 29.9 min of wall time. The same
+machine's CPU times move by several per cent from run to run: rosmid's configuration, whose
+decks did not change, took 87.0 min in that run and 83.0 min in this one. So the figure of record
+is over 180 minutes by 0.5%, inside that spread. The longest single runs are the rosmid32 macro
+runs, 17.6 and 17.7 min; the locked row asks 32 word checks in each bank's run of the whole
+32-word macro, so they stay over the 10-minute rule for a single run. Every other run is under 10
+minutes.
 
-What cut it:
-- Bank 1's loops now end with bank 0's (design review B9), and rosmid32's shortest cycle at ss
-  is rosmid's 5.0 ns. The tt macro benches keep 4.0 ns against a tt shortest cycle of 3.5 ns.
-- The standby and reset decks start from a preloaded array, and the rosmid32 standby and reset
-  decks start their transient from the initial conditions (the document "Maximum time step of the
-  long decks", sections "Preloaded array" and "Start from the initial conditions").
-- The step study's rule applied to the integration method: trapezoidal integration on both
-  column decks at a 40 ps maximum step, on the coupling deck at 25 ps, and on the rosmid32 macro,
-  model, sag, read margin and standby decks, and reltol=2e-3 on the rosmid macro deck (section
-  "Integration method"). The reset, power and power32 decks keep gear.
-- Each planted fault of rosmid and rf_column reruns one run of its bench, through a project row
-  that holds the locked row at one corner from the same run.
-- The three configurations run side by side.
-
-Levers left: the tt macro benches could run at 3.75 ns, 0.25 ns above the tt shortest cycle,
-which would take about 3 min; the column decks' step cannot grow, because 50 ps failed the rule
-under both methods; and the read margin deck's 80 runs spend about 7 s each reading the kit's
-models and cells, which signoff puts ahead of every deck, before a 3.8 ns transient.
+Levers left: rosmid's tt macro bench could run at 3.75 ns as rosmid32's does (about 0.6 min); the
+column decks' step cannot grow, because 50 ps failed the rule under both methods; the read margin
+deck's 80 runs spend about 7 s each reading the kit's models and cells, which signoff puts ahead
+of every deck, before a 3.8 ns transient; and the model benches of both macros run the same read
+and write block decks at each corner, about 30 s a corner each.
