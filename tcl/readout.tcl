@@ -44,12 +44,15 @@ proc readout::bit_level {waves vdd bit at} {
     return x
 }
 
+# Times of a wave's crossings of a level, both ways, between two times, earliest first.
+proc readout::either_way {wave level from to} {
+    return [lsort -real [concat [wave::crossings $wave $level rise $from $to] \
+        [wave::crossings $wave $level fall $from $to]]]
+}
+
 # RDATA crossings of half supply, both ways, between a read's clock edge and the next.
 proc readout::crossings {waves vdd bit from to} {
-    set wave [readout::wave $waves rdata$bit]
-    set level [expr {$vdd / 2.0}]
-    return [expr {[llength [wave::crossings $wave $level rise $from $to]]
-        + [llength [wave::crossings $wave $level fall $from $to]]}]
+    return [llength [readout::either_way [readout::wave $waves rdata$bit] [expr {$vdd / 2.0}] $from $to]]
 }
 
 # Word checks (address and expected data) whose every read returned every bit right.
@@ -171,9 +174,7 @@ proc readout::select_spare_ns {vectors waves vdd} {
             set end [readout::clock_edge $vectors $waves $vdd [expr {$index + 1}]]
             set times {}
             foreach node {seld selb} {
-                set wave [readout::wave $waves $node]
-                set moves [concat [wave::crossings $wave $level rise $start $end] \
-                    [wave::crossings $wave $level fall $start $end]]
+                set moves [readout::either_way [readout::wave $waves $node] $level $start $end]
                 if {[llength $moves] != 1} {
                     error "$node crossed half supply [llength $moves] times in the read of cycle $index, which changes bank"
                 }
@@ -182,9 +183,7 @@ proc readout::select_spare_ns {vectors waves vdd} {
             lassign $times buffered moved
             set gate [expr {($moved - $buffered) * 1e9}]
             for {set bit 0} {$bit < 16} {incr bit} {
-                set wave [readout::wave $waves dout${bank}_$bit]
-                set hits [lsort -real [concat [wave::crossings $wave $level rise $start $end] \
-                    [wave::crossings $wave $level fall $start $end]]]
+                set hits [readout::either_way [readout::wave $waves dout${bank}_$bit] $level $start $end]
                 if {[llength $hits] > 0} {
                     lappend spares [expr {($moved - [lindex $hits end]) * 1e9 - $gate}]
                 }
