@@ -24,6 +24,16 @@ proc readout32_test::slurp {path} {
     return $text
 }
 
+# A clock with edges at 10 to 50 ns, 0.1 ns late at the pin, high for 5 ns, in the steps of waves.
+proc readout32_test::clock {} {
+    variable vdd
+    set clock [list 0]
+    foreach edge {10 20 30 40 50} {
+        lappend clock [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
+    }
+    return $clock
+}
+
 # Piecewise-linear waveforms with 50 ps ramps on a 50 ps grid to 60 ns, as ngspice wrdata writes them.
 proc readout32_test::waves {name signals} {
     set lines [list "time [join [dict keys $signals] { }]"]
@@ -52,11 +62,7 @@ proc readout32_test::waves {name signals} {
 # The outputs move 1.5 ns after the first edge and second ns after the second. extra adds steps to bits.
 proc readout32_test::signals {second {extra {}}} {
     variable vdd
-    set rclk [list 0]
-    foreach edge {10 20 30 40 50} {
-        lappend rclk [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
-    }
-    set signals [dict create rclk $rclk]
+    set signals [dict create rclk [readout32_test::clock]]
     for {set bit 0} {$bit < 16} {incr bit} {
         set steps [list 0]
         if {[dict exists $extra $bit]} {
@@ -202,10 +208,7 @@ cycle 1 17 aaaa 1 1 5555
 }]]
 proc readout32_test::loops {name returns} {
     variable vdd
-    set clock [list 0]
-    foreach edge {10 20 30 40 50} {
-        lappend clock [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
-    }
+    set clock [readout32_test::clock]
     set signals [dict create rclk $clock wclk $clock]
     dict for {return ends} $returns {
         set steps [list 0]
@@ -259,15 +262,10 @@ cycle 0 - - 1 31 aaaa
 cycle 0 - - 1 15 5555
 }]]
 proc readout32_test::spare {name changes} {
-    variable vdd
-    set clock [list 0]
-    foreach edge {10 20 30 40 50} {
-        lappend clock [expr {$edge + 0.1}] $vdd [expr {$edge + 5.1}] 0
-    }
-    set signals [dict create rclk $clock]
+    set signals [dict create rclk [readout32_test::clock]]
     for {set bit 0} {$bit < 16} {incr bit} {
-        foreach name [list dout0_$bit dout1_$bit rdata$bit] {
-            dict set signals $name 0
+        foreach node [list dout0_$bit dout1_$bit rdata$bit] {
+            dict set signals $node 0
         }
     }
     dict for {signal steps} $changes {
