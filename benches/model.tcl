@@ -55,31 +55,12 @@ if {$passed != $reads} {
 set transistor [readout::access_ns $vectors $waves $supply]
 
 # model on the same cycles
-set parameters [dict create \
-    T_WCONTROL [dict get $write wcontrol] T_RCONTROL [dict get $read rcontrol] \
-    T_DECODE [dict get $read decode] T_BITLINE [dict get $read bitline] \
-    T_OUTPUT [dict get $read output] T_PRECHARGE [dict get $read restore] \
-    T_WRITE [dict get $write write] T_RELEASE [dict get $write release] \
-    STROBE_MARGIN [dict get $read margin] \
-    E_READ [dict get $energy read_pj] E_WRITE [dict get $energy write_pj] \
-    V_REFERENCE $supply V_CRITICAL $critical]
+set parameters [model_parameters $read $write $energy $supply $critical]
 cellbench::write parameters.svh [modelbench::parameters $parameters]
 cellbench::write stimulus.svh [modelbench::stimulus $vectors $supply]
-set sources [list [file join $root benches model_read.sv] [file join $root model rosmid_model.sv] \
-    [file join $root model rf_core_model.sv] [file join $root rtl rf_ctrl.sv]]
-set here [pwd]
-cd $work
-set status [catch {
-    exec iverilog -g2012 -I $work -o model_read.vvp {*}$sources 2>@1
-    exec vvp -n model_read.vvp > model_read.log 2>@1
-} message]
-cd $here
-if {$status} {
-    error "Icarus failed on the model: $message"
-}
-# the model run must have reached its end
-modelbench::figures [include [file join $work model_read.log]] energy_pj
-set model_waves [wave::read [file join $work model_waves.txt]]
+set model_waves [run_model model_read [list [file join $root benches model_read.sv] \
+    [file join $root model rosmid_model.sv] [file join $root model rf_core_model.sv] \
+    [file join $root rtl rf_ctrl.sv]]]
 set passed [readout::words_passed $vectors $model_waves $supply]
 if {$passed != $reads} {
     error "the model read $passed of $reads words right (strobe margin [dict get $read margin] ns)"

@@ -76,15 +76,8 @@ if {$passed != $reads} {
 }
 
 # model on the same cycles
-set parameters [dict create \
-    T_WCONTROL [dict get $write wcontrol] T_RCONTROL [dict get $read rcontrol] \
-    T_DECODE [dict get $read decode] T_BITLINE [dict get $read bitline] \
-    T_OUTPUT [dict get $read output] T_PRECHARGE [dict get $read restore] \
-    T_WRITE [dict get $write write] T_RELEASE [dict get $write release] \
-    STROBE_MARGIN [dict get $read margin] \
-    E_READ [dict get $energy read_pj] E_WRITE [dict get $energy write_pj] \
-    V_REFERENCE $supply V_CRITICAL $critical \
-    T_SELECT [dict get $select select] T_OUTMUX [dict get $select outmux]]
+set parameters [dict merge [model_parameters $read $write $energy $supply $critical] \
+    [dict create T_SELECT [dict get $select select] T_OUTMUX [dict get $select outmux]]]
 cellbench::write parameters.svh [modelbench::parameters $parameters $modelbench::names32]
 cellbench::write stimulus.svh [modelbench::stimulus $vectors $supply]
 set sources [list [file join $root benches model_read32.sv] [file join $root model rosmid32_model.sv] \
@@ -92,19 +85,7 @@ set sources [list [file join $root benches model_read32.sv] [file join $root mod
 foreach block {rf_ctrl32 rf_pulse rf_outmux rf_bist} {
     lappend sources [file join $root rtl $block.sv]
 }
-set here [pwd]
-cd $work
-set status [catch {
-    exec iverilog -g2012 -I $work -o model_read32.vvp {*}$sources 2>@1
-    exec vvp -n model_read32.vvp > model_read32.log 2>@1
-} message]
-cd $here
-if {$status} {
-    error "Icarus failed on the model: $message"
-}
-# the model run must have reached its end
-modelbench::figures [include [file join $work model_read32.log]] energy_pj
-set model_waves [wave::read [file join $work model_waves.txt]]
+set model_waves [run_model model_read32 $sources]
 set passed [readout::words_passed $vectors $model_waves $supply 1]
 if {$passed != $reads} {
     error "the model read $passed of $reads words right, each once (strobe margin [dict get $read margin] ns)"

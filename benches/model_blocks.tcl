@@ -145,3 +145,36 @@ echo "outmux0 = $&outmux0"
     dict set figures outmux [expr {max([dict get $figures outmux1], [dict get $figures outmux0])}]
     return $figures
 }
+
+# Parameters of rosmid_model from the block runs, the read path's energies and the corner; the
+# 32-word model takes these and its own.
+proc model_parameters {read write energy supply critical} {
+    return [dict create \
+        T_WCONTROL [dict get $write wcontrol] T_RCONTROL [dict get $read rcontrol] \
+        T_DECODE [dict get $read decode] T_BITLINE [dict get $read bitline] \
+        T_OUTPUT [dict get $read output] T_PRECHARGE [dict get $read restore] \
+        T_WRITE [dict get $write write] T_RELEASE [dict get $write release] \
+        STROBE_MARGIN [dict get $read margin] \
+        E_READ [dict get $energy read_pj] E_WRITE [dict get $energy write_pj] \
+        V_REFERENCE $supply V_CRITICAL $critical]
+}
+
+# Compiles and runs the testbench TOP with the model SOURCES in Icarus in the run folder, where
+# the bench has written parameters.svh and stimulus.svh, and returns the waveforms that it wrote.
+# The testbench includes benches/model_waves.svh.
+proc run_model {top sources} {
+    global root work
+    set here [pwd]
+    cd $work
+    set status [catch {
+        exec iverilog -g2012 -I $work -I [file join $root benches] -o $top.vvp {*}$sources 2>@1
+        exec vvp -n $top.vvp > $top.log 2>@1
+    } message]
+    cd $here
+    if {$status} {
+        error "Icarus failed on the model: $message"
+    }
+    # the model run must have reached its end
+    modelbench::figures [include [file join $work $top.log]] energy_pj
+    return [wave::read [file join $work model_waves.txt]]
+}
