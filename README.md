@@ -315,40 +315,40 @@ last column is the clean-clone CI run before this change (the README of that run
 
 | Configuration or run | Runs | CPU | Before |
 |---|---|---|---|
-| build, layout, rule script, wiring report, tests | 1 | 0.2 min | 0.3 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.6 min | 1.8 min |
+| build, layout, rule script, wiring report, tests | 1 | 0.1 min | 0.3 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.8 min | 1.8 min |
 | of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.2 min of folder time | 0.3 min |
-| signoff/rosmid.toml (every row and both faults) | | 83.0 min | 94.3 min |
-| of which rosmid column, five corners at both temperatures | 10 | 23.7 min | 27.9 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.9 min | 13.8 min |
-| of which rosmid macro and reset | 1 and 1 | 9.0 and 7.5 min | 10.3 and 8.6 min |
-| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 9.8 and 1.9 min | 10.0 and 2.3 min |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 5.4, 3.0 and 2.2 min | 6.2, 3.1 and 2.3 min |
-| of which rosmid coupling | 15 | 6.6 min | 8.1 min |
+| signoff/rosmid.toml (every row and both faults) | | 81.5 min | 94.3 min |
+| of which rosmid column, five corners at both temperatures | 10 | 23.8 min | 27.9 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.3 min | 13.8 min |
+| of which rosmid macro and reset | 1 and 1 | 8.7 and 7.2 min | 10.3 and 8.6 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.6 and 1.9 min | 10.0 and 2.3 min |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 6.0, 2.8 and 2.1 min | 6.2, 3.1 and 2.3 min |
+| of which rosmid coupling | 15 | 5.4 min | 8.1 min |
 | of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min | about 3 min |
-| signoff/rosmid32.toml (every row and both faults) | | 96.2 min | 86.2 min |
-| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 17.6 and 17.7 min | 19.0 and 20.5 min at 4.0 ns |
-| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 4.6 to 5.7 min each, 30.8 min | 35.7 min at 6.0 ns |
-| of which rosmid32 model, five corners (new) | 5 | 3.1 to 3.8 min each, 17.2 min | not built |
-| of which the select_from_bank0 fault, the model bench at tt (new) | 1 | 3.2 min | not built |
-| of which rosmid32 standby and power | 2 | 2.7 and 6.0 min | 3.0 and 6.9 min |
-| of which logic benches, the bist_down_early fault and the flow in two modes | 5 | about 1.5 min | about 2 min |
-| whole CI | | 181.0 min (179.8 min user, 1.2 min system) | 182.6 min |
+| signoff/rosmid32.toml (every row and both faults) | | 92.2 min | 86.2 min |
+| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 17.1 and 17.5 min | 19.0 and 20.5 min at 4.0 ns |
+| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 4.5 to 6.0 min each, 30.8 min | 35.7 min at 6.0 ns |
+| of which rosmid32 model, five corners (new) | 5 | 3.0 to 3.3 min each, 15.6 min | not built |
+| of which the select_from_bank0 fault, the model bench at tt (new) | 1 | 2.9 min | not built |
+| of which rosmid32 standby and power | 2 | 2.4 and 5.2 min | 3.0 and 6.9 min |
+| of which logic benches, the bist_down_early fault and the flow in two modes | 5 | about 1.6 min | about 2 min |
+| whole CI | | 175.6 min (174.5 min user, 1.2 min system) | 182.6 min |
 
-The whole of .ci/run took 27.9 min of wall time, against 26.2 min before, and 181.0 min of CPU,
-1.0 min (0.5%) over the 180 minutes that keep CI within 120 minutes on a 2-core machine. The
-rosmid32 model bench and the fault that reruns it add 20.4 min. To pay for them, the rosmid32
-whole-macro bench runs at 3.75 ns, 0.25 ns above the shortest cycle at tt, the rosmid32 column
-bench at 5.5 ns, 0.5 ns above the shortest cycle at ss, and the rosmid32 model bench's read path
-under the column bench's options (the document "Maximum time step of the long decks", section
-"Model bench of rosmid32"). An earlier clean-clone run of this change, with the rosmid32 macro at
-4.0 ns and the model bench at 6.0 ns, took 189.9 min of CPU and 29.9 min of wall time. The same
-machine's CPU times move by several per cent from run to run: rosmid's configuration, whose
-decks did not change, took 87.0 min in that run and 83.0 min in this one. So the figure of record
-is over 180 minutes by 0.5%, inside that spread. The longest single runs are the rosmid32 macro
-runs, 17.6 and 17.7 min; the locked row asks 32 word checks in each bank's run of the whole
-32-word macro, so they stay over the 10-minute rule for a single run. Every other run is under 10
-minutes.
+The whole of .ci/run took 26.4 min of wall time, against 26.2 min before, and 175.6 min of CPU,
+4.4 min under the 180 minutes that keep CI within 120 minutes on a 2-core machine. The rosmid32
+model bench and the fault that reruns it add 18.5 min. To pay for them, the rosmid32 whole-macro
+bench runs at 3.75 ns, 0.25 ns above the shortest cycle at tt, and the rosmid32 column bench at
+5.5 ns, 0.5 ns above the shortest cycle at ss; the model bench's read path runs under the column
+bench's options (the document "Maximum time step of the long decks", section "Model bench of
+rosmid32"). Two earlier clean-clone runs of this change took 189.9 min (29.9 min of wall time;
+rosmid32 macro at 4.0 ns, model bench at 6.0 ns) and 181.0 min (27.9 min; the decks of this run,
+before the model benches shared their Icarus run and waveform writer, which changed no figure).
+Between the last two runs every figure of all three configurations was the same, yet the CPU fell
+by 5.4 min, so the machine's run-to-run spread is of the size of the margin under 180 minutes.
+The longest single runs are the rosmid32 macro runs, 17.1 and 17.5 min; the locked row asks 32
+word checks in each bank's run of the whole 32-word macro, so they stay over the 10-minute rule
+for a single run. Every other run is under 10 minutes.
 
 Levers left: rosmid's tt macro bench could run at 3.75 ns as rosmid32's does (about 0.6 min); the
 column decks' step cannot grow, because 50 ps failed the rule under both methods; the read margin
