@@ -10,7 +10,7 @@ CTRL := build/ctrl
 REDUCED := build/spice/rf_core_reduced.sp
 REDUCED32 := build/spice/rosmid32_reduced.sp
 STIM := build/stim
-BENCHES := macro column power standby reset sag model macro32 column32 power32 standby32 march32 model32
+BENCHES := macro column power standby reset sag sag_asleep model wake entry macro32 column32 power32 standby32 march32 model32 wake32
 
 .PHONY: all ctrl reduced stimulus test macro macro32 signoff clean
 
@@ -95,7 +95,7 @@ build/extracted/rf_column.spice: $(LAYOUT)/rf_column.gds
 PNG_VIEW := import klayout.db as db, klayout.lay as lay; \
 	v = lay.LayoutView(); v.load_layout("$(LAYOUT)/rf_column.gds", 0); \
 	v.load_layer_props("$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"); v.max_hier(); \
-	v.zoom_box(db.DBox(-0.3, -0.3, 5.51, 45.3)); v.save_image("doc/rf_column_layout.png", 229, 1800)
+	v.zoom_box(db.DBox(-0.3, -0.3, 5.51, 49.9)); v.save_image("doc/rf_column_layout.png", 229, 1975)
 
 layout-png: $(LAYOUT)/rf_column.gds
 	$(KLAYOUT_PYTHON) -c '$(PNG_VIEW)'
@@ -149,3 +149,13 @@ build/cycle32/%.txt: all layout
 .PHONY: march-start
 march-start: all layout $(CTRL)/rf_bist.sp
 	$(TCLSH) scripts/march_start.tcl
+
+# cells' source rail raised in sleep by a footer and a clamp, tried on patched copies under
+# build/study/raised (sleep current at ff, critical supply and the sag row asleep at fs), run by
+# hand outside CI. The base is rosmid32's sleep current from its standby bench at ff, 85 C.
+RAISED_BASE_UA := 1.1265
+.PHONY: raised-source
+raised-source: all
+	mkdir -p build/study
+	$(TCLSH) scripts/raised_source.tcl $(RAISED_BASE_UA) > build/study/raised_source.txt
+	cat build/study/raised_source.txt

@@ -13,6 +13,7 @@ module bist_bench;
   localparam int      FAULTS      = 58;
   localparam int      PRINTED     = 40;
   localparam int      EDGE_LIMIT  = 60000;
+  localparam realtime SLEEP_HOLD  = 40.0;
 
   // pins
   logic        WEN = 1'b0;
@@ -22,6 +23,7 @@ module bist_bench;
   logic [4:0]  RADDR = '0;
   logic        RST_N = 1'b0;
   logic        BIST_EN = 1'b0;
+  logic        SLEEP = 1'b0;
   real         vdd = 1.2;
   logic [15:0] RDATA;
   logic        BIST_DONE;
@@ -29,12 +31,13 @@ module bist_bench;
   real         energy;
 
   logic clock = 1'b0;
+  logic running = 1'b1;
   wire  WCLK = clock;
   wire  RCLK = clock;
 
   rosmid32_model dut (
       .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N, .BIST_EN,
-      .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
+      .SLEEP, .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
   );
 
   int    failures = 0;
@@ -439,7 +442,38 @@ module bist_bench;
     $fatal(1, "the bench did not finish within %0d cycles", EDGE_LIMIT);
   end
 
-  always #(HALF) clock = ~clock;
+  // the clock stops low while running is low
+  always #(HALF) clock = running ? ~clock : 1'b0;
+
+  // Both clocks stop one period after the last edge and restart the wake time after SLEEP
+  // falls. The self-test's outputs and RDATA must be low while asleep.
+  task automatic sleep_and_wake();
+    running = 1'b0;
+    #(PERIOD) SLEEP = 1'b1;
+    #(SLEEP_HOLD);
+    if (RDATA !== '0 || BIST_DONE !== 1'b0 || BIST_FAIL !== 1'b0)
+      fail($sformatf("RDATA %h, BIST_DONE %b and BIST_FAIL %b while asleep", RDATA, BIST_DONE,
+                     BIST_FAIL));
+    SLEEP = 1'b0;
+    #(dut.T_WAKE);
+    running = 1'b1;
+    cycles(1);
+  endtask
+
+  // every word against the march's last background, and the pins' write after it
+  task automatic read_back(input int written_word, input logic [15:0] written_data);
+    logic [15:0] expected;
+    for (int word = 0; word < WORDS; word++) begin
+      REN   = 1'b1;
+      RADDR = word;
+      cycles(1);
+      REN = 1'b0;
+      cycles(1);
+      expected = word == written_word ? written_data : background(1'b1, word, 1'b0);
+      if (RDATA !== expected)
+        fail($sformatf("word %0d reads %h after the sleep, expected %h", word, RDATA, expected));
+    end
+  endtask
 
   initial begin
     int start;
@@ -495,6 +529,11 @@ module bist_bench;
     if (RDATA !== PIN_WRITE_DATA)
       fail($sformatf("word %0d reads %h after the march, expected %h", PIN_WRITE_WORD, RDATA,
                      PIN_WRITE_DATA));
+
+    // a sleep with that word on RDATA, then every word read back
+    phase = "sleep after the march";
+    sleep_and_wake();
+    read_back(PIN_WRITE_WORD, PIN_WRITE_DATA);
 
     // a march cut short after a read, so that a write of the march is in flight
     phase = "march cut short";

@@ -32,10 +32,11 @@ xdrv_rwl0 rwl0 src_rwl0 vdrv 0 sg13g2_buf_4
 xdrv_rwl15 rwl15 src_rwl15 vdrv 0 sg13g2_buf_4
 xdrv_off off src_off vdrv 0 sg13g2_buf_2
 
-* column, idle wordlines held low by one driver
+* column, idle wordlines held low by one driver, clamp off
+* VDDR and VDDW come straight from vdd, because the headers are judged in the macro benches.
 xdut wwl0 off off off off off off off off off off off off off off wwl15
 + rwl0 off off off off off off off off off off off off off off rwl15
-+ d we pre_n strobe rst_n dout wbl wblb rbl vdd 0 rf_column
++ d we pre_n strobe rst_n 0 dout wbl wblb rbl vdd vdd vdd 0 rf_column
 
 * output loaded with a kit cell input and 20 fF
 xload dout_load dout vdrv 0 sg13g2_inv_1

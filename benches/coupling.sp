@@ -46,12 +46,14 @@ xdrv_rwl15 rwl15 src_rwl15 vdrv 0 sg13g2_buf_4
 xdrv_rwl0 rwl0 src_rwl0 vdrv 0 sg13g2_buf_4
 xdrv_off off src_off vdrv 0 sg13g2_buf_2
 
-* three abutted columns, the middle one judged, idle wordlines held low by one driver
+* three abutted columns, the middle one judged, idle wordlines held low by one driver, clamp off
 * Their wires come from the extraction of the three together, so no rf_column_wire is placed here
 * and a run with --schematic reads them without wire load.
+* VDDR and VDDW come straight from vdd, because the headers are judged in the macro benches.
 xdut wwl0 wwl1 off off off off off off off off off off off off wwl14 wwl15
 + rwl0 off off off off off off off off off off off off off off rwl15
-+ d0 d1 d2 we pre_n strobe rst_n dout0 dout1 dout2 wbl0 wbl1 wbl2 wblb0 wblb1 wblb2 rbl0 rbl1 rbl2 vdd 0 rf_column_triple
++ d0 d1 d2 we pre_n strobe rst_n 0 dout0 dout1 dout2 wbl0 wbl1 wbl2 wblb0 wblb1 wblb2 rbl0 rbl1 rbl2
++ vdd vdd vdd 0 rf_column_triple
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 dout_load0 dout0 vdrv 0 sg13g2_inv_1

@@ -4,9 +4,16 @@
 .include ../build/spice/rf_core_reduced.sp
 .include ../build/ctrl/rf_ctrl.sp
 
-* controller and the reduced core
-xctrl wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_n wdone release rdone rwld wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n vdd 0 rf_ctrl
-xcore wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n rst_n wdone release rdone rwld rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vdd 0 rf_core_reduced
+* sequencer, the logic's rail, controller and the reduced core, as in rosmid
+xwrst rst_n 0 cparasitic c=5f
+xsleep sleep rst_n clamp rst_int_n on_weak_n on_strong_n vdd 0 rf_sleep
+xhl0 vdd vddl on_weak_n on_strong_n rf_header
+xhl1 vdd vddl on_weak_n on_strong_n rf_header
+xhl2 vdd vddl on_weak_n on_strong_n rf_header
+xhl3 vdd vddl on_weak_n on_strong_n rf_header
+xcl vddl 0 vddl vddl sg13_lv_pmos w=200u l=10u ng=20
+xctrl wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_int_n wdone release rdone rwld wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n vddl 0 rf_ctrl
+xcore wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n rst_int_n wdone release rdone rwld rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 clamp on_weak_n on_strong_n vdd 0 rf_core_reduced
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1

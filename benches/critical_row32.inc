@@ -10,7 +10,7 @@
 .include ../build/ctrl/rf_outmux.sp
 
 * macro with both banks reduced
-xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32_reduced
+xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n sleep bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32_reduced
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1

@@ -17,7 +17,7 @@ module ctrl32_bench;
 
   rosmid32_model dut (
       .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N, .BIST_EN(1'b0),
-      .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
+      .SLEEP, .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
   );
 
   // RDATA changes once per read, also when the read changes bank, and never without one
@@ -32,7 +32,7 @@ module ctrl32_bench;
       rdata_change = $realtime;
     end
 
-  always @(negedge RST_N)
+  always @(negedge RST_N or posedge SLEEP)
     reset_seen = 1'b1;
 
   always @(posedge RCLK) begin
@@ -79,6 +79,10 @@ module ctrl32_bench;
     end
     idle();
     energy_end();
+
+    // a sleep with a word of bank 1 on RDATA
+    read_only(bank_word(1, -1, -1));
+    sleep_and_wake();
 
     // Writes stay off the first word of their bank, so that a write address cleared to
     // 0 while the wordline is open loses that word as well as the one being written.

@@ -19,6 +19,7 @@ module ctrl32_reset;
   address_t    RADDR = 5'h13;
   logic        RST_N = 1'b0;
   logic        BIST_EN = 1'b1;
+  logic        SLEEP = 1'b0;
   real         vdd = 1.2;
   logic [15:0] RDATA;
   logic        BIST_DONE;
@@ -30,7 +31,7 @@ module ctrl32_reset;
 
   rosmid32_model dut (
       .WCLK(clock), .WEN, .WADDR, .WDATA, .RCLK(clock), .REN, .RADDR, .RST_N, .BIST_EN,
-      .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
+      .SLEEP, .VDD(vdd), .RDATA, .BIST_DONE, .BIST_FAIL, .ENERGY(energy)
   );
 
   // controller and pulse register outputs, MSB first: WA WD WSEL0 WSEL1 WPULSE0 WE0 WPULSE1 WE1
@@ -111,6 +112,10 @@ module ctrl32_reset;
     repeat (MARCH_CYCLES) @(negedge clock);
     reset_at(0.8);
     repeat (MARCH_CYCLES) @(negedge clock);
+
+    // a sleep in the march, which starts again after the wake time
+    sleep_and_wake();
+    repeat (MARCH_CYCLES) @(negedge clock);
     reset_at(0.9);
     repeat (MARCH_CYCLES - 1) @(negedge clock);
     BIST_EN = 1'b0;
@@ -148,6 +153,7 @@ module ctrl32_reset;
     cycle(1'b0, 5'h00, 16'h0000, 1'b0, 5'h00);
 
     unknown = $countones(controls_seen) + $countones(self_test_seen) + $countones(rdata_seen);
+    $display("registers_lost = %0d", registers_lost);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -11,7 +11,7 @@ module ctrl_bench;
   `include "ctrl_cycles.svh"
 
   rosmid_model dut (
-      .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N,
+      .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N, .SLEEP,
       .VDD(vdd), .RDATA, .ENERGY(energy)
   );
 
@@ -24,6 +24,7 @@ module ctrl_bench;
     random_accesses();
     reads_and_writes();
     back_to_back();
+    sleep_and_wake();
 
     // Writes stay off word 0, so that a write address cleared to 0 while the wordline
     // is open loses word 0 as well as the word being written.

@@ -11,6 +11,7 @@
   localparam realtime SPLIT_RPERIOD = 6.1;
   localparam realtime WRITE_WINDOW  = 3.5;
   localparam realtime RESET_RELEASE = 4.5;
+  localparam realtime SLEEP_HOLD    = 40.0;
   localparam int      PRINTED       = 40;
 
   typedef logic [ADDRESS_BITS-1:0] address_t;
@@ -22,6 +23,7 @@
   logic        REN = 1'b0;
   address_t    RADDR = '0;
   logic        RST_N = 1'b0;
+  logic        SLEEP = 1'b0;
   real         vdd = 1.2;
   logic [15:0] RDATA;
   real         energy;
@@ -105,8 +107,9 @@
     end
   end
 
-  // a reset inside a write leaves that word undefined, and RDATA reads 0 until the next read
-  always @(negedge RST_N) begin
+  // a reset or a sleep inside a write leaves that word undefined, and RDATA reads 0 until
+  // the next read
+  always @(negedge RST_N or posedge SLEEP) begin
     if (write_word >= 0 && $realtime - write_edge < WRITE_WINDOW)
       known[write_word] = 1'b0;
     held       = '0;
@@ -212,6 +215,24 @@
     idle();
     read_all();
     restore();
+  endtask
+
+  // Both clocks stop one period after the last edge and restart the wake time after SLEEP
+  // falls. The array keeps its words through the sleep, and RDATA is 0 until the next read.
+  task automatic sleep_and_wake();
+    phase = "sleep";
+    #(PERIOD) SLEEP = 1'b1;
+    #(SLEEP_HOLD);
+    if (RDATA !== '0)
+      fail(-1, $sformatf("RDATA %h while asleep", RDATA));
+    SLEEP = 1'b0;
+    #(dut.T_WAKE);
+    if (RDATA !== '0)
+      fail(-1, $sformatf("RDATA %h after the wake time", RDATA));
+    phase = "read-back after sleep";
+    read_all();
+    restore();
+    idle();
   endtask
 
   // Each port avoids the word on the other's pins and the other's last access, so

@@ -16,6 +16,7 @@ module ctrl_reset;
   logic        REN = 1'b1;
   address_t    RADDR = 4'h3;
   logic        RST_N = 1'b0;
+  logic        SLEEP = 1'b0;
   real         vdd = 1.2;
   logic [15:0] RDATA;
   real         energy;
@@ -24,7 +25,7 @@ module ctrl_reset;
   `include "ctrl_reset_checks.svh"
 
   rosmid_model dut (
-      .WCLK(clock), .WEN, .WADDR, .WDATA, .RCLK(clock), .REN, .RADDR, .RST_N,
+      .WCLK(clock), .WEN, .WADDR, .WDATA, .RCLK(clock), .REN, .RADDR, .RST_N, .SLEEP,
       .VDD(vdd), .RDATA, .ENERGY(energy)
   );
 
@@ -71,6 +72,11 @@ module ctrl_reset;
     cycle(1'b1, 4'h4, 16'hffff, 1'b1, 4'h2);
     cycle(1'b0, 4'h5, 16'h0000, 1'b1, 4'h3);
 
+    // a sleep, then a write and reads of words written before it
+    sleep_and_wake();
+    cycle(1'b1, 4'h7, 16'h00ff, 1'b1, 4'h4);
+    cycle(1'b0, 4'h7, 16'h0000, 1'b1, 4'h7);
+
     // reset inside a write pulse, then a read of another word
     reset_at(0.8);
     cycle(1'b1, 4'h6, 16'ha5a5, 1'b1, 4'h4);
@@ -88,6 +94,7 @@ module ctrl_reset;
     cycle(1'b0, 4'h0, 16'h0000, 1'b0, 4'h0);
 
     unknown = $countones(controls_seen) + $countones(rdata_seen);
+    $display("registers_lost = %0d", registers_lost);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -17,12 +17,28 @@ if {[file mtime $netlist] < [file mtime $rtl]} {
     error "$netlist is older than rtl/rf_ctrl.sv, run make ctrl"
 }
 
+# registers lost in a sleep: the controller's, which the netlist holds as kit flip-flops,
+# and the model's output registers
+set rtl_registers {}
+foreach variable {ctrl.wbusy ctrl.rbusy ctrl.WA ctrl.WD ctrl.RA core.registered} {
+    lappend rtl_registers [list variable ctrl_reset.dut.$variable]
+}
+set gate_registers [list [list variable ctrl_reset.dut.core.registered]]
+foreach name [logicsim::flops $netlist] {
+    lappend gate_registers [list flop ctrl_reset.dut.ctrl.$name]
+}
+
 set designs [dict create \
-    ctrl_reset_rtl [list {*}$common $rtl] \
-    ctrl_reset_gate [list {*}$common $netlist {*}[logicsim::cell_models]]]
+    ctrl_reset_rtl [list [list {*}$common $rtl] $rtl_registers] \
+    ctrl_reset_gate [list [list {*}$common $netlist {*}[logicsim::cell_models]] \
+        $gate_registers]]
 set unknown 0
-dict for {program sources} $designs {
-    logicsim::compile $folder $program $sources
+set lost {}
+dict for {program design} $designs {
+    lassign $design sources registers
+    set state [file join $folder $program.state.sv]
+    logicsim::write $state [logicsim::state_module $registers]
+    logicsim::compile $folder $program [list {*}$sources $state]
     set log [logicsim::simulate $folder $program]
     set count [logicsim::figure $log unknown_outputs]
     if {$count > 0} {
@@ -30,5 +46,12 @@ dict for {program sources} $designs {
         logicsim::report $log UNKNOWN*
     }
     incr unknown $count
+    lappend lost [logicsim::figure $log registers_lost]
+}
+
+# the RTL's list must hold every flip-flop of the netlist
+lassign $lost rtl_lost gate_lost
+if {$rtl_lost == 0 || $rtl_lost != $gate_lost} {
+    error "the sleep lost $rtl_lost register bits of the RTL and $gate_lost of the netlist"
 }
 puts "unknown_outputs = $unknown"

@@ -5,13 +5,14 @@
 .include $ROOT/spice/rosmid.sp
 .include $ROOT/build/ctrl/rf_ctrl.sp
 .include $ROOT/build/stim/macro.sp
+.include $ROOT/benches/awake_macro.inc
 
 * supplies
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * macro
-xdut wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_n rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vdd 0 rosmid
+xdut wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_n sleep rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vdd 0 rosmid
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1
@@ -47,14 +48,14 @@ xcload14 rdata14 0 cparasitic c=20f
 xload15 rdata_load15 rdata15 vdrv 0 sg13g2_inv_1
 xcload15 rdata15 0 cparasitic c=20f
 
-* reltol of 2e-3: the same 32 words as the default 1e-3 in 9% less CPU; the trapezoidal rule
-* stopped on this deck (step study)
-.options method=gear reltol=2e-3 klu
+* Gear at the default reltol. With the sleep mode's headers and sequencer in the netlist, reltol
+* 2e-3 (the step study's choice, 9% less CPU) stopped twice with 'timestep too small'.
+.options method=gear klu
 .control
 set wr_vecnames
 set wr_singlescale
 save rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
-tran 20p 144n 0 100p
+tran 20p 144n 0 100p uic
 wrdata waves.txt rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 .endc
 .end

@@ -9,13 +9,14 @@
 .include $ROOT/build/ctrl/rf_pulse.sp
 .include $ROOT/build/ctrl/rf_outmux.sp
 .include $ROOT/build/stim/march32.sp
+.include $ROOT/benches/awake32.inc
 
 * supplies
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * macro
-xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32
+xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n sleep bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1
@@ -57,7 +58,7 @@ set wr_vecnames
 set wr_singlescale
 save wclk bist_fail bist_done xdut.xbanks.wpulse0 xdut.xbanks.wpulse1 xdut.xbanks.rpulse0 xdut.xbanks.rpulse1
 * BIST_EN rises for the edge at 11 ns, so 54 cycles hold the first 48 of the march and its last compare
-tran 20p 278n 0 100p
+tran 20p 278n 0 100p uic
 wrdata waves.txt wclk bist_fail bist_done xdut.xbanks.wpulse0 xdut.xbanks.wpulse1 xdut.xbanks.rpulse0 xdut.xbanks.rpulse1
 .endc
 .end

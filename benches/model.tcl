@@ -30,10 +30,11 @@ for {set index 0} {$index <= 3} {incr index} {
 }
 lassign $edges edge0 edge1 edge2 edge3
 set body [join [list ".include \"[file join $root benches critical_row.inc]\"" \
+    ".include \"[file join $root benches awake.inc]\"" \
     ".include \"[file join $root build stim model.sp]\"" "vdd vdd 0 {vdd}" "vdrv vdrv 0 {vdd}"] \n]
 set log [deck read_path "whole read path, controller to RDATA" $body [format {
 save vdd rclk %s vdd#branch
-tran 20p %.4fn 0 100p
+tran 20p %.4fn 0 100p uic
 wrdata read_path_waves.txt rclk %s
 meas tran q_write integ vdd#branch from=%.4fn to=%.4fn
 meas tran q_read integ vdd#branch from=%.4fn to=%.4fn

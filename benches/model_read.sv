@@ -7,6 +7,7 @@ module model_read;
   logic        wen = 1'b0;
   logic        ren = 1'b0;
   logic        rst_n = 1'b0;
+  logic        sleep = 1'b0;
   logic [3:0]  waddr = '0;
   logic [3:0]  raddr = '0;
   logic [15:0] wdata = '0;
@@ -20,7 +21,7 @@ module model_read;
   ) dut (
       .WCLK(wclk), .WEN(wen), .WADDR(waddr), .WDATA(wdata),
       .RCLK(rclk), .REN(ren), .RADDR(raddr), .RST_N(rst_n),
-      .VDD(vdd), .RDATA(rdata), .ENERGY(energy)
+      .SLEEP(sleep), .VDD(vdd), .RDATA(rdata), .ENERGY(energy)
   );
 
 `include "model_waves.svh"

@@ -10,6 +10,7 @@ module model_read32;
   logic        ren = 1'b0;
   logic        rst_n = 1'b0;
   logic        bist_en = 1'b0;
+  logic        sleep = 1'b0;
   logic [4:0]  waddr = '0;
   logic [4:0]  raddr = '0;
   logic [15:0] wdata = '0;
@@ -23,7 +24,7 @@ module model_read32;
 `include "parameters.svh"
   ) dut (
       .WCLK(wclk), .WEN(wen), .WADDR(waddr), .WDATA(wdata),
-      .RCLK(rclk), .REN(ren), .RADDR(raddr), .RST_N(rst_n), .BIST_EN(bist_en),
+      .RCLK(rclk), .REN(ren), .RADDR(raddr), .RST_N(rst_n), .BIST_EN(bist_en), .SLEEP(sleep),
       .VDD(vdd), .RDATA(rdata), .BIST_DONE(bist_done), .BIST_FAIL(bist_fail), .ENERGY(energy)
   );
 

@@ -4,15 +4,25 @@
 .include $ROOT/spice/rf_core.sp
 .include $ROOT/build/ctrl/rf_ctrl.sp
 .include $ROOT/build/stim/power.sp
+.include $ROOT/benches/awake.inc
 
 * supplies, the core apart from the controller
 vcore vcore 0 {vdd}
 vctrl vctrl 0 {vdd}
 vdrv vdrv 0 {vdd}
 
+* sequencer and the controller's rail on the controller's supply, the core's headers on the core's
+xwrst rst_n 0 cparasitic c=5f
+xsleep sleep rst_n clamp rst_int_n on_weak_n on_strong_n vctrl 0 rf_sleep
+xhl0 vctrl vddl on_weak_n on_strong_n rf_header
+xhl1 vctrl vddl on_weak_n on_strong_n rf_header
+xhl2 vctrl vddl on_weak_n on_strong_n rf_header
+xhl3 vctrl vddl on_weak_n on_strong_n rf_header
+xcl vddl 0 vddl vddl sg13_lv_pmos w=200u l=10u ng=20
+
 * controller and core
-xctrl wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_n wdone release rdone rwld wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n vctrl 0 rf_ctrl
-xcore wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n rst_n wdone release rdone rwld rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vcore 0 rf_core
+xctrl wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_int_n wdone release rdone rwld wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n vddl 0 rf_ctrl
+xcore wa3 wa2 wa1 wa0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wpulse we ra3 ra2 ra1 ra0 rpulse pre_n rst_int_n wdone release rdone rwld rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 clamp on_weak_n on_strong_n vcore 0 rf_core
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1
@@ -51,7 +61,7 @@ xcload15 rdata15 0 cparasitic c=20f
 .options method=gear klu
 .control
 save vcore#branch rclk
-tran 50p 256n 0 250p
+tran 50p 256n 0 250p uic
 * two whole cycles after the words are written and the read pattern is under way
 meas tran core_current avg i(vcore) from=155n to=255n
 let idd_ua = -1e6 * core_current

@@ -5,13 +5,14 @@
 .include $ROOT/spice/rosmid.sp
 .include $ROOT/build/ctrl/rf_ctrl.sp
 .include $ROOT/build/stim/reset.sp
+.include $ROOT/benches/awake_macro.inc
 
 * supplies
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * macro
-xdut wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_n rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vdd 0 rosmid
+xdut wclk wen waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr3 raddr2 raddr1 raddr0 rst_n sleep rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 vdd 0 rosmid
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1
@@ -51,10 +52,10 @@ xcload15 rdata15 0 cparasitic c=20f
 .control
 set wr_vecnames
 set wr_singlescale
-save rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+save rclk xdut.rst_int_n rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 * The transient starts from the preloaded cells and the other nodes at 0 V ('uic'), with RST_N
 * low until 2.4 ns: the operating point with the cells held took gmin stepping (step study).
 tran 20p 93n 0 100p uic
-wrdata waves.txt rclk rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+wrdata waves.txt rclk xdut.rst_int_n rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 .endc
 .end

@@ -1,6 +1,14 @@
+# usage: tclsh benches/sag.tcl [asleep]
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl cellbench.tcl]
 source [file join $root tcl readout.tcl]
+
+lassign $argv mode
+if {$mode ni {"" asleep}} {
+    puts stderr "usage: tclsh benches/sag.tcl \[asleep\]"
+    exit 2
+}
+set case [expr {$mode eq "asleep" ? "sag_asleep" : "sag"}]
 
 # sag floor from this corner's own butterfly
 set critical [lindex [butterfly::worse [cellbench::critical_supplies [cellbench::cell]]] 1]
@@ -9,7 +17,7 @@ cellbench::note [format "critical supply %.4f V, sag floor %.4f V" $critical $fl
 
 # Supply at 1.2 V for the writes and the reads. Both sags fit inside the pause, which
 # RST_N spans, so no clock edge meets a low supply.
-set vectors [vectors::read [file join $root tests cases sag.vec]]
+set vectors [vectors::read [file join $root tests cases $case.vec]]
 set stopped [expr {[vectors::edge $vectors 2] + 10.0}]
 set restart [expr {[vectors::edge $vectors 3] - 20.0}]
 set profile [list 0 1.2 $stopped 1.2]
@@ -43,12 +51,13 @@ if {![regexp -line {^\.subckt rf_column } $cells]} {
 }
 # trapezoidal integration: the same words as gear in 8 to 16% less CPU (step study)
 lappend lines ".include \"[file join $root benches critical_row.inc]\"" \
-    ".include \"[file join $root build stim sag.sp]\"" \
+    ".include \"[file join $root benches awake.inc]\"" \
+    ".include \"[file join $root build stim $case.sp]\"" \
     "vdd vdd 0 PWL([join $points { }])" "vdrv vdrv 0 PWL([join $points { }])" \
     ".options method=trap reltol=1e-4 klu" \
     ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale" \
     "save rclk [join $outputs]" \
-    [format "tran 50p %.4fn 0 250p" [expr {[vectors::edge $vectors 5] + 1.0}]] \
+    [format "tran 50p %.4fn 0 250p uic" [expr {[vectors::edge $vectors 5] + 1.0}]] \
     "wrdata sag_waves.txt rclk [join $outputs]" \
     ".endc" ".end"
 # Nodes left floating at the operating point (row gates, latch nodes) are resolved by gmin stepping, and every

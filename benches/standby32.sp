@@ -1,4 +1,4 @@
-* rosmid32 standby current, clocks stopped after one write and one read of the preloaded array
+* rosmid32 sleep and idle current, from the sleep operating point with the checkerboard on every cell
 .include $ROOT/spice/rf_column.sp
 .include $ROOT/spice/rf_column_wire.sp
 .include $ROOT/spice/rf_core.sp
@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * macro
-xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32
+xdut wclk wen waddr4 waddr3 waddr2 waddr1 waddr0 wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 rclk ren raddr4 raddr3 raddr2 raddr1 raddr0 rst_n sleep bist_en rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 bist_done bist_fail vdd 0 rosmid32
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 rdata_load0 rdata0 vdrv 0 sg13g2_inv_1
@@ -57,22 +57,25 @@ xcload15 rdata15 0 cparasitic c=20f
 .control
 set wr_vecnames
 set wr_singlescale
-save vdd#branch
-* The transient starts from the preloaded cells and the other nodes at 0 V ('uic'), with RST_N
-* low until 2.4 ns: the operating point with every cell held took 9 to 11 min of gmin stepping.
-* The nodes left at 0 V settle slowly, so the window runs from 80 to 100 ns, where the figure is
-* within 0.2% of a run that started from the operating point (step study). The last clock edge
-* is at 9 ns. The current of each half is printed to show the remaining drift.
-tran 50p 100n 0 250p uic
-meas tran standby_current avg i(vdd) from=80n to=100n
-meas tran first_current avg i(vdd) from=80n to=90n
-meas tran second_current avg i(vdd) from=90n to=100n
-let ileak_ua = -1e6 * standby_current
-let ileak_first_ua = -1e6 * first_current
-let ileak_second_ua = -1e6 * second_current
+save vdd#branch sleep xdut.vddl xdut.xbanks.vddo xdut.xbanks.xbank0.vddr xdut.xbanks.xbank0.vddw xdut.xbanks.xbank1.vddr xdut.xbanks.xbank1.vddw
+* The operating point has SLEEP high, so every switched rail starts at its leakage equilibrium
+* and the sleep current is steady from the start. SLEEP falls at 12 ns, and the rails and the
+* reset have settled well before the idle window.
+tran 50p 78n 0 250p
+meas tran sleep_current avg i(vdd) from=2n to=11n
+meas tran idle_current avg i(vdd) from=60n to=78n
+meas tran vddl_sleep find v(xdut.vddl) at=11n
+meas tran vddo_sleep find v(xdut.xbanks.vddo) at=11n
+meas tran vddr_sleep find v(xdut.xbanks.xbank1.vddr) at=11n
+meas tran vddw_sleep find v(xdut.xbanks.xbank1.vddw) at=11n
+let ileak_ua = -1e6 * sleep_current
+let idle_ua = -1e6 * idle_current
 echo "ileak_ua = $&ileak_ua"
-echo "ileak_first_ua = $&ileak_first_ua"
-echo "ileak_second_ua = $&ileak_second_ua"
+echo "idle_ua = $&idle_ua"
+echo "vddl_sleep_v = $&vddl_sleep"
+echo "vddo_sleep_v = $&vddo_sleep"
+echo "vddr_sleep_v = $&vddr_sleep"
+echo "vddw_sleep_v = $&vddw_sleep"
 wrdata waves.txt all
 .endc
 .end

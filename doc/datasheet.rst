@@ -51,6 +51,10 @@ Pins
    * - RST_N
      - input
      - asynchronous reset of the controller and of RDATA, active low; the array is not cleared
+   * - SLEEP
+     - input
+     - asynchronous, active high: the periphery and the controller are switched off and the
+       array keeps its data; both clocks must be stopped (section Sleep mode)
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -164,6 +168,68 @@ bench writes words 0 and 15 at 1.2 V, stops both clocks with RST_N low, lets the
 words after RST_N is released. Both words survive at fs, 85 C (floor 0.303 V) and at ss, -20 C
 (floor 0.224 V), on the critical-row netlist with the extracted column.
 
+Sleep mode
+----------
+
+With SLEEP high every block but the array is switched off, and the array keeps its data on the
+least leakage that the kit allows. The cells stay on VDD. The rest of the macro runs from three
+rails that PMOS headers, 0.20 um long, make from VDD: VDDR for the decoders, the precharge, the
+sense, the replica and the delay line, VDDW for the write drivers, and VDDL for the controller.
+Each rail has its own headers and its own PMOS decoupling, so a write's bitline restore does not
+droop the read path or the controller. A small sequencer, rf_sleep, stays on VDD and drives the
+headers, CLAMP and the internal reset. While CLAMP is high an NMOS holds every wordline and every
+DOUT at VSS, so no wordline can rise and RDATA is low while the rails are off or ramping.
+
+Entry. Stop both clocks, wait at least one shortest cycle after the last edge (5.0 ns at ss), and
+raise SLEEP. rf_sleep raises CLAMP and asserts the internal reset at once, then turns every header
+off. RST_N needs no action. The rails then decay over microseconds until each header's off current
+matches its blocks' leakage, and the bitlines float.
+
+Exit. Lower SLEEP and keep both clocks stopped for the wake time, 60 ns, after which the first edge
+may be given. rf_sleep turns on one weak section of each header at once, which limits the current
+drawn from VDD while the rails and their decoupling charge, then the strong sections, and releases
+CLAMP and the internal reset only after the rails have settled. Every register of the controller
+and the output registers leave the sleep in reset, and RDATA stays low until the first read.
+
+A SLEEP that rises inside an access breaks the clock rule. The entry bench raises SLEEP 0.6 ns into
+a write of word 15 at ff, -20 C: the written word may be lost, and every other word keeps its data
+(word 0 held in all 16 cells, no other wordline above 8 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake, from SLEEP falling
+     - Condition
+     - Release of CLAMP and reset
+     - Words read at 60 ns
+     - Highest wordline
+   * - from the sleep operating point
+     - ss, 1.08 V, -20 C
+     - 50.4 ns
+     - 2 of 2
+     - 4.4 mV
+   * - from the sleep operating point
+     - fs, 1.08 V, 85 C
+     - 51.9 ns
+     - 2 of 2
+     - 2.1 mV
+   * - every switched rail from 0 V
+     - ss, 1.08 V, -20 C
+     - 50.4 ns
+     - 2 of 2
+     - 4.6 mV
+
+The wake bench stores words 0 and 15 on the critical-row netlist at the sleep operating point, in
+which every rail sits at its leakage equilibrium, lowers SLEEP at 2 ns and reads both words at the
+edges 60 and 66 ns later. The release comes 58 ns after SLEEP falls at the latest (project row
+wake_time), which leaves 2 ns for the released reset to reach every register.
+
+The supply may sag while the macro sleeps, as in the section Reset and low supply. The sag bench
+asleep at fs, 85 C holds SLEEP high through both sags, with the write bitlines floating, and reads
+both words back. With both write bitlines at 0 V, the lowest level they can float to, the critical
+supply at fs, 85 C is 0.288 V (butterfly_asleep bench, cell schematic, the pass-gate offsets signed
+to shrink the lobe that the low bitlines attack), against 0.253 V with the bitlines at VDD.
+
 Characteristics
 ---------------
 
@@ -200,14 +266,34 @@ Characteristics
      - 52.4 uA
      - at most 70 uA
      - power bench, extracted columns
-   * - Standby current, whole macro, clocks stopped
+   * - Sleep current, whole macro, SLEEP high, clocks stopped
      - ff, 1.32 V, 85 C
-     - 2.62 uA
-     - at most 1 uA (stretch, missed)
-     - standby bench, extracted columns
+     - 0.60 uA
+     - at most 1 uA (stretch, met)
+     - standby bench, extracted columns, from the sleep operating point
+   * - Idle current, whole macro, SLEEP low, clocks stopped
+     - ff, 1.32 V, 85 C
+     - 6.14 uA
+     -
+     - standby bench, the same run, after the wake
+   * - Rails asleep, VDDR, VDDW and VDDL
+     - ff, 1.32 V, 85 C
+     - 5, 36 and 22 mV
+     -
+     - standby bench, the same run
+   * - Wake time, SLEEP falling to the first edge
+     - every corner
+     - 60 ns
+     - release at most 58 ns (project row)
+     - wake benches, see section Sleep mode
+   * - Critical supply, both write bitlines at 0 V
+     - fs, 85 C
+     - 0.288 V
+     - at most 0.90 V (project row)
+     - butterfly_asleep bench, cell schematic
    * - Column area, 16 cells with periphery
      - drawn
-     - 5.21 by 82.15 um (428 um2), 26.75 um2 a bit
+     - 5.21 by 86.70 um (452 um2), 28.23 um2 a bit
      -
      - layout
    * - Cell area
@@ -220,6 +306,13 @@ Characteristics
      - 2312 um2 of cells in a core of 65 by 65 um
      -
      - ctrl_flow
+   * - Sleep blocks, estimate
+     - gate area
+     - headers 91 um wide (9 sections of 1 and 10 um, 0.20 um long); decoupling 3,400 um2
+       of PMOS gate (VDDR 1,200, VDDW 800, VDDL 2,000 um2); rf_sleep 10 kit cells, two
+       PMOS 0.15/2.0 um and MIM capacitors of 49 and 100 um2
+     -
+     - netlists, not drawn
 
 The supply current is taken from the core supply alone, with the controller on its own supply,
 over two whole cycles in which every written bit toggles and all sixteen outputs change.
@@ -334,12 +427,22 @@ and RWLD to the controller after its delays. It compiles with Icarus Verilog (``
    * - V_CRITICAL
      - critical supply; below it every stored word turns X
      - butterfly at the corner, 2.5 sigma offsets
+   * - T_WAKE
+     - SLEEP falling to the first edge allowed, 60 ns at every corner
+     - wake bench, as the datasheet states it
 
 The model's access time is T_RCONTROL + T_DECODE + T_BITLINE + T_OUTPUT. A word written or read
 with VDD below 1.08 V turns X, and so does RDATA of such a read. A supply below 1.08 V while RST_N
 is high turns the whole array X, because a controller flip-flop could then wake set. A write cut
 short by RST_N leaves its word X, and a write address or data change while a write wordline is
-still open turns the words involved X. The defaults of the parameters are the typical corner's.
+still open turns the words involved X.
+
+The model keeps every stored word through a sleep, because the array stays on VDD. Its controller
+sees an internal reset, asserted while SLEEP is high and for T_WAKE after SLEEP falls, and a wake
+that SLEEP cuts short starts again from its next fall. RDATA goes low when SLEEP rises and stays
+low until the first read after the wake. A WCLK edge with WEN high while SLEEP is high or inside
+T_WAKE after it falls makes the addressed word X, and an RCLK edge with REN high makes RDATA X
+until the next read. The defaults of the parameters are the typical corner's.
 For another corner, take the parameters.svh that the model bench writes into its run folder
 (build/signoff/rosmid/... after ``signoff run``, or the folder that ``signoff sim
 signoff/rosmid.toml model --corner ss`` names) and pass it to the instance:
@@ -350,7 +453,7 @@ signoff/rosmid.toml model --corner ss`` names) and pass it to the instance:
    `include "parameters.svh"
    ) ram (
        .WCLK(wclk), .WEN(wen), .WADDR(waddr), .WDATA(wdata),
-       .RCLK(rclk), .REN(ren), .RADDR(raddr), .RST_N(rst_n),
+       .RCLK(rclk), .REN(ren), .RADDR(raddr), .RST_N(rst_n), .SLEEP(sleep),
        .VDD(vdd), .RDATA(rdata), .ENERGY(energy)
    );
 
@@ -358,7 +461,8 @@ Controller implementation
 -------------------------
 
 rf_ctrl goes through the kit's stock OpenROAD flow (``make flow``) at the slow and fast corners
-with a 5% derate. WCLK and RCLK are asynchronous clocks of 6.0 ns. The returns from the array
+with a 5% derate, and a late derate of 8.5%, which adds the 25 mV of VDDL droop that the project
+rows logic_rail_droop allow at about 1.4% of delay per 10 mV. WCLK and RCLK are asynchronous clocks of 6.0 ns. The returns from the array
 (WDONE and RELEASE against WCLK, RDONE and RWLD against RCLK) are constrained by the earliest
 edge of the model bench's block runs at ff and the latest at ss, so the clears they drive get
 recovery and removal checks. The routed block has no route violation, a worst setup slack of
@@ -435,6 +539,10 @@ Pins of Rosmid32
      - input
      - asynchronous reset of the controller, the self-test and RDATA, active low; the array is
        not cleared
+   * - SLEEP
+     - input
+     - as in rosmid; the self-test is switched off with the controller, and BIST_DONE and
+       BIST_FAIL are low while it sleeps
    * - BIST_EN
      - input
      - sampled at WCLK; while the registered BIST_EN is high the self-test drives both ports and
@@ -616,19 +724,24 @@ Characteristics of Rosmid32
      - at most 70 uA
      - power bench, extracted columns; rf_outmux and the RDATA loads on the measured supply,
        the logic on its own
-   * - Standby current, whole macro, clocks stopped
+   * - Sleep current, whole macro, SLEEP high, clocks stopped
      - ff, 1.32 V, 85 C
-     - 5.18 uA
+     - 1.16 uA
      - at most 1 uA (stretch, missed)
-     - standby bench, extracted columns, preloaded checkerboard
-   * - Cells that hold the preloaded checkerboard through standby
+     - standby bench, extracted columns, from the sleep operating point
+   * - Idle current, whole macro, SLEEP low, clocks stopped
+     - ff, 1.32 V, 85 C
+     - 10.9 uA
+     -
+     - standby bench, the same run, after the wake
+   * - Cells that hold the checkerboard through the sleep and the wake
      - ff, 1.32 V, 85 C
      - 512 of 512
      - 512 (project row)
      - standby bench
    * - Drawn columns, two banks of 16
      - drawn
-     - 2 x 83.4 by 82.15 um (13,700 um2)
+     - 2 x 83.4 by 86.70 um (14,460 um2)
      -
      - layout
    * - Decoders, replicas and delay lines of both banks
@@ -642,11 +755,17 @@ Characteristics of Rosmid32
      - 6,848 um2 of cells at 41% utilisation of the flow's core
      -
      - ctrl_flow
+   * - Sleep blocks
+     - estimate
+     - about 9,300 um2: PMOS decoupling of 9,200 um2 of gate (each bank VDDR 1,200 and VDDW
+       800, VDDO 1,200, VDDL 4,000 um2) and 15 header sections of 1 and 10 um
+     -
+     - netlists, not drawn
    * - Macro area
      - estimate
-     - about 0.026 mm2 with the logic at its cell area, 0.035 mm2 with the flow's core
+     - about 0.036 mm2 with the logic at its cell area, 0.045 mm2 with the flow's core
      -
-     - sum of the three lines above
+     - sum of the four lines above
 
 The supply current excludes the controller, the self-test and rf_pulse, as rosmid's excludes its
 controller. Only the columns are drawn, so the macro area is an estimate until the decoders, the

@@ -8,7 +8,8 @@ against it so far. Cases C1 to C3 come from a second reading of the plan, L1 to 
 its column layout, model and controller sections, and D1 onwards were met while the column was
 drawn and the benches were built. B1 to B8 come from a reading of the plan for Rosmid32, the
 banked 32-word macro with its march self-test, against the built 16-word design, and B9 was met
-when the shortest cycle of the built Rosmid32 was measured.
+when the shortest cycle of the built Rosmid32 was measured. S1 to S5 come from a reading of the
+plan for the sleep mode of both macros.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +347,68 @@ when the shortest cycle of the built Rosmid32 was measured.
        -20 C, with 8 of 8 word checks in every run. ``make cycle32`` at ss, -20 C: 8 of 8 at
        5.0 ns. ctrl32_bench, ctrl32_reset, bist_bench and the flow in both constraint modes
        pass on the split logic.
+   * - S1
+     - A sleep bench that sleeps for 100 ns leaves the switched rails within a millivolt of VDD,
+       because the periphery leaks a few nA from more than 1 pF. Such a bench checks the wake
+       time, the wordlines and the reset on wake without any ramp. After a real sleep of
+       milliseconds the rails sit near their leakage equilibrium, so a release delay that passed
+       that bench would free the internal reset on a half-charged rail, where a pulse register can
+       wake set and write a stale word.
+     - high
+     - The sleep benches start from the sleep operating point, with SLEEP high and the stored words
+       on the cell nodes, so every rail starts at its equilibrium (5 to 36 mV at ff, 85 C). The
+       wake runs once more with every switched rail at 0 V. rf_sleep's release delay charges a MIM
+       capacitor through a long PMOS, so it tracks the PMOS headers, and covers the ramp from 0 V
+       at ss, -20 C with about 20 ns to spare.
+     - Wake bench on the critical-row netlist at ss, -20 C and fs, 85 C from the sleep operating
+       point, and at ss, -20 C from rails at 0 V, with project rows on the words passed, the wake
+       time and the highest wordline; rosmid32's wake from 0 V at ss, -20 C with the same rows.
+       Figures in the README's results.
+   * - S2
+     - A write returns 16 bitlines of about 20 fF to the supply in about 0.2 ns (0.35 pC), which
+       needs 11.5 pF to stay within 30 mV, against about 2 pF of rail. Through a 20 um header of
+       about 150 ohm one shared rail would droop by about 100 mV. The logic is timed on the slow
+       Liberty at 1.08 V, which loses about 1.4% of delay per 10 mV, and rosmid32's setup slack
+       was 0.040 ns, so 30 mV would fail any path over 1 ns.
+     - high
+     - Three switched rails a bank, each with its own headers: VDDW for the write drivers, VDDR
+       for the decoders, precharge, sense, replica and delay line, and VDDL for the logic, plus
+       VDDO for rosmid32's output multiplexer. Each has PMOS decoupling sized from its measured
+       droop. Every bench of the macros holds the headers and the decoupling with SLEEP low, and
+       the block decks of the model and read-margin benches hold one bank's. The flows' late
+       derate carries 25 mV of VDDL droop on top of the 5%, and the project rows
+       logic_rail_droop hold the measured droop under it.
+     - Column benches of both macros print the droop of every rail. Rows logic_rail_droop at ss,
+       -20 C, every existing row of both macros through the headers, and the flows' slack rows
+       with the added derate. Figures in the README's results.
+   * - S3
+     - An always-on output gate in rf_sense leaks 5 to 10 nA an output through its off PMOS with
+       the full supply across it, 0.16 to 0.33 uA over rosmid32's 32 bank outputs, which the
+       estimate of 0.05 uA for the headers and clamps did not count. A cell source rail raised in
+       sleep would then lose data at the sag row's floor of 0.30 V at fs, 85 C, where the critical
+       supply is 0.253 V.
+     - medium
+     - The outputs keep their drivers on the switched rail, with one always-on minimum NMOS
+       clamp from DOUT (in rf_sense) and from each RDATA of rosmid32 to VSS, gated by CLAMP. The
+       headers are 0.20 um long. The raised source rail was only tried, on patched copies, and
+       not adopted (design failures, "Rosmid32 over 1 uA asleep").
+     - Standby benches of both macros with SLEEP high (row standby_leakage); critical supply with
+       both write bitlines at 0 V at fs, 85 C (project row critical_supply_asleep); sag bench
+       asleep at fs, 85 C (project row sag_asleep); ``make raised-source`` outside CI.
+   * - S4
+     - A standby transient 20 to 40 ns after the last event reads the discharge of the rails, not
+       the leakage. At ff, 85 C the rails are then still within about 40 mV of VDD, so the headers
+       pass a few percent of their off current and the pass gates on the 1 side have no voltage
+       across them yet. Rosmid32 would read about 0.25 uA low.
+     - medium
+     - The standby benches start from the sleep operating point, take the sleep current over
+       2 to 11 ns and the rail levels at 11 ns, then lower SLEEP at 12 ns and take the idle
+       current from 60 to 78 ns. The write phase of the old standby benches is gone.
+     - Standby benches of both macros, rows standby_leakage and standby_cells_held.
+   * - S5
+     - The sleep runs had no line in the CPU table, and a 170 ns sleep bench on the critical-row
+       netlist costs about 8 minutes a run, rosmid32's about 20.
+     - medium
+     - The wake runs hold only the wake and two reads (75 ns), the entry run ends 5 ns after the
+       headers are off, and each sleep run has a measured line in the README's run-time table.
+     - README, section Run times.

@@ -349,3 +349,76 @@ Output select 0.04 ns behind bank 0's data
    between the select register and the select buffer. The spare is now 0.097 ns at ss, -20 C,
    0.087 ns at ff, 85 C and 0.078 ns at ff, -20 C, and the access time of a read that changes
    bank rose from 3.351 to 3.537 ns at ss, -20 C (column bench, drawn column in both banks).
+
+Operating point lost with gate capacitors in the sleep sequencer
+   The two delay ramps of rf_sleep first charged PMOS gate capacitors of 4 by 4 and 8 by 8 um.
+   With them the operating point of the critical-row bench at tt, -20 C fell through gmin and
+   source stepping under KLU and ran for over ten minutes, while the same deck with the two
+   devices removed converged in 36 s, and rf_sleep alone converged at once. Fix: the ramps charge
+   the kit's MIM capacitor (cap_cmim, 7 by 7 and 10 by 10 um), which is linear over the whole
+   ramp.
+
+Wake released 92 ns after SLEEP fell
+   With a release capacitor of 14 by 14 um, the internal reset and CLAMP were released 92 ns after
+   SLEEP fell at ss, -20 C (wake bench from rails at 0 V), while every rail had reached 1.05 V
+   after 30 ns. The capacitor was cut to 10 by 10 um, which releases after 50 ns at ss, -20 C,
+   about 20 ns after the rails have settled.
+
+Controller rail drooped by 110 mV
+   The first VDDL, one header section of 10 um and 2.4 pF of PMOS decoupling, fell by 116 mV at
+   ss, -20 C and by 124 mV at ss, 85 C within 0.4 ns of a clock edge (column bench), and the
+   access time rose by 0.2 ns. A droop of that size would add 16% to the logic's slow-corner
+   derate. With 24 pF the droop was 30 mV and no longer scaled with the capacitance, because the
+   header's resistance carried the rest. Fix: rosmid's VDDL has four header sections and 24 pF,
+   rosmid32's six and 49 pF, and the project rows logic_rail_droop hold the droop under the
+   25 mV that the flows' derate carries.
+
+Operating point of the awake benches failed at ss
+   With the headers and their decoupling in the netlist, the operating point of the rosmid32
+   column bench at ss fell through gmin and source stepping and failed, and so did rosmid's at
+   ss, -20 C once VDDL had more decoupling. Before the sleep mode those operating points already
+   needed gmin stepping at every corner (CI logs of the previous change). ``.nodeset`` on the
+   rails and the sequencer's nodes rescued rosmid's deck but not rosmid32's, and neither did
+   rshunt=1e12. Fix: every awake bench of the macros starts its transient from initial conditions
+   (``uic``), as the reset and standby benches already did, with the sequencer's ramps, the inner
+   plates of their capacitors and every switched rail at the supply, all other nodes at 0 V and
+   RST_N low for the first 40% of the first cycle. The rosmid32 column bench then passed 8 of 8
+   word checks at ss, -20 C.
+
+Reset bench ran inside a wake
+   The reset deck already started from initial conditions with every node at 0 V. With the
+   sequencer in the netlist its release ramps started empty, so the macro went through a wake and
+   held the internal reset until 20.4 ns, through three of the five reset points. The row still
+   read 15 words, because a blocked write keeps every word. Fix: the awake initial conditions
+   above. The deck now saves the internal reset, which rises at 2.7 ns and follows each of the five
+   RST_N pulses at ff, -20 C.
+
+Transient stalled at the RST_N driver
+   Once RST_N drove only the sequencer, the power deck at tt and the reset deck at ff, -20 C
+   stopped with "timestep too small" at the inner node of the bench's kit buffer on RST_N, at a
+   RST_N edge. The pin's route to the sequencer was missing from the netlist. Fix: 5 fF of wire
+   on RST_N in rosmid and rosmid32 (25 um), with which both decks run through.
+
+Rosmid32 over 1 uA asleep
+   With SLEEP high, rosmid32 draws 1.13 uA at ff, 1.32 V, 85 C (standby bench, drawn columns),
+   against the 1 uA of the stretch row; rosmid draws 0.60 uA. The 512 cells on floating bitlines
+   take about 0.95 uA of it and the header sections about 0.15 uA, so narrower headers alone
+   cannot reach 1 uA. The second step of the sleep mode was tried on patched copies outside CI
+   (``make raised-source``): the cells' NMOS sources on a rail of their own, switched to VSS by a
+   32/0.13 um footer and held up in sleep by a 1.0/0.13 um diode-connected clamp in each bank. On
+   one bank of 256 cells at ff, 85 C the sleep current fell from 1.849 to 0.811 nA a cell with the
+   rail at 0.237 V, which estimates rosmid32 at about 0.60 uA (from the bank deck, not a standby
+   run). Awake, the rail rose by 22 mV on a read of 16 ones at ff, -20 C and the read bitline fell
+   5% slower. The clamp's level follows the leakage, 0.137 V at fs, 85 C, 1.2 V and 0.067 V at the
+   sag floor, and the critical supply with the write bitlines at 0 V rose from 0.288 V to 0.425 V
+   and 0.354 V at those levels. The sag bench asleep at fs, 85 C still read both words, but the
+   cell misses the hold criterion at the sag floor of 0.303 V, and the drawn column would need a
+   source track apart from the substrate. The step was not adopted, and the stretch row stays
+   listed as missed with 1.13 uA.
+
+Macro deck stopped under its loosened tolerance
+   With the headers, their decoupling and the sequencer in the netlist, the whole-macro deck at tt
+   stopped twice with "timestep too small" (at 117 and 137 ns) under gear with reltol 2e-3, the
+   setting that the step study had chosen for 9% less CPU. The same deck read all 32 words under
+   gear at the default reltol and under the trapezoidal rule at 2e-3. Fix: the deck runs gear at
+   the default reltol, the setting that the study took as its reference.

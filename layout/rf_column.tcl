@@ -9,7 +9,7 @@ set track_rbl  {1.515 0.20}
 set track_vss  {2.605 0.20}
 set track_wblb {4.995 0.20}
 
-# the periphery needs its VDD track further right, and a jog above it joins the two
+# the periphery's switched supplies run in pieces further right, and stop short of the cells' VDD
 set periphery_vdd {0.795 0.20}
 
 # Metal3 wordlines of a row, centre above the row's lower edge
@@ -87,9 +87,6 @@ proc draw_rf_column {} {
         lassign $track x width
         rect metal2 [expr {$x - $width / 2.0}] $height [expr {$x + $width / 2.0}] $top
     }
-    set x1 [expr {min([lindex $track_vdd 0], [lindex $periphery_vdd 0]) - [lindex $track_vdd 1] / 2.0}]
-    set x2 [expr {max([lindex $track_vdd 0], [lindex $periphery_vdd 0]) + [lindex $track_vdd 1] / 2.0}]
-    rect metal2 $x1 $height $x2 [expr {$height + 0.30}]
 
     # wordline ports on Metal3 at the left edge
     for {set row 0} {$row < 16} {incr row} {
@@ -131,7 +128,7 @@ proc label_place {cell name} {
 proc periphery_ports {} {
     set ports {}
     load rf_periphery -silent
-    foreach name {D WE PRE_N STROBE RST_N DOUT} {
+    foreach name {D WE PRE_N STROBE RST_N CLAMP DOUT VDDR VDDW} {
         lappend ports $name {*}[label_place rf_periphery $name]
     }
     load rf_column -silent

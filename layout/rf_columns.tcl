@@ -6,7 +6,7 @@
 
 set count $env(COLUMNS)
 set name [dict get {2 rf_column_pair 3 rf_column_triple} $count]
-set shared {WE PRE_N STROBE RST_N VDD VSS}
+set shared {WE PRE_N STROBE RST_N CLAMP VDD VDDR VDDW VSS}
 for {set row 0} {$row < 16} {incr row} {lappend shared WWL$row RWL$row}
 
 set rf_column_no_write 1

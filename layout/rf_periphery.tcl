@@ -1,4 +1,4 @@
-# Transistors are turned a quarter, so that each gate runs along x from the PMOS under the VDD
+# Transistors are turned a quarter, so that each gate runs along x from the PMOS under the supply
 # track to the NMOS under the VSS track.
 
 namespace eval periphery {
@@ -70,6 +70,12 @@ proc periphery::pin_stack {x_pin x_up y} {
     rect metal2 {$x_up - 0.19} {$y - 0.19} {$x_pin + 0.10} {$y + 0.19}
     via1 $x_pin $y
     rect via2 {$x_up - 0.10} {$y - 0.10} {$x_up + 0.10} {$y + 0.10}
+}
+
+# Via2 from a supply track up to its Metal3 rail
+proc periphery::supply_via {x y} {
+    rect metal2 {$x - 0.10} {$y - 0.19} {$x + 0.10} {$y + 0.19}
+    rect via2 {$x - 0.10} {$y - 0.10} {$x + 0.10} {$y + 0.10}
 }
 
 proc periphery::via_stack {x y} {
@@ -196,8 +202,8 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     # the sense block is placed for the register at x 0.5, which these tracks must allow
     set x_sense_out 1.98
     foreach {ok reason} [list \
-        [expr {$x_vdd >= 0.76}] "the VDD track is too close to the left edge for the PMOS" \
-        [expr {$x_vss - $x_vdd >= 1.5}] "the VDD and VSS tracks are too close for both wells" \
+        [expr {$x_vdd >= 0.76}] "the supply track is too close to the left edge for the PMOS" \
+        [expr {$x_vss - $x_vdd >= 1.5}] "the supply and VSS tracks are too close for both wells" \
         [expr {$x_rbl + 0.41 <= $x_sense_out && $x_sense_out + 0.41 <= $x_vss}] \
             "the RBL or VSS track crosses the sense output at x $x_sense_out" \
         [expr {$x_vss <= 2.66}] "the VSS track is too far right for the sense NMOS" \
@@ -217,13 +223,24 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     delete
     select clear
 
-    # output driver, DOUT row along the bottom
+    # sleep clamp along the bottom, its upper row on DOUT and its gate on the CLAMP track
     set x_reg_vss 0.5
     set x_reg_vdd [expr {$x_reg_vss + 3.78}]
-    set y_reg 1.95
+    set x_clamp 1.65
+    set y_clamp 0.555
+    set x_clamp_gate 2.2
+    mos XCL sg13_lv_nmos 0.15 0.13 1 $x_clamp $y_clamp
+    lassign [rows 0.15 0.13 1 $y_clamp] y_clamp_vss y_clamp_out
+    rect metal1 {$x_reg_vss - 0.22} {$y_clamp_vss - 0.13} {$x_clamp + 0.08} {$y_clamp_vss + 0.13}
+    poly_x [expr {$x_clamp + 0.1}] $x_clamp_gate $y_clamp
+    poly_contact $x_clamp_gate $y_clamp
+    via_stack $x_clamp_gate $y_clamp
+
+    # output driver, DOUT row above the clamp
+    set y_drive [expr {$y_clamp_out + 0.515}]
+    set y_reg [expr {$y_drive + 1.195}]
     set x_drive_n [expr {$x_reg_vss + 0.4}]
     set x_drive_p [expr {$x_reg_vdd - 0.73}]
-    set y_drive 0.755
     mos XON sg13_lv_nmos 0.6 0.13 1 $x_drive_n $y_drive
     mos XOP sg13_lv_pmos 1.2 0.13 1 $x_drive_p $y_drive
     lassign [rows 0.6 0.13 1 $y_drive] y_dout y_supply
@@ -232,6 +249,8 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     rect metal2 {$slot1 - 0.10} 0 {$slot1 + 0.10} {$y_dout + 0.25}
     rect metal1 {$x_reg_vss - 0.22} {$y_supply - 0.13} {$x_drive_n + [pad 0.6]} {$y_supply + 0.13}
     rect metal1 {$x_reg_vss - 0.22} {$y_supply - 0.13} {$x_reg_vss + 0.22} {$y_reg + 0.01}
+    rect metal1 {$x_reg_vss - 0.22} {$y_clamp_vss - 0.13} {$x_reg_vss - 0.06} {$y_supply}
+    rect metal1 {$x_clamp - 0.08} {$y_clamp_out - 0.13} {$x_clamp + 0.08} $y_dout
     rect metal1 {$x_drive_p - [pad 1.2]} {$y_supply - 0.13} {$x_reg_vdd + 0.22} {$y_supply + 0.13}
     rect metal1 {$x_reg_vdd - 0.22} {$y_supply - 0.13} {$x_reg_vdd + 0.22} {$y_reg + 0.01}
     poly_x [expr {$x_drive_n + 0.4}] [expr {$x_drive_p - 0.7}] $y_drive
@@ -240,7 +259,7 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     rect poly {$x_qn - 0.15} $y_drive {$x_qn + 0.15} $y_qn_contact
     poly_contact $x_qn $y_qn_contact
     via1 $x_qn $y_qn_contact
-    rect nwell {$x_reg_vss + 1.75} 0.04 {$x_reg_vss + 4.17} $y_reg
+    rect nwell {$x_reg_vss + 1.75} {$y_drive - 0.715} {$x_reg_vss + 4.17} $y_reg
 
     # output register turned a quarter, D at the top and Q_N near the driver
     box values ${x_reg_vss}um ${y_reg}um ${x_reg_vss}um ${y_reg}um
@@ -300,11 +319,25 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     set y_sense_top [expr {$k_out + 0.15 + 0.31}]
     rect nwell {$x_sense_p - 0.63} {$y_top_reg - 0.1} {$x_reg_vss + 4.17} $y_sense_top
 
-    # write driver, from its inputs up to the bitline drivers
-    set y_tie [expr {$y_sense_top + 0.5}]
+    # The wells of the sense, the write driver and the precharge sit on rails that fall apart in
+    # sleep, so neighbours keep the 1.8 um of NW.b1 between them.
+    set well_gap 1.8
+
+    # VDDR rail in the gap, joined to the sense and to the precharge
+    set y_vddr [expr {$y_sense_top + $well_gap / 2.0}]
+    supply_via $x_vdd $y_vddr
+    supply_via $x_wbl $y_vddr
+    rect metal2 {$x_vdd - 0.10} {$y_vdd - 0.145} {$x_vdd + 0.10} $y_vddr
+    rect metal3 0 {$y_vddr - 0.19} $width {$y_vddr + 0.19}
+
+    # write driver on VDDW, from its inputs up to the bitline drivers
+    set y_wd_bottom [expr {$y_sense_top + $well_gap}]
+    set y_tie [expr {$y_wd_bottom + 0.5}]
     tie nsd $x_vdd $y_tie
     tie psd $x_vss $y_tie
-    set y_wd_bottom [expr {$y_tie - 0.5}]
+    set y_vddw $y_tie
+    supply_via $x_vdd $y_vddw
+    rect metal3 0 {$y_vddw - 0.19} $width {$y_vddw + 0.19}
 
     set x_gate_end [expr {$x_vss + 0.175}]
     set y [expr {$y_tie + 1.2}]
@@ -342,6 +375,15 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     # bitline drivers
     set x_gate_end [expr {$x_vss + 0.5}]
     set y [expr {$y + 1.75}]
+
+    # VDDR climbs in the WBL track's place and steps over to the D slot below the WBL driver,
+    # so that RBL gets no supply beside it on the right
+    set x_lane $slot2
+    set y_step [expr {$y - 0.3}]
+    rect metal2 {$x_wbl - 0.10} $y_vddr {$x_wbl + 0.10} $y_step
+    supply_via $x_wbl $y_step
+    supply_via $x_lane $y_step
+    rect metal3 {$x_wbl - 0.10} {$y_step - 0.15} {$x_lane + 0.10} {$y_step + 0.15}
     set y_wbl [inverter XWBL 0.8 0.8 $y]
     set y_pull [expr {$y - 0.3}]
     gate_input $x_gate_end $slot4 $y $y_pull
@@ -365,13 +407,25 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     set y_tie [expr {$y_wblb + 0.7}]
     tie nsd $x_vdd $y_tie
     tie psd $x_vss $y_tie
+    set y_vddw_end [expr {$y_tie + 0.145}]
+    rect metal2 {$x_vdd - 0.10} {$y_vddw - 0.145} {$x_vdd + 0.10} $y_vddw_end
+    set y_wd_top [expr {$y_tie + 0.5}]
+    rect nwell {$x_vdd - 0.71} $y_wd_bottom {($x_vdd + $x_vss) / 2.0} $y_wd_top
 
-    # precharge
-    set y_pre [expr {$y_tie + 0.95}]
-    set x_pre [snap [expr {($slot2 + $slot3) / 2.0}]]
+    # precharge on VDDR, its well tie on the supply row beside it
+    set y_pre [expr {$y_wd_top + $well_gap + 0.8}]
+    set x_pre [snap [expr {($slot3 + $slot4) / 2.0}]]
     mos XPRE sg13_lv_pmos 0.6 0.13 1 $x_vdd $y_pre
     lassign [rows 0.6 0.13 1 $y_pre] p_supply p_out
-    tap_via $x_vdd $p_supply across
+    set x_pre_tie [expr {$x_vdd + 0.85}]
+    set y_pre_tie [expr {$p_supply - 0.1}]
+    rect nsd {$x_pre_tie - 0.18} {$y_pre_tie - 0.18} {$x_pre_tie + 0.18} {$y_pre_tie + 0.18}
+    rect nsc {$x_pre_tie - 0.08} {$y_pre_tie - 0.08} {$x_pre_tie + 0.08} {$y_pre_tie + 0.08}
+    rect metal1 {$x_pre_tie - 0.13} {$y_pre_tie - 0.15} {$x_pre_tie + 0.13} {$p_supply}
+    rect metal1 {$x_vdd - 0.23} {$p_supply - 0.13} {$x_lane + 0.105} {$p_supply + 0.13}
+    via1 $x_vdd $p_supply
+    via1 $x_lane $p_supply
+    rect metal2 {$x_lane - 0.10} $y_step {$x_lane + 0.10} {$p_supply + 0.145}
     rect metal1 {$x_vdd - 0.23} {$p_out - 0.13} {$x_rbl + 0.145} {$p_out + 0.13}
     via1 $x_rbl $p_out
     poly_x [expr {$x_vdd + 0.4}] [expr {$x_pre + 0.065}] $y_pre
@@ -379,22 +433,27 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
     via_stack $x_pre $y_pre
 
     set height [snap [expr {$p_out + 0.15 + 0.31 + 0.2}]]
-    rect nwell {$x_vdd - 0.71} $y_wd_bottom {($x_vdd + $x_vss) / 2.0} {$height - 0.1}
+
+    # VDDR over the supply track's place to the top, which keeps WBL and RBL apart; it stops
+    # short of the cells' VDD track
+    rect metal2 {$x_vdd - 0.10} {$y_vddw_end + 0.25} {$x_vdd + 0.10} {$height - 0.25}
+    rect nwell {$x_vdd - 0.71} {$y_pre - 0.8} {$x_pre_tie + 0.45} {$height - 0.1}
 
     # tracks up to the top edge
-    foreach track [list $wbl $vdd $rbl $vss $wblb] bottom [list $y_wbl $y_vdd $y_sense $y_vss $y_wblb] {
+    foreach track [list $wbl $rbl $vss $wblb] bottom [list $y_wbl $y_sense $y_vss $y_wblb] {
         lassign $track x w
         rect metal2 {$x - $w / 2.0} {$bottom - 0.145} {$x + $w / 2.0} $height
     }
 
     # shared controls
-    foreach y [list $y_strobe $y_reset $y_we $y_pre] {
+    foreach y [list $y_clamp $y_strobe $y_reset $y_we $y_pre] {
         rect metal3 0 {$y - 0.15} $width {$y + 0.15}
     }
 
     # ports
     set ports [list D metal2 $slot2 0 WE metal3 0 $y_we PRE_N metal3 0 $y_pre STROBE metal3 0 $y_strobe \
-        RST_N metal3 0 $y_reset DOUT metal2 $slot1 0]
+        RST_N metal3 0 $y_reset CLAMP metal3 0 $y_clamp VDDR metal3 0 $y_vddr VDDW metal3 0 $y_vddw \
+        DOUT metal2 $slot1 0]
     foreach {name layer x y} $ports {
         if {$layer eq "metal2"} {
             pin $name metal2 [expr {$x - 0.10}] $y [expr {$x + 0.10}] [expr {$y + 0.2}]
@@ -402,7 +461,7 @@ proc periphery::draw {width wbl vdd rbl vss wblb} {
             pin $name metal3 $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
         }
     }
-    foreach name {WBL WBLB RBL VDD VSS} track [list $wbl $wblb $rbl $vdd $vss] {
+    foreach name {WBL WBLB RBL VSS} track [list $wbl $wblb $rbl $vss] {
         lassign $track x w
         pin $name metal2 [expr {$x - $w / 2.0}] [expr {$height - 0.2}] [expr {$x + $w / 2.0}] $height
     }

@@ -155,4 +155,17 @@ module rf_core_model #(
 
   assign #(T_OUTPUT) DOUT = registered;
 
+  // losses that the macro model applies when a clock rule is broken
+  task automatic lose_word(input logic [3:0] word);
+    if ($isunknown(word))
+      foreach (array[index])
+        array[index] = 'x;
+    else
+      array[word] = 'x;
+  endtask
+
+  task automatic lose_output();
+    registered = 'x;
+  endtask
+
 endmodule

@@ -20,7 +20,8 @@ module rosmid32_model #(
     // the select register's clock to Q into the 16 select inputs (0.40 ns) and the
     // multiplexer's select to output (0.20 ns).
     parameter real T_SELECT      = 0.70,  // RDONE to RDATA through the select
-    parameter real T_OUTMUX      = 0.14   // multiplexer data input to RDATA
+    parameter real T_OUTMUX      = 0.14,  // multiplexer data input to RDATA
+    parameter real T_WAKE        = 60.0   // SLEEP falling to the first clock edge allowed, as the wake bench runs it
 ) (
     input  logic        WCLK,
     input  logic        WEN,
@@ -31,6 +32,7 @@ module rosmid32_model #(
     input  logic [4:0]  RADDR,
     input  logic        RST_N,
     input  logic        BIST_EN,
+    input  logic        SLEEP,
     input  real         VDD,
     output logic [15:0] RDATA,
     output logic        BIST_DONE,
@@ -59,15 +61,52 @@ module rosmid32_model #(
   logic [15:0] dout0, dout1, dout0_late, dout1_late;
   real         energy0, energy1;
 
+  // rf_sleep holds the internal reset from SLEEP rising until T_WAKE after it falls. A
+  // wake that SLEEP cuts short starts again from its next fall.
+  int   sleeps = 0;
+  int   wakes  = 0;
+  wire  asleep;
+  wire  internal_reset_n;
+
+  always @(posedge SLEEP)
+    sleeps++;
+
+  always @(negedge SLEEP)
+    wakes <= #(T_WAKE) sleeps;
+
+  assign asleep           = SLEEP | (wakes != sleeps);
+  assign internal_reset_n = RST_N & ~asleep;
+
+  // An enabled port clocked while asleep breaks the clock rule, so the word it may write
+  // and the output registers are lost. The self-test may write any word of either bank.
+  always @(posedge WCLK)
+    if (asleep !== 1'b0 && BIST_EN !== 1'b0) begin
+      bank0.lose_word('x);
+      bank1.lose_word('x);
+      bank0.lose_output();
+      bank1.lose_output();
+    end else if (asleep !== 1'b0 && WEN !== 1'b0) begin
+      if (WADDR[4] !== 1'b1)
+        bank0.lose_word(WADDR[3:0]);
+      if (WADDR[4] !== 1'b0)
+        bank1.lose_word(WADDR[3:0]);
+    end
+
+  always @(posedge RCLK)
+    if (asleep !== 1'b0 && REN !== 1'b0) begin
+      bank0.lose_output();
+      bank1.lose_output();
+    end
+
   rf_bist bist (
-      .WCLK, .RST_N, .BIST_EN, .RDATA,
+      .WCLK, .RST_N(internal_reset_n), .BIST_EN, .RDATA,
       .BIST_MODE(bist_mode), .BIST_WEN(bist_wen), .BIST_WADDR(bist_waddr),
       .BIST_WDATA(bist_wdata), .BIST_REN(bist_ren), .BIST_RADDR(bist_raddr),
       .BIST_DONE, .BIST_FAIL
   );
 
   rf_ctrl32 ctrl (
-      .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N,
+      .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N(internal_reset_n),
       .BIST_MODE(bist_mode), .BIST_WEN(bist_wen), .BIST_WADDR(bist_waddr),
       .BIST_WDATA(bist_wdata), .BIST_REN(bist_ren), .BIST_RADDR(bist_raddr),
       .WE0(we0), .WE1(we1), .RDONE0(rdone0), .RDONE1(rdone1),
@@ -77,13 +116,13 @@ module rosmid32_model #(
 
   // each bank's pulse registers and enables, beside the bank
   rf_pulse pulse0 (
-      .WCLK, .WSEL(wsel0), .RCLK, .RSEL(rsel0), .RST_N,
+      .WCLK, .WSEL(wsel0), .RCLK, .RSEL(rsel0), .RST_N(internal_reset_n),
       .WDONE(wdone0), .RELEASE(release0), .RDONE(rdone0), .RWLD(rwld0),
       .WPULSE(wpulse0), .WE(we0), .RPULSE(rpulse0), .PRE_N(pre_n0)
   );
 
   rf_pulse pulse1 (
-      .WCLK, .WSEL(wsel1), .RCLK, .RSEL(rsel1), .RST_N,
+      .WCLK, .WSEL(wsel1), .RCLK, .RSEL(rsel1), .RST_N(internal_reset_n),
       .WDONE(wdone1), .RELEASE(release1), .RDONE(rdone1), .RWLD(rwld1),
       .WPULSE(wpulse1), .WE(we1), .RPULSE(rpulse1), .PRE_N(pre_n1)
   );
@@ -113,7 +152,7 @@ module rosmid32_model #(
       .V_REFERENCE(V_REFERENCE), .V_CRITICAL(V_CRITICAL)
   ) bank0 (
       .WA(wa_late), .WD(wd_late), .WPULSE(wpulse0_late), .WE(we0_late),
-      .RA(ra_late), .RPULSE(rpulse0_late), .PRE_N(pre_n0_late), .RST_N,
+      .RA(ra_late), .RPULSE(rpulse0_late), .PRE_N(pre_n0_late), .RST_N(internal_reset_n),
       .VDD, .WDONE(wdone0), .RELEASE(release0), .RDONE(rdone0), .RWLD(rwld0),
       .DOUT(dout0), .ENERGY(energy0)
   );
@@ -125,7 +164,7 @@ module rosmid32_model #(
       .V_REFERENCE(V_REFERENCE), .V_CRITICAL(V_CRITICAL)
   ) bank1 (
       .WA(wa_late), .WD(wd_late), .WPULSE(wpulse1_late), .WE(we1_late),
-      .RA(ra_late), .RPULSE(rpulse1_late), .PRE_N(pre_n1_late), .RST_N,
+      .RA(ra_late), .RPULSE(rpulse1_late), .PRE_N(pre_n1_late), .RST_N(internal_reset_n),
       .VDD, .WDONE(wdone1), .RELEASE(release1), .RDONE(rdone1), .RWLD(rwld1),
       .DOUT(dout1), .ENERGY(energy1)
   );

@@ -14,7 +14,8 @@ module rosmid_model #(
     parameter real E_READ        = 2.62,
     parameter real E_WRITE       = 1.91,
     parameter real V_REFERENCE   = 1.20,
-    parameter real V_CRITICAL    = 0.18
+    parameter real V_CRITICAL    = 0.18,
+    parameter real T_WAKE        = 60.0   // SLEEP falling to the first clock edge allowed, as the wake bench runs it
 ) (
     input  logic        WCLK,
     input  logic        WEN,
@@ -24,6 +25,7 @@ module rosmid_model #(
     input  logic        REN,
     input  logic [3:0]  RADDR,
     input  logic        RST_N,
+    input  logic        SLEEP,
     input  real         VDD,
     output logic [15:0] RDATA,
     output real         ENERGY
@@ -37,8 +39,34 @@ module rosmid_model #(
   logic        wpulse_late, we_late, rpulse_late, pre_n_late;
   logic        wdone, release_tap, rdone, rwld;
 
+  // rf_sleep holds the internal reset from SLEEP rising until T_WAKE after it falls. A
+  // wake that SLEEP cuts short starts again from its next fall.
+  int   sleeps = 0;
+  int   wakes  = 0;
+  wire  asleep;
+  wire  internal_reset_n;
+
+  always @(posedge SLEEP)
+    sleeps++;
+
+  always @(negedge SLEEP)
+    wakes <= #(T_WAKE) sleeps;
+
+  assign asleep           = SLEEP | (wakes != sleeps);
+  assign internal_reset_n = RST_N & ~asleep;
+
+  // An enabled port clocked while asleep breaks the clock rule, so the word it may
+  // write and the output registers are lost.
+  always @(posedge WCLK)
+    if (asleep !== 1'b0 && WEN !== 1'b0)
+      core.lose_word(WADDR);
+
+  always @(posedge RCLK)
+    if (asleep !== 1'b0 && REN !== 1'b0)
+      core.lose_output();
+
   rf_ctrl ctrl (
-      .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N,
+      .WCLK, .WEN, .WADDR, .WDATA, .RCLK, .REN, .RADDR, .RST_N(internal_reset_n),
       .WDONE(wdone), .RELEASE(release_tap), .RDONE(rdone), .RWLD(rwld),
       .WA(wa), .WD(wd), .WPULSE(wpulse), .WE(we),
       .RA(ra), .RPULSE(rpulse), .PRE_N(pre_n)
@@ -60,7 +88,7 @@ module rosmid_model #(
       .V_REFERENCE(V_REFERENCE), .V_CRITICAL(V_CRITICAL)
   ) core (
       .WA(wa_late), .WD(wd_late), .WPULSE(wpulse_late), .WE(we_late),
-      .RA(ra_late), .RPULSE(rpulse_late), .PRE_N(pre_n_late), .RST_N,
+      .RA(ra_late), .RPULSE(rpulse_late), .PRE_N(pre_n_late), .RST_N(internal_reset_n),
       .VDD, .WDONE(wdone), .RELEASE(release_tap), .RDONE(rdone), .RWLD(rwld),
       .DOUT(RDATA), .ENERGY
   );

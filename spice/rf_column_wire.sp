@@ -35,12 +35,12 @@ XR12 RWL12 VSS cparasitic c=1.2f
 XR13 RWL13 VSS cparasitic c=1.2f
 XR14 RWL14 VSS cparasitic c=1.2f
 XR15 RWL15 VSS cparasitic c=1.2f
-XWE WE VSS cparasitic c=1f
+XWE WE VSS cparasitic c=1.3f
 XPRE PRE_N VSS cparasitic c=1f
 XSTR STROBE VSS cparasitic c=1f
 
 * bitlines
-XWBL WBL VSS cparasitic c=18f
-XWBLB WBLB VSS cparasitic c=7.5f
-XRBL RBL VSS cparasitic c=16f
+XWBL WBL VSS cparasitic c=18.5f
+XWBLB WBLB VSS cparasitic c=8f
+XRBL RBL VSS cparasitic c=17f
 .ends rf_column_wire

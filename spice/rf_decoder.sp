@@ -1,5 +1,5 @@
 * rf_decoder: 4-to-16 NOR row decoder with wordline drivers
-.subckt rf_decoder A3 A2 A1 A0 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLD VDD VSS
+.subckt rf_decoder A3 A2 A1 A0 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLD CLAMP VDD VSS
 * address buffers
 XB0 A0 AB0 VDD VSS rf_decoder_inv
 XT0 AB0 AT0 VDD VSS rf_decoder_inv
@@ -31,25 +31,25 @@ XE4 EB2 ET2 VDD VSS rf_decoder_inv
 XEN ET2 EN ENN VDD VSS rf_decoder_enand
 
 * rows
-XROW0 PL0 PH0 ENN WL0 VDD VSS rf_decoder_row
-XROW1 PL1 PH0 ENN WL1 VDD VSS rf_decoder_row
-XROW2 PL2 PH0 ENN WL2 VDD VSS rf_decoder_row
-XROW3 PL3 PH0 ENN WL3 VDD VSS rf_decoder_row
-XROW4 PL0 PH1 ENN WL4 VDD VSS rf_decoder_row
-XROW5 PL1 PH1 ENN WL5 VDD VSS rf_decoder_row
-XROW6 PL2 PH1 ENN WL6 VDD VSS rf_decoder_row
-XROW7 PL3 PH1 ENN WL7 VDD VSS rf_decoder_row
-XROW8 PL0 PH2 ENN WL8 VDD VSS rf_decoder_row
-XROW9 PL1 PH2 ENN WL9 VDD VSS rf_decoder_row
-XROW10 PL2 PH2 ENN WL10 VDD VSS rf_decoder_row
-XROW11 PL3 PH2 ENN WL11 VDD VSS rf_decoder_row
-XROW12 PL0 PH3 ENN WL12 VDD VSS rf_decoder_row
-XROW13 PL1 PH3 ENN WL13 VDD VSS rf_decoder_row
-XROW14 PL2 PH3 ENN WL14 VDD VSS rf_decoder_row
-XROW15 PL3 PH3 ENN WL15 VDD VSS rf_decoder_row
+XROW0 PL0 PH0 ENN WL0 CLAMP VDD VSS rf_decoder_row
+XROW1 PL1 PH0 ENN WL1 CLAMP VDD VSS rf_decoder_row
+XROW2 PL2 PH0 ENN WL2 CLAMP VDD VSS rf_decoder_row
+XROW3 PL3 PH0 ENN WL3 CLAMP VDD VSS rf_decoder_row
+XROW4 PL0 PH1 ENN WL4 CLAMP VDD VSS rf_decoder_row
+XROW5 PL1 PH1 ENN WL5 CLAMP VDD VSS rf_decoder_row
+XROW6 PL2 PH1 ENN WL6 CLAMP VDD VSS rf_decoder_row
+XROW7 PL3 PH1 ENN WL7 CLAMP VDD VSS rf_decoder_row
+XROW8 PL0 PH2 ENN WL8 CLAMP VDD VSS rf_decoder_row
+XROW9 PL1 PH2 ENN WL9 CLAMP VDD VSS rf_decoder_row
+XROW10 PL2 PH2 ENN WL10 CLAMP VDD VSS rf_decoder_row
+XROW11 PL3 PH2 ENN WL11 CLAMP VDD VSS rf_decoder_row
+XROW12 PL0 PH3 ENN WL12 CLAMP VDD VSS rf_decoder_row
+XROW13 PL1 PH3 ENN WL13 CLAMP VDD VSS rf_decoder_row
+XROW14 PL2 PH3 ENN WL14 CLAMP VDD VSS rf_decoder_row
+XROW15 PL3 PH3 ENN WL15 CLAMP VDD VSS rf_decoder_row
 
 * dummy row, always selected, tells when the wordlines have fallen
-XROWD VSS VSS ENN WLD VDD VSS rf_decoder_row
+XROWD VSS VSS ENN WLD CLAMP VDD VSS rf_decoder_row
 .ends rf_decoder
 
 .subckt rf_decoder_inv A Y VDD VSS
@@ -71,7 +71,7 @@ XNA Y A MID VSS sg13_lv_nmos w=1.60u l=0.13u $ four times the predecoder series 
 XNB MID B VSS VSS sg13_lv_nmos w=1.60u l=0.13u $ same as XNA
 .ends rf_decoder_enand
 
-.subckt rf_decoder_row PL PH ENN WL VDD VSS
+.subckt rf_decoder_row PL PH ENN WL CLAMP VDD VSS
 * row NOR
 XP1 M1 PL VDD VDD sg13_lv_pmos w=0.90u l=0.13u $ three in series, each three times the inverter PMOS
 XP2 M2 PH M1 VDD sg13_lv_pmos w=0.90u l=0.13u $ same as XP1
@@ -85,6 +85,9 @@ XI1P XB X VDD VDD sg13_lv_pmos w=1.00u l=0.13u $ taper of three into the driver
 XI1N XB X VSS VSS sg13_lv_nmos w=0.50u l=0.13u $ half the PMOS
 XI2P WL XB VDD VDD sg13_lv_pmos w=2.00u l=0.13u $ 30 fF of wire and gates rise in about 0.1 ns at ss
 XI2N WL XB VSS VSS sg13_lv_nmos w=1.00u l=0.13u $ half the PMOS, the falling wordline is not on the access path
+
+* sleep clamp, gate on the always-on CLAMP
+XCL WL CLAMP VSS VSS sg13_lv_nmos w=0.50u l=0.13u $ holds the wordline near VSS while the rail is off or ramping; the decoder is held deselected by the reset then, so it never fights the driver
 .ends rf_decoder_row
 
 .subckt rf_decoder_wdummy WL VSS

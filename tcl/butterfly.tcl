@@ -211,8 +211,14 @@ proc butterfly::critical_supplies {simulate supplies tol} {
 }
 
 proc butterfly::worse {critical} {
+    if {[dict size $critical] == 0} {
+        error "no critical supplies"
+    }
     set worst ""
     dict for {lobe supply} $critical {
+        if {![string is double -strict $supply]} {
+            error "critical supply of lobe $lobe is not a number: '$supply'"
+        }
         if {$worst eq "" || $supply > [dict get $critical $worst]} {
             set worst $lobe
         }

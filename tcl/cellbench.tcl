@@ -4,9 +4,16 @@ source [file join [file dirname [info script]] writability.tcl]
 
 namespace eval cellbench {
     variable runs 0
+}
 
-    # hold bias of the cell ports
-    variable hold {wbl vdd wblb vdd wwl 0 rbl vdd rwl 0 vdd vdd vss 0}
+# Hold bias of the cell ports. Asleep the write bitlines float, and low is
+# the lowest level they can settle to.
+proc cellbench::hold {bitlines} {
+    if {$bitlines ni {high low}} {
+        error "bitlines must be high or low, not $bitlines"
+    }
+    set level [dict get {high vdd low 0} $bitlines]
+    return [list wbl $level wblb $level wwl 0 rbl vdd rwl 0 vdd vdd vss 0]
 }
 
 proc cellbench::setting {name} {
@@ -82,20 +89,20 @@ proc cellbench::instance {cell name wiring nets subckt} {
 # Both inverters of a cell share the swept input, so that a cell with kit
 # mismatch gives both curves from one draw. The sweep stops half a step
 # past the supply because rounding can otherwise drop the last point.
-proc cellbench::butterfly_sweep {cell sets scale supplies} {
+proc cellbench::butterfly_sweep {cell sets scale supplies {bitlines high}} {
     variable runs
-    variable hold
+    set wiring [hold $bitlines]
     set tag butterfly_[incr runs]
     set library [mismatch_library]
 
     set lines [list "* rf_cell open-loop butterfly" ".include \"[setting HEADER]\""]
     foreach set $sets {
-        lappend lines [rfcell::derive $cell rf_cell_$set open $set $scale $library]
+        lappend lines [rfcell::derive $cell rf_cell_$set open $set $scale $library $bitlines]
     }
     lappend lines "vsup vdd 0 dc [lindex $supplies 0]" "vin in 0 dc 0"
     set probes {}
     foreach set $sets {
-        lappend lines [instance $cell x$set $hold [list q_$set qb_$set in in] rf_cell_$set]
+        lappend lines [instance $cell x$set $wiring [list q_$set qb_$set in in] rf_cell_$set]
         lappend probes v(q_$set) v(qb_$set)
     }
     lappend lines .control "set wr_singlescale"
@@ -118,12 +125,16 @@ proc cellbench::butterfly_sweep {cell sets scale supplies} {
     return $result
 }
 
-proc cellbench::critical_supplies {cell} {
+proc cellbench::critical_supplies {cell {bitlines high}} {
     set supplies {}
     for {set millivolts 1200} {$millivolts >= 50} {incr millivolts -10} {
         lappend supplies [expr {$millivolts / 1000.0}]
     }
-    return [butterfly::critical_supplies [list cellbench::butterfly_sweep $cell {q1 q0} 2.5] $supplies 1e-3]
+    return [butterfly::critical_supplies [list cellbench::lobe_sweep $cell $bitlines] $supplies 1e-3]
+}
+
+proc cellbench::lobe_sweep {cell bitlines supplies} {
+    return [butterfly_sweep $cell {q1 q0} 2.5 $supplies $bitlines]
 }
 
 # Static write of 0 over a stored 1: WWL and WBLB at the supply while WBL

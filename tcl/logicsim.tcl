@@ -136,3 +136,85 @@ proc logicsim::coverage {text classes} {
     dict set result total [list $caught_sum $injected_sum]
     return $result
 }
+
+# Kit cells that hold state, known by the timing-check notifier of their models
+proc logicsim::state_cells {} {
+    set cells {}
+    set module ""
+    set channel [open [lindex [logicsim::cell_models] 0]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*module\s+(\w+)} $line -> name]} {
+            set module $name
+        } elseif {[regexp {^\s*reg\s+notifier\s*;} $line] && $module ne ""} {
+            lappend cells $module
+        }
+    }
+    close $channel
+    if {[llength $cells] == 0} {
+        error "no kit cell model holds a notifier"
+    }
+    return $cells
+}
+
+# Instance names of the state-holding kit cells of a netlist, in file order
+proc logicsim::flops {netlist {cells ""}} {
+    if {$cells eq ""} {
+        set cells [logicsim::state_cells]
+    }
+    if {![file isfile $netlist]} {
+        error "missing netlist $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set names {}
+    set instances [regexp -all -inline -line {^\s*(sg13g2_\w+)\s+(\S+)\s*\($} $text]
+    foreach {match cell name} $instances {
+        if {$cell ni $cells} {
+            continue
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "$netlist: instance name $name of $cell is not a plain identifier"
+        }
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        error "$netlist holds no flip-flop"
+    }
+    return $names
+}
+
+# Source of the module logic_state of a reset test. Its task lose(bits) leaves each
+# register unknown and counts its bits. A register is {variable PATH}, an RTL variable
+# that is forced to X and released, or {flop PATH}, a kit cell whose notifier is changed.
+proc logicsim::state_module {registers} {
+    set lines [list "module logic_state;" "" "  task automatic lose(output int bits);"]
+    lappend lines "    bits = 0;"
+    foreach register $registers {
+        lassign $register kind path
+        switch -- $kind {
+            variable {
+                lappend lines "    force $path = 'x;" "    release $path;"
+                lappend lines "    bits += \$bits($path);"
+            }
+            flop {
+                lappend lines "    $path.notifier = $path.notifier !== 1'b1;" "    bits += 1;"
+            }
+            default {
+                error "unknown register kind $kind"
+            }
+        }
+    }
+    if {[llength $registers] == 0} {
+        error "no register to lose"
+    }
+    lappend lines "  endtask" "" "endmodule"
+    return [join $lines \n]\n
+}
+
+proc logicsim::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

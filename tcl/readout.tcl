@@ -302,16 +302,27 @@ proc readout::loop_skew_ns {vectors waves vdd} {
 }
 
 # Preloaded cells that hold their stored bit at the last saved time: the node that stores the
-# bit at or above 90% of supply and its complement at or below 10%.
-proc readout::cells_held {vectors waves vdd} {
+# bit at or above 90% of supply and its complement at or below 10%. With a word given, only the
+# cells of that word are counted.
+proc readout::cells_held {vectors waves vdd {word {}}} {
     set stored [vectors::stored $vectors]
+    if {$word ne ""} {
+        if {![dict exists $vectors preloads $word]} {
+            error "word $word is not preloaded"
+        }
+        set data [dict get $vectors preloads $word]
+        set stored {}
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend stored [vectors::cell $vectors $word $bit] [expr {($data >> $bit) & 1}]
+        }
+    }
     if {[llength $stored] == 0} {
         error "no word is preloaded"
     }
     set held 0
     foreach {cell bit} $stored {
-        set q [lindex [readout::wave $waves ${cell}_q] 1 end]
-        set qb [lindex [readout::wave $waves ${cell}_qb] 1 end]
+        set q [lindex [readout::wave $waves ${cell}q] 1 end]
+        set qb [lindex [readout::wave $waves ${cell}qb] 1 end]
         if {$bit} {
             set good [expr {$q >= 0.9 * $vdd && $qb <= 0.1 * $vdd}]
         } else {
@@ -345,4 +356,77 @@ proc readout::check_log {path} {
             && ![string match "*Operating point simulation skipped by 'uic'*" $text]} {
         error "$path shows no operating point"
     }
+}
+
+# Wake time: SLEEP falling through half supply to the later of CLAMP falling and the internal
+# reset rising through half supply, in ns. Each edge must be found exactly once after SLEEP falls.
+proc readout::wake_ns {waves vdd} {
+    set half [expr {$vdd / 2.0}]
+    set falls [wave::crossings [readout::wave $waves sleep] $half fall]
+    if {[llength $falls] != 1} {
+        error "SLEEP falls [llength $falls] times"
+    }
+    set from [lindex $falls 0]
+    set release $from
+    foreach {name direction} {clamp fall rst_int_n rise} {
+        set hits [wave::crossings [readout::wave $waves $name] $half $direction $from]
+        if {[llength $hits] != 1} {
+            error "[string toupper $name] crosses half supply [llength $hits] times after SLEEP falls"
+        }
+        set release [expr {max($release, [lindex $hits 0])}]
+    }
+    return [expr {($release - $from) * 1e9}]
+}
+
+# Highest level, in mV, that any saved wordline reaches between two times in seconds, leaving
+# out the wordlines that a bench opens on purpose (names matched as glob patterns).
+proc readout::wordline_mv {waves from to {skip {}}} {
+    set peak -inf
+    set found 0
+    dict for {name wave} $waves {
+        if {![regexp {(^|\.)[rw]wl([0-9]+|d[01]?)$} $name]} {
+            continue
+        }
+        set open 0
+        foreach pattern $skip {
+            if {[string match $pattern $name]} {
+                set open 1
+            }
+        }
+        if {$open} {
+            continue
+        }
+        incr found
+        foreach time [lindex $wave 0] value [lindex $wave 1] {
+            if {$time >= $from && $time <= $to && $value > $peak} {
+                set peak $value
+            }
+        }
+    }
+    if {$found == 0 || $peak == -inf} {
+        error "no wordline was saved between [format %.4g [expr {$from * 1e9}]] and [format %.4g [expr {$to * 1e9}]] ns"
+    }
+    return [expr {$peak * 1e3}]
+}
+
+# Largest droop, in mV below the supply, of every saved rail of one name (vddr, vddw, vddl or
+# vddo, in any bank) from a time in seconds to the end.
+proc readout::droop_mv {waves vdd rail from} {
+    set lowest inf
+    set found 0
+    dict for {name wave} $waves {
+        if {![regexp "(^|\\.)$rail\$" $name]} {
+            continue
+        }
+        incr found
+        foreach time [lindex $wave 0] value [lindex $wave 1] {
+            if {$time >= $from && $value < $lowest} {
+                set lowest $value
+            }
+        }
+    }
+    if {$found == 0 || $lowest == inf} {
+        error "no $rail rail was saved after [format %.4g [expr {$from * 1e9}]] ns"
+    }
+    return [expr {($vdd - $lowest) * 1e3}]
 }

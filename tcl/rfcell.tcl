@@ -1,7 +1,7 @@
 namespace eval rfcell {
     variable roles {pu_q pd_q pu_qb pd_qb pg_q pg_qb}
 
-    # gate offset signs that shrink the lobe of the stored value Q=1
+    # gate offset signs that shrink the lobe of the stored value Q=1, write bitlines high
     variable signs {pu_q 1 pd_q 1 pu_qb -1 pd_qb -1 pg_q -1 pg_qb 1}
 
     # Signs that oppose writing 0 over a stored Q=1 through WBL: the latch holds
@@ -254,24 +254,32 @@ proc rfcell::device {cell name} {
     error "no device $name in [dict get $cell name]"
 }
 
-# gate offsets in V by role, positive raises the gate
-proc rfcell::offsets {cell lobe scale path} {
+# Gate offsets in V by role, positive raises the gate. A pass gate pulls its
+# storage node toward its bitline, so with the write bitlines low the pass
+# gate signs reverse and the strong one drains the stored 1.
+proc rfcell::offsets {cell lobe scale path {bitlines high}} {
     variable signs
     set flip [dict get {q1 1 q0 -1} $lobe]
+    if {$bitlines ni {high low}} {
+        error "bitlines must be high or low, not $bitlines"
+    }
     set roles [find_roles $cell]
     set result {}
     dict for {role sign} $signs {
+        if {$bitlines eq "low" && $role in {pg_q pg_qb}} {
+            set sign [expr {-$sign}]
+        }
         set device [device $cell [dict get $roles $role]]
         dict set result $role [expr {$flip * $sign * $scale * [sigma_vt $path $device]}]
     }
     return $result
 }
 
-proc rfcell::derive {cell name loop lobe scale path} {
+proc rfcell::derive {cell name loop lobe scale path {bitlines high}} {
     if {$loop ni {open closed}} {
         error "loop must be open or closed, not $loop"
     }
-    return [derive_offsets $cell $name $loop [offsets $cell $lobe $scale $path]]
+    return [derive_offsets $cell $name $loop [offsets $cell $lobe $scale $path $bitlines]]
 }
 
 # gate offsets in V by role against a write of 0 over Q=1

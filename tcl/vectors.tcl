@@ -6,7 +6,11 @@ namespace eval vectors {
 # Reads a cycle file: 'period NS', 'start NS', one 'cycle WEN WADDR WDATA REN RADDR EXPECT' line a cycle,
 # optional 'reset CYCLE OFFSET WIDTH' lines that pull RST_N low OFFSET ns after that cycle's edge,
 # optional 'pause CYCLE NS' lines that stop both clocks for NS ahead of that cycle's edge,
-# and optional 'preload WORD DATA' lines that start the bench with DATA stored in WORD.
+# optional 'preload WORD DATA' lines that start the bench with DATA stored in WORD, an optional
+# 'asleep NS' line that holds SLEEP high from time zero, so that the operating point is the sleep
+# one, and optional 'sleep CYCLE OFFSET WIDTH' lines that raise SLEEP OFFSET ns after that
+# cycle's edge for WIDTH ns. A 'netlist critical' line names the critical-row-and-column netlist,
+# whose load columns keep only the cells of the first and last word of each bank.
 # A file for rosmid32 starts with 'words 32', which adds the fifth address bit and BIST_EN (held
 # low). There, 'bank param' drives the fifth bit of both ports from the deck parameter bank, and
 # 'move CYCLE OFFSET RADDR' moves the read address pins OFFSET ns after that cycle's edge, and
@@ -20,7 +24,7 @@ proc vectors::read {path} {
     close $handle
 
     # the word count sets the address range, so it is read ahead of the cycles
-    set result [dict create cycles {} resets {} pauses {} words 16 moves {} preloads {}]
+    set result [dict create cycles {} resets {} pauses {} words 16 moves {} preloads {} sleeps {}]
     set number 0
     set found 0
     foreach line [split $text \n] {
@@ -118,6 +122,29 @@ proc vectors::read {path} {
                 }
                 dict set result preloads $word [vectors::word $path $number $data 0xffff 16]
             }
+            netlist {
+                if {[llength $line] != 2 || [lindex $line 1] ne "critical" || [dict exists $result netlist]} {
+                    error "$path:$number: bad netlist line"
+                }
+                dict set result netlist critical
+            }
+            asleep {
+                set value [lindex $line 1]
+                if {[llength $line] != 2 || ![string is double -strict $value] || $value <= 0
+                        || [dict exists $result asleep]} {
+                    error "$path:$number: bad asleep line"
+                }
+                dict set result asleep $value
+            }
+            sleep {
+                lassign [lrange $line 1 end] cycle offset width
+                if {[llength $line] != 4 || ![string is integer -strict $cycle] || $cycle < 0
+                        || ![string is double -strict $offset] || $offset < 0
+                        || ![string is double -strict $width] || $width <= 0} {
+                    error "$path:$number: bad sleep line"
+                }
+                dict lappend result sleeps [list $cycle $offset $width]
+            }
             pause {
                 lassign [lrange $line 1 end] cycle length
                 if {[llength $line] != 3 || ![string is integer -strict $cycle] || $cycle < 1
@@ -167,6 +194,28 @@ proc vectors::read {path} {
             error "$path: move $cycle $move does not fall in the first half of its cycle"
         }
     }
+    if {[dict exists $result netlist]} {
+        foreach word [dict keys [dict get $result preloads]] {
+            if {$word % 16 != 0 && $word % 16 != 15} {
+                error "$path: the critical-row netlist holds no cells of word $word"
+            }
+        }
+    }
+    if {[dict exists $result asleep] && [dict get $result asleep] >= [dict get $result start]} {
+        error "$path: SLEEP must fall before the first edge"
+    }
+    set previous [expr {[dict exists $result asleep] ? [dict get $result asleep] : -inf}]
+    foreach sleep [dict get $result sleeps] {
+        lassign $sleep cycle offset width
+        if {$cycle >= $count} {
+            error "$path: sleep $sleep names no cycle"
+        }
+        set at [expr {[vectors::edge $result $cycle] + $offset}]
+        if {$at <= $previous} {
+            error "$path: sleep lines must be in time order"
+        }
+        set previous [expr {$at + $width}]
+    }
     set previous -inf
     foreach reset [dict get $result resets] {
         lassign $reset cycle offset width
@@ -210,14 +259,19 @@ proc vectors::edge {vectors index} {
     return $edge
 }
 
-# Instance path of the cell that holds a bit of a word, in the flat netlist of the extracted
-# column, where the cell's nodes are named like xc3_q. The schematic column would name them
-# xc3.q, so a bench that preloads cells must run with the extracted column.
+# Stem of the node names of the cell that holds a bit of a word, to which q and qb are added. In
+# the flat netlist of the extracted column the nodes are named like xc3_q, and in a schematic
+# column like xc3.q, so a bench that preloads cells of the whole macro must run with the
+# extracted column. In the critical-row netlist only column 0 of each bank is drawn.
 proc vectors::cell {vectors word bit} {
+    set critical [dict exists $vectors netlist]
     if {[dict get $vectors words] == 32} {
-        return "xdut.xbanks.xbank[expr {$word / 16}].xcol$bit.xc[expr {$word % 16}]"
+        set core "xdut.xbanks.xbank[expr {$word / 16}]"
+    } else {
+        set core [expr {$critical ? "xcore" : "xdut.xcore"}]
     }
-    return "xdut.xcore.xcol$bit.xc$word"
+    set stem "$core.xcol$bit.xc[expr {$word % 16}]"
+    return [expr {$critical && $bit != 0 ? "$stem." : "${stem}_"}]
 }
 
 # preloaded cells as a list of cell path and stored bit, word by word from bit 0
@@ -314,6 +368,16 @@ proc vectors::changes {vectors ramp} {
     }
     set changes(clk) $clock
     set changes(rst_n) [list 0 0 [expr {0.4 * [dict get $vectors start]}] 1]
+    if {[dict exists $vectors asleep]} {
+        set changes(sleep) [list 0 1 [dict get $vectors asleep] 0]
+    } else {
+        set changes(sleep) [list 0 0]
+    }
+    foreach sleep [dict get $vectors sleeps] {
+        lassign $sleep index offset width
+        set high [expr {[vectors::edge $vectors $index] + $offset}]
+        lappend changes(sleep) $high 1 [expr {$high + $width}] 0
+    }
     foreach reset [dict get $vectors resets] {
         lassign $reset index offset width
         set low [expr {[vectors::edge $vectors $index] + $offset}]

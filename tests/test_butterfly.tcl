@@ -82,3 +82,11 @@ check_error "missing sweep" {butterfly::read_sweep [file join $butterfly_test::c
 check_error "garbled sweep" {butterfly::read_sweep [file join $butterfly_test::cases sweep_garbled.txt] 1.0 {q1}} "*garbled*"
 check_error "sweep at another supply" {butterfly::read_sweep [file join $butterfly_test::cases sweep_stale.txt] 1.0 {q1}} "*expected 1.0 V*"
 check_error "sweep with fewer columns" {butterfly::read_sweep [file join $butterfly_test::cases sweep_good.txt] 1.0 {q1 q0}} "*garbled*"
+
+# worse lobe, unequal supplies in both orders
+check "worse q1 listed first" {[butterfly::worse {q1 0.29 q0 0.25}] eq {q1 0.29}}
+check "worse q1 listed last" {[butterfly::worse {q0 0.25 q1 0.29}] eq {q1 0.29}}
+check "worse q0 listed first" {[butterfly::worse {q0 0.29 q1 0.25}] eq {q0 0.29}}
+check "worse q0 listed last" {[butterfly::worse {q1 0.25 q0 0.29}] eq {q0 0.29}}
+check_error "no lobes to compare" {butterfly::worse {}} "*no critical supplies*"
+check_error "garbled critical supply" {butterfly::worse {q1 0.25 q0 abc}} "*not a number*"

@@ -30,8 +30,8 @@ proc held_test::waves {name vectors {changes {}}} {
     variable vdd
     set levels [dict create vdd#branch 2.6e-6]
     foreach {cell bit} [vectors::stored $vectors] {
-        dict set levels ${cell}_q [expr {$bit ? $vdd : 0.0}]
-        dict set levels ${cell}_qb [expr {$bit ? 0.0 : $vdd}]
+        dict set levels ${cell}q [expr {$bit ? $vdd : 0.0}]
+        dict set levels ${cell}qb [expr {$bit ? 0.0 : $vdd}]
     }
     set lines [list "time [join [dict keys $levels] { }]"]
     for {set step 0} {$step <= 10} {incr step} {
@@ -58,11 +58,19 @@ set held_test::data [vectors::read $held_test::vectors]
 # preload lines and cell paths
 check "two words preloaded" {[dict get $held_test::data preloads] eq {0 43690 1 21845}}
 check "32 cells stored, bit 0 of word 0 low and of word 1 high" {[llength [vectors::stored $held_test::data]] == 64
-    && [lrange [vectors::stored $held_test::data] 0 3] eq {xdut.xcore.xcol0.xc0 0 xdut.xcore.xcol1.xc0 1}
-    && [lrange [vectors::stored $held_test::data] 32 33] eq {xdut.xcore.xcol0.xc1 1}}
+    && [lrange [vectors::stored $held_test::data] 0 3] eq {xdut.xcore.xcol0.xc0_ 0 xdut.xcore.xcol1.xc0_ 1}
+    && [lrange [vectors::stored $held_test::data] 32 33] eq {xdut.xcore.xcol0.xc1_ 1}}
 set banked [vectors::read [held_test::write banked.vec "words 32\nperiod 4\nstart 6\npreload 17 0008\ncycle 0 - - 0 - -\n"]]
-check "word 17 sits in row 1 of bank 1" {[vectors::cell $banked 17 3] eq "xdut.xbanks.xbank1.xcol3.xc1"
-    && [vectors::cell $banked 15 0] eq "xdut.xbanks.xbank0.xcol0.xc15"}
+check "word 17 sits in row 1 of bank 1" {[vectors::cell $banked 17 3] eq "xdut.xbanks.xbank1.xcol3.xc1_"
+    && [vectors::cell $banked 15 0] eq "xdut.xbanks.xbank0.xcol0.xc15_"}
+set critical [vectors::read [held_test::write critical.vec "netlist critical\nperiod 4\nstart 6\npreload 15 0001\ncycle 0 - - 0 - -\n"]]
+check "critical row: drawn column 0 flat, load columns by instance" {[vectors::cell $critical 15 0] eq "xcore.xcol0.xc15_"
+    && [vectors::cell $critical 15 7] eq "xcore.xcol7.xc15."}
+set critical32 [vectors::read [held_test::write critical32.vec "words 32\nnetlist critical\nperiod 4\nstart 6\npreload 31 0001\ncycle 0 - - 0 - -\n"]]
+check "critical row of rosmid32: bank 1 under the macro" {[vectors::cell $critical32 31 0] eq "xdut.xbanks.xbank1.xcol0.xc15_"
+    && [vectors::cell $critical32 16 2] eq "xdut.xbanks.xbank1.xcol2.xc0."}
+check_error "critical row holds no word 7" {vectors::read [held_test::write critical7.vec "netlist critical\nperiod 4\nstart 6\npreload 7 0001\ncycle 0 - - 0 - -\n"]} "*word 7*"
+check_error "garbled netlist line" {vectors::read [held_test::write criticalx.vec "netlist whole\nperiod 4\nstart 6\ncycle 0 - - 0 - -\n"]}
 check "only bit 3 of word 17 stored high" {[lsearch -all [vectors::stored $banked] 1] eq {7}}
 check_error "word preloaded twice" {vectors::read [held_test::write twice.vec "period 4\nstart 6\npreload 3 aaaa\npreload 3 5555\ncycle 0 - - 0 - -\n"]} "*twice*"
 check_error "word past the array" {vectors::read [held_test::write past.vec "period 4\nstart 6\npreload 16 aaaa\ncycle 0 - - 0 - -\n"]}

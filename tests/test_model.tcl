@@ -37,6 +37,20 @@ check model_read_below_range {[model_test::value low_read] eq "xxxx"}
 check model_energy {abs([model_test::value energy_1v2_pj] - (6.0 + 6.0 + (1.0 / 1.2) ** 2)) < 1e-3}
 check model_energy_square {abs([model_test::value energy_1v32_pj] - [model_test::value energy_1v2_pj] - 1.5 * 1.21) < 1e-3}
 
+# sleep, with a wake time of 7 ns: edges 50 ps either side of its end
+check model_sleep_rdata_low {[model_test::value rdata_asleep] eq "0000"}
+check model_sleep_rdata_low_after_wake {[model_test::value rdata_woken] eq "0000"}
+check model_sleep_keeps_word11 {[model_test::value kept_word11] eq "3c5a"}
+check model_sleep_keeps_word2 {[model_test::value kept_word2] eq "a5c3"}
+check model_sleep_read_in_wake {[model_test::value read_in_wake] eq "xxxx"}
+check model_sleep_read_after_early {[model_test::value read_after_early] eq "3c5a"}
+check model_sleep_read_after_wake {[model_test::value read_after_wake] eq "3c5a"}
+check model_sleep_write_in_wake {[model_test::value write_in_wake] eq "xxxx"}
+check model_sleep_write_after_wake {[model_test::value write_after_wake] eq "2222"}
+check model_sleep_read_asleep {[model_test::value read_asleep] eq "xxxx"}
+check model_sleep_wake_cut_short {[model_test::value read_in_second_wake] eq "xxxx"}
+check model_sleep_after_second_wake {[model_test::value read_after_second_wake] eq "4444"}
+
 # parameter file
 set model_test::values [dict create T_WCONTROL 0.1 T_RCONTROL 0.2 T_DECODE 0.3 T_BITLINE 0.4 \
     T_OUTPUT 0.5 T_PRECHARGE 0.6 T_WRITE 1.1 T_RELEASE 0.7 STROBE_MARGIN -0.05 E_READ 2.5 \
@@ -94,11 +108,11 @@ proc model_test::first {text statement} {
     }
     error "no $statement"
 }
-check model_stimulus_edge {abs([model_test::first $model_test::stimulus "wclk = 1'b1;"] - 3.0) < 1e-9}
-check model_stimulus_read_edge {abs([model_test::first $model_test::stimulus "rclk = 1'b1;"] - 3.0) < 1e-9}
-check model_stimulus_reset {abs([model_test::first $model_test::stimulus "rst_n = 1'b1;"] - 1.2) < 1e-9}
-check model_stimulus_write {abs([model_test::first $model_test::stimulus "wen = 1'b1;"] - 0.1) < 1e-9}
-check model_stimulus_read {abs([model_test::first $model_test::stimulus "ren = 1'b1;"] - 6.0) < 1e-9}
+check model_stimulus_edge {abs([model_test::first $model_test::stimulus "wclk = 1'b1;"] - 6.0) < 1e-9}
+check model_stimulus_read_edge {abs([model_test::first $model_test::stimulus "rclk = 1'b1;"] - 6.0) < 1e-9}
+check model_stimulus_reset {abs([model_test::first $model_test::stimulus "rst_n = 1'b1;"] - 2.4) < 1e-9}
+check model_stimulus_write {abs([model_test::first $model_test::stimulus "wen = 1'b1;"] - 3.0) < 1e-9}
+check model_stimulus_read {abs([model_test::first $model_test::stimulus "ren = 1'b1;"] - 9.0) < 1e-9}
 check model_stimulus_end {[string match "*finish_run();\nend\n" $model_test::stimulus]}
 
 # parameters of the 32-word model: rosmid's, then the select path and the multiplexer

@@ -53,3 +53,22 @@ check model32_march_pass {[model32_test::value march_fail] eq "0"}
 check model32_march_length {[model32_test::value march_done_cycle] == 641}
 check model32_done_cleared {[model32_test::value done_after_exit] eq "0"}
 check model32_last_word {[model32_test::value last_march_word] eq "aaaa"}
+
+# sleep, with a wake time of 9 ns: edges 50 ps either side of its end
+check model32_sleep_march_done {[model32_test::value done_before_sleep] eq "1"}
+check model32_sleep_march_failed {[model32_test::value fail_before_sleep] eq "1"}
+check model32_sleep_done_low {[model32_test::value done_asleep] eq "0"}
+check model32_sleep_fail_low {[model32_test::value fail_asleep] eq "0"}
+check model32_sleep_rdata_before {[model32_test::value rdata_before_sleep] eq "5555"}
+check model32_sleep_rdata_low {[model32_test::value rdata_asleep] eq "0000"}
+check model32_sleep_rdata_low_after_wake {[model32_test::value rdata_woken] eq "0000"}
+check model32_sleep_keeps_bank1 {[model32_test::value kept_bank1] eq "aaaa"}
+check model32_sleep_keeps_bank0 {[model32_test::value kept_bank0] eq "5555"}
+check model32_sleep_read_in_wake {[model32_test::value read_in_wake] eq "xxxx"}
+check model32_sleep_read_after_early {[model32_test::value read_after_early] eq "aaaa"}
+check model32_sleep_read_after_wake {[model32_test::value read_after_wake] eq "aaaa"}
+check model32_sleep_write_in_wake {[model32_test::value write_in_wake] eq "xxxx"}
+check model32_sleep_write_after_wake {[model32_test::value write_after_wake] eq "2222"}
+check model32_sleep_write_other_bank {[model32_test::value same_row_bank0] eq "5555"}
+check model32_sleep_self_test_bank0 {[model32_test::value self_test_in_wake_bank0] eq "xxxx"}
+check model32_sleep_self_test_bank1 {[model32_test::value self_test_in_wake_bank1] eq "xxxx"}

@@ -157,7 +157,7 @@ set text [read $handle]
 close $handle
 check "write enable rises half a period early" {[string match "*v_wen src_wen 0 PWL(0 0 4.9500n 0 5.0000n {vdd} 24.9500n {vdd} 25.0000n 0)*" $text]}
 check "clock rises on the first edge" {[string match "*v_clk src_clk 0 PWL(0 0 9.9500n 0 10.0000n {vdd} 14.9500n {vdd} 15.0000n 0 *" $text]}
-check "every pin has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 2 + 8 + 16 + 2}
+check "every pin has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 1 + 2 + 8 + 16 + 2}
 set slowVectors [readout_test::write_vectors slow.vec {period 50
 start 6
 cycle 1 0 aaaa 0 - -
@@ -204,10 +204,36 @@ set text [read $handle]
 close $handle
 check "clock stops through the pause" {[string match "*v_clk src_clk 0 PWL(0 0 9.9500n 0 10.0000n {vdd} 14.9500n {vdd} 15.0000n 0 19.9500n 0 20.0000n {vdd} 24.9500n {vdd} 25.0000n 0 329.9500n 0 330.0000n {vdd} *" $text]}
 check "reset held through the pause" {[string match "*v_rst_n src_rst_n 0 PWL(0 0 3.9500n 0 4.0000n {vdd} 23.9500n {vdd} 24.0000n 0 328.9500n 0 329.0000n {vdd})*" $text]}
+check "SLEEP held low without a sleep line" {[string match "*v_sleep src_sleep 0 PWL(0 0)*" $text]}
 check_error "pause before the first cycle" {vectors::read [readout_test::write_vectors pause0.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\npause 0 100\n"]}
 check_error "pause past the last cycle" {vectors::read [readout_test::write_vectors pause9.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\npause 1 100\n"]}
 check_error "garbled pause" {vectors::read [readout_test::write_vectors pausex.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 1 1 aaaa 0 - -\npause 1 -5\n"]}
 check_error "reset past the pause" {vectors::read [readout_test::write_vectors pauselong.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 0 - - 0 - -\ncycle 0 - - 0 - -\npause 2 300\nreset 1 4.0 306\n"]}
+
+# sleep: high from time zero to wake, or raised inside a cycle for its width
+set sleepVectors [readout_test::write_vectors sleep.vec {period 10
+start 40
+asleep 12.5
+cycle 1 0 aaaa 0 - -
+cycle 0 - - 1 0 aaaa
+cycle 0 - - 1 0 aaaa
+pause 2 300
+sleep 1 6.0 200
+}]
+set sleepData [vectors::read $sleepVectors]
+check "asleep line is read" {[dict get $sleepData asleep] == 12.5}
+check "sleep line is read" {[dict get $sleepData sleeps] eq {{1 6.0 200}}}
+exec tclsh [file join [file dirname [info script]] .. scripts stimulus.tcl] $sleepVectors $stimulus
+set handle [open $stimulus r]
+set text [read $handle]
+close $handle
+check "SLEEP falls at 12.5 ns and rises 6 ns after the second edge for 200 ns" {[string match "*v_sleep src_sleep 0 PWL(0 {vdd} 12.4500n {vdd} 12.5000n 0 55.9500n 0 56.0000n {vdd} 255.9500n {vdd} 256.0000n 0)*" $text]}
+check "SLEEP has a kit driver" {[string match "*xdrv_sleep sleep src_sleep vdrv 0 sg13g2_buf_2*" $text]}
+check_error "asleep past the first edge" {vectors::read [readout_test::write_vectors asleep_late.vec "period 10\nstart 10\nasleep 10\ncycle 1 0 aaaa 0 - -\n"]}
+check_error "garbled asleep" {vectors::read [readout_test::write_vectors asleep_bad.vec "period 10\nstart 10\nasleep x\ncycle 1 0 aaaa 0 - -\n"]}
+check_error "sleep past the last cycle" {vectors::read [readout_test::write_vectors sleep_far.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\nsleep 1 1.0 5\n"]}
+check_error "sleep of no width" {vectors::read [readout_test::write_vectors sleep_zero.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\nsleep 0 1.0 0\n"]}
+check_error "sleep lines out of time order" {vectors::read [readout_test::write_vectors sleep_order.vec "period 10\nstart 10\ncycle 1 0 aaaa 0 - -\ncycle 1 1 aaaa 0 - -\nsleep 1 1.0 2\nsleep 0 1.0 2\n"]}
 
 # post script: a figure that cannot be measured is left out, a missing waveform fails the run
 proc readout_test::post {folder vectors args} {
@@ -230,3 +256,44 @@ check "unknown mode fails the post script" {$status != 0}
 file delete [file join $postFolder waves.txt]
 lassign [readout_test::post $postFolder $readout_test::vectors] status output
 check "missing waveform fails the post script" {$status != 0}
+
+# wake time: SLEEP falls at 5 ns, CLAMP at 40 ns and the internal reset rises at 41 ns
+set v $readout_test::vdd
+proc readout_test::sleep_waves {name clampFall resetRise {sleepSteps {}}} {
+    variable vdd
+    if {$sleepSteps eq ""} {
+        set sleepSteps [list $vdd 5 0]
+    }
+    return [wave::read [readout_test::write_waves $name [dict create sleep $sleepSteps \
+        clamp [list $vdd $clampFall 0] rst_int_n [list 0 $resetRise $vdd] \
+        xcore.wwl3 [list 0 20 0.05 21 0] xcore.rwl0 [list 0 30 0.02 31 0] \
+        xcore.wwld [list 0 50 $vdd 51 0] xcore.vddr [list 0 10 $vdd]]]]
+}
+set waves [readout_test::sleep_waves wake.txt 40 41]
+check "wake ends at the later of CLAMP and reset" {abs([readout::wake_ns $waves $v] - 36.0) < 1e-3}
+set waves [readout_test::sleep_waves wake_swap.txt 41 40]
+check "wake ends at the later, swapped" {abs([readout::wake_ns $waves $v] - 36.0) < 1e-3}
+set waves [readout_test::sleep_waves wake_twice.txt 40 41 [list $v 5 0 20 $v 22 0]]
+check_error "SLEEP falling twice" {readout::wake_ns $waves $v} "*falls 2 times*"
+set waves [readout_test::sleep_waves wake_never.txt 70 41]
+check_error "CLAMP never released" {readout::wake_ns $waves $v} "*CLAMP*"
+check_error "no SLEEP saved" {readout::wake_ns [dict remove $waves sleep] $v} "*sleep*"
+
+# wordline peak: 50 mV on WWL3 at 20 ns, 20 mV on RWL0 at 30 ns, the dummy row open at 50 ns
+set waves [readout_test::sleep_waves peak.txt 40 41]
+check "highest wordline before the dummy row opens, the rail left out" {abs([readout::wordline_mv $waves 0 45e-9] - 50.0) < 1e-6}
+check "window after the first peak" {abs([readout::wordline_mv $waves 25e-9 45e-9] - 20.0) < 1e-6}
+check "an open row counts unless it is left out" {abs([readout::wordline_mv $waves 0 60e-9] - 1200.0) < 1e-6
+    && abs([readout::wordline_mv $waves 0 60e-9 {*wwld}] - 50.0) < 1e-6}
+check_error "no wordline left" {readout::wordline_mv $waves 0 45e-9 {*wwl3 *rwl0 *wwld}} "*no wordline*"
+check_error "window outside the run" {readout::wordline_mv $waves 70e-9 80e-9} "*no wordline*"
+
+# rail droop: VDDR of bank 1 dips to 1.1 V at 20 ns, bank 0's to 1.15 V at 30 ns
+set waves [wave::read [readout_test::write_waves droop.txt [dict create \
+    xdut.xbanks.xbank0.vddr [list 1.2 30 1.15 31 1.2] xdut.xbanks.xbank1.vddr [list 1.2 20 1.1 21 1.2] \
+    xdut.xbanks.xbank0.vddw [list 1.2 5 1.0 6 1.2]]]]
+check "deepest droop of either bank" {abs([readout::droop_mv $waves 1.2 vddr 0] - 100.0) < 1e-6}
+check "deepest droop after a time" {abs([readout::droop_mv $waves 1.2 vddr 25e-9] - 50.0) < 1e-6}
+check "droop before the window left out" {abs([readout::droop_mv $waves 1.2 vddw 10e-9]) < 1e-6}
+check "rail names matched whole" {abs([readout::droop_mv [dict create xdut.vddrx [list {0 1e-9} {0 0}] x.vddr [list {0 1e-9} {1.2 1.19}]] 1.2 vddr 0] - 10.0) < 1e-6}
+check_error "no such rail" {readout::droop_mv $waves 1.2 vddl 0} "*no vddl*"

@@ -102,7 +102,7 @@ set text [readout32_test::slurp $stimulus]
 check "bank bit of the write port" {[string match "*v_waddr4 src_waddr4 0 PWL(0 0 14.9500n 0 15.0000n {vdd})\n*" $text]}
 check "read address moved after the edge" {[string match "*v_raddr4 src_raddr4 0 PWL(0 0 34.9500n 0 35.0000n {vdd} 40.2500n {vdd} 40.3000n 0)*" $text]}
 check "BIST_EN held low" {[string match "*v_bist_en src_bist_en 0 PWL(0 0)\n*" $text]}
-check "every pin of rosmid32 has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 2 + 10 + 16 + 1 + 2}
+check "every pin of rosmid32 has a kit driver" {[regexp -all {sg13g2_buf_} $text] == 1 + 1 + 2 + 10 + 16 + 1 + 2}
 set banked [readout32_test::write banked.vec "words 32\nbank param\nperiod 10\nstart 10\ncycle 1 15 aaaa 0 - -\ncycle 0 - - 1 15 aaaa\n"]
 exec tclsh $readout32_test::stimulus $banked $stimulus
 set text [readout32_test::slurp $stimulus]

@@ -50,6 +50,17 @@ check "q1 strengthens the pass gate of QB" {abs([dict get $offsets pg_qb] - 0.05
 set mirror [rfcell::offsets $rfcell_test::product q0 2.5 $rfcell_test::kit]
 check "q0 mirrors q1" {[dict get $mirror pu_q] == -[dict get $offsets pu_q] && [dict get $mirror pg_qb] == -[dict get $offsets pg_qb]}
 
+# with the write bitlines low only the pass gate signs reverse
+set low [rfcell::offsets $rfcell_test::product q1 2.5 $rfcell_test::kit low]
+check "low bitlines strengthen the pass gate of Q" {abs([dict get $low pg_q] - 0.05629) < 1e-4}
+check "low bitlines weaken the pass gate of QB" {abs([dict get $low pg_qb] + 0.05629) < 1e-4}
+check "low bitlines keep the latch offsets" {[dict get $low pu_q] == [dict get $offsets pu_q] && [dict get $low pd_qb] == [dict get $offsets pd_qb]}
+set low_mirror [rfcell::offsets $rfcell_test::product q0 2.5 $rfcell_test::kit low]
+check "low bitlines, q0 mirrors q1" {[dict get $low_mirror pg_q] == -[dict get $low pg_q] && [dict get $low_mirror pu_qb] == -[dict get $low pu_qb]}
+check "high bitlines by default" {[rfcell::offsets $rfcell_test::product q1 2.5 $rfcell_test::kit high] eq $offsets}
+check_error "unknown bitline level" {rfcell::offsets $rfcell_test::product q1 2.5 $rfcell_test::kit 0} "*high or low*"
+check_error "unknown lobe" {rfcell::offsets $rfcell_test::product q2 2.5 $rfcell_test::kit} "*q2*"
+
 # derived cells
 set open [rfcell::derive $rfcell_test::product cell_open open q1 2.5 $rfcell_test::kit]
 check "open ports" {[string match ".subckt cell_open wbl wblb wwl rbl rwl vdd vss q qb qb_in q_in\n*" $open]}
@@ -57,6 +68,8 @@ check "open pull-up of Q driven from qb_in" {[string match "*\nv_pu_q g_pu_q qb_
 check "open pull-down of QB driven from q_in" {[string match "*\nv_pd_qb g_pd_qb q_in dc -0.0493*\nxpdr qb g_pd_qb vss vss *" $open]}
 check "pass gate offset from the wordline" {[string match "*\nv_pg_q g_pg_q wwl dc -0.0562*\nxpgl wbl g_pg_q q vss *" $open]}
 check "read port untouched" {[string match "*\nxrd rbl_mid q vss vss *" $open]}
+set asleep [rfcell::derive $rfcell_test::product cell_asleep open q1 2.5 $rfcell_test::kit low]
+check "low bitlines reach the derived pass gate" {[string match "*\nv_pg_q g_pg_q wwl dc 0.0562*\nxpgl wbl g_pg_q q vss *" $asleep]}
 set closed [rfcell::derive $rfcell_test::product cell_closed closed q0 2.5 $rfcell_test::kit]
 check "closed ports" {[string match ".subckt cell_closed wbl wblb wwl rbl rwl vdd vss q qb\n*" $closed]}
 check "closed loop kept" {[string match "*\nv_pu_q g_pu_q qb dc -0.0393*" $closed] && [string match "*\nv_pu_qb g_pu_qb q dc 0.0393*" $closed]}

@@ -14,7 +14,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # derates
+# The logic runs on VDDL behind its header. Its droop at ss, -20 C is held under vddl_droop_mv by
+# the project rows logic_rail_droop of both macros, and on the slow Liberty at 1.08 V a droop
+# costs about 1.4% of delay per 10 mV (design review, S2), so the late derate carries it on top
+# of the 5%. OpenSTA takes one late derate for both corners, so the fast corner's setup checks
+# carry it too.
+set vddl_droop_mv 25
 set_timing_derate -early -cell_delay -net_delay 0.95
-set_timing_derate -late -cell_delay -net_delay 1.05
+set_timing_derate -late -cell_delay -net_delay [expr {1.05 + 0.0014 * $vddl_droop_mv}]
 
 set_input_transition 0.15 [all_inputs]

@@ -2,11 +2,14 @@
 
 module model32_test;
 
+  localparam realtime WAKE = 9.0;
+
   logic        clock = 1'b0;
   logic        wen = 1'b0;
   logic        ren = 1'b0;
   logic        rst_n = 1'b0;
   logic        bist_en = 1'b0;
+  logic        sleep = 1'b0;
   logic [4:0]  waddr = '0;
   logic [4:0]  raddr = '0;
   logic [15:0] wdata = '0;
@@ -26,10 +29,10 @@ module model32_test;
       .T_WCONTROL(0.11), .T_RCONTROL(0.13), .T_DECODE(0.29), .T_BITLINE(0.53),
       .T_OUTPUT(0.37), .T_PRECHARGE(0.41), .T_WRITE(1.07), .T_RELEASE(0.61),
       .STROBE_MARGIN(0.2), .E_READ(1.0), .E_WRITE(1.5), .V_REFERENCE(1.2), .V_CRITICAL(0.25),
-      .T_SELECT(0.83), .T_OUTMUX(0.07)
+      .T_SELECT(0.83), .T_OUTMUX(0.07), .T_WAKE(WAKE)
   ) dut (
       .WCLK(clock), .WEN(wen), .WADDR(waddr), .WDATA(wdata), .RCLK(clock), .REN(ren),
-      .RADDR(raddr), .RST_N(rst_n), .BIST_EN(bist_en), .VDD(vdd), .RDATA(rdata),
+      .RADDR(raddr), .RST_N(rst_n), .BIST_EN(bist_en), .SLEEP(sleep), .VDD(vdd), .RDATA(rdata),
       .BIST_DONE(done), .BIST_FAIL(failed), .ENERGY(energy)
   );
 
@@ -52,6 +55,14 @@ module model32_test;
   always @(rdata)
     if (clock)
       access = $realtime - clock_edge;
+
+  // SLEEP held for a while, then the next cycle's edge offset ns from the end of the wake
+  // time, with the clock stopped throughout
+  task automatic sleep_then(input realtime offset);
+    #3 sleep = 1'b1;
+    #20 sleep = 1'b0;
+    #(WAKE + offset - 3.0);
+  endtask
 
   always @(posedge clock) begin
     edges++;
@@ -132,6 +143,61 @@ module model32_test;
     $display("done_after_exit = %b", done);
     cycle(0, 5'd0, 16'h0, 1, 5'd31);
     $display("last_march_word = %h", rdata);
+
+    // A march with word 18 spoiled after up(w0) ends failed, with BIST_EN still high. The
+    // self-test's outputs and RDATA are low while asleep, and BIST_EN falls meanwhile.
+    bist_en = 1'b1;
+    repeat (40) cycle(0, 5'd0, 16'h0, 0, 5'd0);
+    dut.bank1.array[2] = 16'hffff;
+    repeat (660) cycle(0, 5'd0, 16'h0, 0, 5'd0);
+    $display("done_before_sleep = %b", done);
+    $display("fail_before_sleep = %b", failed);
+    $display("rdata_before_sleep = %h", rdata);
+    #3 sleep = 1'b1;
+    #1 $display("done_asleep = %b", done);
+    $display("fail_asleep = %b", failed);
+    $display("rdata_asleep = %h", rdata);
+    bist_en = 1'b0;
+    #40 sleep = 1'b0;
+    #(WAKE + 0.5) $display("rdata_woken = %h", rdata);
+    cycle(0, 5'd0, 16'h0, 1, 5'd31);
+    $display("kept_bank1 = %h", rdata);
+    cycle(0, 5'd0, 16'h0, 1, 5'd0);
+    $display("kept_bank0 = %h", rdata);
+
+    // reads of bank 1 just before and just after the wake time
+    sleep_then(-0.05);
+    cycle(0, 5'd0, 16'h0, 1, 5'd31);
+    $display("read_in_wake = %h", rdata);
+    cycle(0, 5'd0, 16'h0, 1, 5'd31);
+    $display("read_after_early = %h", rdata);
+    sleep_then(0.05);
+    cycle(0, 5'd0, 16'h0, 1, 5'd31);
+    $display("read_after_wake = %h", rdata);
+
+    // writes to bank 1 just before and just after the wake time, and bank 0's word of the
+    // same row
+    sleep_then(-0.05);
+    cycle(1, 5'd20, 16'h1111, 0, 5'd0);
+    sleep_then(0.05);
+    cycle(1, 5'd21, 16'h2222, 0, 5'd0);
+    cycle(0, 5'd0, 16'h0, 1, 5'd20);
+    $display("write_in_wake = %h", rdata);
+    cycle(0, 5'd0, 16'h0, 1, 5'd21);
+    $display("write_after_wake = %h", rdata);
+    cycle(0, 5'd0, 16'h0, 1, 5'd4);
+    $display("same_row_bank0 = %h", rdata);
+
+    // BIST_EN high at an edge in the wake time loses both banks
+    sleep_then(-0.05);
+    bist_en = 1'b1;
+    cycle(0, 5'd0, 16'h0, 0, 5'd0);
+    bist_en = 1'b0;
+    cycle(0, 5'd0, 16'h0, 0, 5'd0);
+    cycle(0, 5'd0, 16'h0, 1, 5'd0);
+    $display("self_test_in_wake_bank0 = %h", rdata);
+    cycle(0, 5'd0, 16'h0, 1, 5'd31);
+    $display("self_test_in_wake_bank1 = %h", rdata);
     $finish;
   end
 

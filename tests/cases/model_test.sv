@@ -2,11 +2,14 @@
 
 module model_test;
 
+  localparam realtime WAKE = 7.0;
+
   logic        wclk = 1'b0;
   logic        rclk = 1'b0;
   logic        wen = 1'b0;
   logic        ren = 1'b0;
   logic        rst_n = 1'b0;
+  logic        sleep = 1'b0;
   logic [3:0]  waddr = '0;
   logic [3:0]  raddr = '0;
   logic [15:0] wdata = '0;
@@ -22,16 +25,18 @@ module model_test;
   rosmid_model #(
       .T_WCONTROL(0.11), .T_RCONTROL(0.13), .T_DECODE(0.29), .T_BITLINE(0.53),
       .T_OUTPUT(0.37), .T_PRECHARGE(0.41), .T_WRITE(1.07), .T_RELEASE(0.61),
-      .STROBE_MARGIN(0.2), .E_READ(1.0), .E_WRITE(1.5), .V_REFERENCE(1.2), .V_CRITICAL(0.25)
+      .STROBE_MARGIN(0.2), .E_READ(1.0), .E_WRITE(1.5), .V_REFERENCE(1.2), .V_CRITICAL(0.25),
+      .T_WAKE(WAKE)
   ) dut (
       .WCLK(wclk), .WEN(wen), .WADDR(waddr), .WDATA(wdata), .RCLK(rclk), .REN(ren),
-      .RADDR(raddr), .RST_N(rst_n), .VDD(vdd), .RDATA(rdata), .ENERGY(energy)
+      .RADDR(raddr), .RST_N(rst_n), .SLEEP(sleep), .VDD(vdd), .RDATA(rdata), .ENERGY(energy)
   );
 
   // a strobe that comes before the slowest column
   rosmid_model #(.STROBE_MARGIN(-0.05)) late (
       .WCLK(wclk), .WEN(wen), .WADDR(waddr), .WDATA(wdata), .RCLK(rclk), .REN(ren),
-      .RADDR(raddr), .RST_N(rst_n), .VDD(vdd), .RDATA(rdata_late), .ENERGY(energy_late)
+      .RADDR(raddr), .RST_N(rst_n), .SLEEP(sleep), .VDD(vdd), .RDATA(rdata_late),
+      .ENERGY(energy_late)
   );
 
   task automatic cycle(input logic write, input logic [3:0] write_word, input logic [15:0] data,
@@ -55,6 +60,14 @@ module model_test;
   always @(rdata)
     if (rclk)
       access = $realtime - clock_edge;
+
+  // SLEEP held for a while, then the next cycle's edge offset ns from the end of the wake
+  // time, with the clocks stopped throughout
+  task automatic sleep_then(input realtime offset);
+    #3 sleep = 1'b1;
+    #20 sleep = 1'b0;
+    #(WAKE + offset - 3.0);
+  endtask
 
   initial begin
     #2 rst_n = 1'b1;
@@ -104,6 +117,61 @@ module model_test;
     vdd = 1.32;
     cycle(1, 4'd1, 16'h0001, 0, 4'd0);
     $display("energy_1v32_pj = %.4f", energy);
+    vdd = 1.2;
+
+    // words kept through a sleep, and RDATA low from SLEEP rising until the next read
+    cycle(1, 4'd2, 16'ha5c3, 0, 4'd0);
+    cycle(1, 4'd11, 16'h3c5a, 1, 4'd2);
+    #3 sleep = 1'b1;
+    #0.5 $display("rdata_asleep = %h", rdata);
+    #40 sleep = 1'b0;
+    #(WAKE + 0.5) $display("rdata_woken = %h", rdata);
+    cycle(0, 4'd0, 16'h0, 1, 4'd11);
+    $display("kept_word11 = %h", rdata);
+    cycle(0, 4'd0, 16'h0, 1, 4'd2);
+    $display("kept_word2 = %h", rdata);
+
+    // reads just before and just after the wake time, and the read after the early one
+    sleep_then(-0.05);
+    cycle(0, 4'd0, 16'h0, 1, 4'd11);
+    $display("read_in_wake = %h", rdata);
+    cycle(0, 4'd0, 16'h0, 1, 4'd11);
+    $display("read_after_early = %h", rdata);
+    sleep_then(0.05);
+    cycle(0, 4'd0, 16'h0, 1, 4'd11);
+    $display("read_after_wake = %h", rdata);
+
+    // writes just before and just after the wake time
+    sleep_then(-0.05);
+    cycle(1, 4'd2, 16'h1111, 0, 4'd0);
+    sleep_then(0.05);
+    cycle(1, 4'd11, 16'h2222, 0, 4'd0);
+    cycle(0, 4'd0, 16'h0, 1, 4'd2);
+    $display("write_in_wake = %h", rdata);
+    cycle(0, 4'd0, 16'h0, 1, 4'd11);
+    $display("write_after_wake = %h", rdata);
+
+    // a read while SLEEP is high, and one after a wake that SLEEP cut short, which starts
+    // the wake time again
+    cycle(1, 4'd2, 16'h4444, 0, 4'd0);
+    sleep = 1'b1;
+    cycle(0, 4'd0, 16'h0, 1, 4'd11);
+    $display("read_asleep = %h", rdata);
+    #20 sleep = 1'b0;
+    fork
+      begin
+        #(WAKE - 1.0) sleep = 1'b1;
+        #0.5 sleep = 1'b0;
+      end
+      begin
+        #(WAKE + 0.05 - 3.0);
+        cycle(0, 4'd0, 16'h0, 1, 4'd2);
+      end
+    join
+    $display("read_in_second_wake = %h", rdata);
+    #(WAKE);
+    cycle(0, 4'd0, 16'h0, 1, 4'd2);
+    $display("read_after_second_wake = %h", rdata);
     $finish;
   end
 

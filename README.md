@@ -11,28 +11,38 @@ drawn in Magic from the kit's device generators, and every bench of the macro ru
 extraction.
 
 ```
-      WCLK WEN WADDR WDATA    RST_N    RCLK REN RADDR
-        |    |    |    |        |        |    |    |
-     +--v----v----v----v--------v--------v----v----v--+
-     | rf_ctrl  (kit cells, synthesised)               |
-     +--+-------+--------+--------------+--------+-----+
+      WCLK WEN WADDR WDATA   RST_N SLEEP   RCLK REN RADDR
+        |    |    |    |       |     |       |    |    |
+        |    |    |    |    +--v-----v--+    |    |    |     always on, on VDD:
+        |    |    |    |    | rf_sleep  +--> CLAMP, ON_WEAK_N, ON_STRONG_N
+        |    |    |    |    +-----+-----+    |    |    |     (rf_header gates)
+        |    |    |    |       RST_INT_N     |    |    |
+     +--v----v----v----v----------v----------v----v----v--+
+     | rf_ctrl  (kit cells, synthesised), on VDDL          |
+     +--+-------+--------+--------------+--------+--------+
    WA,WPULSE   WD,WE     |           PRE_N    RA,RPULSE
         |       |     WDONE RELEASE    |     RDONE RWLD
   +-----v----+  |   +----^------+      |    +---v--------+
-  |rf_decoder|  |   | rf_wdelay |      |    | rf_decoder |
-  |  write   |  |   +-----------+      |    |   read     |
+  |rf_decoder|  |   | rf_wdelay |      |    | rf_decoder |     on VDDR, wordlines
+  |  write   |  |   +-----------+      |    |   read     |     clamped by CLAMP
   +----+-----+  |                      |    +---+--------+
      WWL[15:0]  |                      |      RWL[15:0]
   +----v--------v----------------------v--------v-----+-----------+
-  | 16 x rf_column: 16 rf_cell, rf_wdriver,           | rf_replica|
-  |   rf_precharge, rf_sense (register on STROBE)     | RDONE,    |
-  +------------------------+--------------------------+ STROBE    |
-                           v                          +-----------+
+  | 16 x rf_column: 16 rf_cell on VDD, rf_wdriver on  | rf_replica|
+  |   VDDW, rf_precharge and rf_sense on VDDR         | RDONE,    |
+  |   (register on STROBE, DOUT clamped by CLAMP)     | STROBE    |
+  +------------------------+--------------------------+-----------+
+                           v
                       RDATA[15:0]
+
+  VDD --+-- rf_header x4 --> VDDL  (24 pF of PMOS decoupling)
+        +-- rf_header x3 --> VDDR  (14.6 pF)
+        +-- rf_header x2 --> VDDW  (9.8 pF)
 ```
 
-Rosmid32, the banked 32-word version with a march self-test, is built from the same blocks and
-has its own section below.
+SLEEP switches off every block but the array, which keeps its data on VDD (datasheet, section
+Sleep mode). Rosmid32, the banked 32-word version with a march self-test, is built from the same
+blocks and has its own section below.
 
 ## Results
 
@@ -93,9 +103,16 @@ write blocks and a select block at each corner, then the model in Icarus and a t
 the read path of bank 1 (a read after a read of bank 0, and a read within bank 1) on the same
 cycles, and prints the larger error of the two reads.
 
+Both models have the SLEEP pin. A model keeps its words through a sleep, holds its controller in
+reset while SLEEP is high and for the wake time T_WAKE after it falls (60 ns), returns RDATA low
+until the next read, and returns X for an access inside the wake time.
+
 The controller's own benches run it around the model: ctrl_bench checks random reads and writes,
-back-to-back accesses, asynchronous clocks and resets inside writes and reads, and ctrl_reset
-holds RST_N low from time zero on the RTL and on the synthesised netlist. ctrl_flow runs it
+back-to-back accesses, asynchronous clocks, resets inside writes and reads, and a sleep in the
+middle of the sequence after which every word written before it is read back, and ctrl_reset
+holds RST_N low from time zero on the RTL and on the synthesised netlist, then sleeps, with every
+register of the logic put into an unknown state while the internal reset is held, and fails on any
+unknown output after the wake. ctrl_flow runs it
 through the kit's stock OpenROAD flow.
 
 ## Planted faults
@@ -111,13 +128,16 @@ through the kit's stock OpenROAD flow.
 
 ## Layout
 
-The column is 5.21 by 82.15 um (428 um2). From its bottom edge up it holds the sense with its
-output register (the kit's sg13g2_dfrbp_1 turned by 90 degrees), the write driver, the
-precharge, and 16 rows of cells mirrored in pairs. A cell is 5.21 by 3.06 um (15.9 um2), and the
-area per bit with the periphery is 26.75 um2. Metal2 runs WBL, VDD, RBL, VSS and WBLB down the
-column, so every read bitline has a supply track on both sides, and the wordlines and the shared
-controls run on Metal3 from edge to edge so that 16 columns abut. D enters on Metal2 beside DOUT
-and ends at the write driver.
+The column is 5.21 by 86.70 um (451.7 um2). From its bottom edge up it holds the sleep clamp on
+DOUT, the sense with its output register (the kit's sg13g2_dfrbp_1 turned by 90 degrees), the
+write driver, the precharge, and 16 rows of cells mirrored in pairs. A cell is 5.21 by 3.06 um
+(15.9 um2), and the area per bit with the periphery is 28.23 um2. Metal2 runs WBL, VDD, RBL, VSS
+and WBLB down the column, so every read bitline has a supply track on both sides, and the
+wordlines and the shared controls run on Metal3 from edge to edge so that 16 columns abut. The
+sense and the precharge run on VDDR and the write driver on VDDW, two switched rails that cross
+the column on Metal3 from edge to edge beside CLAMP, while the cells keep the VDD track. The three
+periphery N-wells stand 1.8 um apart (NW.b1), so the periphery is 4.55 um taller than before the
+sleep mode. D enters on Metal2 beside DOUT and ends at the write driver.
 
 signoff/rf_column.toml judges the drawn column alone (DRC, LVS, extraction and the row
 column_alone) and three abutted columns against three schematic instances (rf_column_triple),
@@ -147,17 +167,24 @@ a kit delay cell and a buffer, at least one gate delay after the new bank's data
 once per read, also when consecutive reads change bank. rf_bist runs March C- over the 32 words with a solid and a
 checkerboard background while BIST_EN is high, and drives WEN and REN low while no march runs.
 rf_ctrl32, rf_pulse, rf_outmux and rf_bist are synthesised onto kit cells as four netlists
-(spice/rosmid32.sp, spice/rf_banks.sp), with rf_outmux and the RDATA loads on the macro's core
-supply.
+(spice/rosmid32.sp, spice/rf_banks.sp). SLEEP works as in rosmid: each bank keeps its own VDDR
+and VDDW headers, rf_ctrl32, rf_bist and both rf_pulse run on one VDDL with six header sections
+and 49 pF, and rf_outmux with the select's delay cell and buffer runs on VDDO, made from the
+core supply by two header sections inside rf_banks, so that the supply current still counts it.
+Each RDATA has its own CLAMP NMOS.
 
 ```
-   WCLK WEN WADDR[4:0] WDATA   RST_N   RCLK REN RADDR[4:0]   BIST_EN
-     |   |     |         |       |       |   |     |           |
-  +--v---v-----v---------v-------v-------v---v-----v-----------v--+
-  | rf_bist (March C-) -> port multiplexers selected by BIST_EN    |-> BIST_DONE
-  | rf_ctrl32: input registers, bank decode, output select         |-> BIST_FAIL
-  |            register clocked by RDONE0 | RDONE1                 |
-  +---+------------------------+------------------------+---------+
+   WCLK WEN WADDR[4:0] WDATA   RST_N SLEEP  RCLK REN RADDR[4:0]  BIST_EN
+     |   |     |         |       |     |     |   |     |          |
+     |   |     |         |    +--v-----v--+  |   |     |          |
+     |   |     |         |    | rf_sleep  +--> CLAMP, header gates (on VDD)
+     |   |     |         |    +-----+-----+  |   |     |          |
+     |   |     |         |      RST_INT_N    |   |     |          |
+  +--v---v-----v---------v----------v--------v---v-----v----------v--+
+  | rf_bist (March C-) -> port multiplexers selected by BIST_EN       |-> BIST_DONE
+  | rf_ctrl32: input registers, bank decode, output select            |-> BIST_FAIL
+  |            register clocked by RDONE0 | RDONE1       (on VDDL)    |
+  +---+------------------------+------------------------+------------+
       | WA, WD, WSEL0/1         | RA, RSEL0/1            | SEL
       | (WCLK, RCLK)            |                        |  (delay cell, buf_8)
   +---v-----------------+  +----v----------------+      |
@@ -168,6 +195,7 @@ supply.
             |                 |  RDONE1, WE1 back to    |
           DOUT0[15:0]    DOUT1[15:0]  rf_ctrl32         |
             +--------> rf_outmux (16 x mux2) <----------+
+                       on VDDO, RDATA clamped by CLAMP
                               |
                           RDATA[15:0]
 ```
