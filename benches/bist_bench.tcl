@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. tcl logicsim.tcl]
 
 set folder [logicsim::folder bist_bench]
 set sources {}
-foreach path {benches/bist_bench.sv model/rosmid32_model.sv model/rf_core_model.sv
+foreach path {benches/bist_bench.sv model/rosmid32_model.sv model/rf_core_model.sv model/rf_sleep_model.sv
               rtl/rf_ctrl32.sv rtl/rf_pulse.sv rtl/rf_outmux.sv rtl/rf_bist.sv} {
     lappend sources [logicsim::source_path $path]
 }

@@ -46,14 +46,22 @@ xdrv_rwl15 rwl15 src_rwl15 vdrv 0 sg13g2_buf_4
 xdrv_rwl0 rwl0 src_rwl0 vdrv 0 sg13g2_buf_4
 xdrv_off off src_off vdrv 0 sg13g2_buf_2
 
+* one bank's headers and decoupling, gates held on as with SLEEP low
+xhr0 vdd vddr off off rf_header
+xhr1 vdd vddr off off rf_header
+xhr2 vdd vddr off off rf_header
+xhw0 vdd vddw off off rf_header
+xhw1 vdd vddw off off rf_header
+xcr vddr 0 vddr vddr sg13_lv_pmos w=120u l=10u ng=12
+xcw vddw 0 vddw vddw sg13_lv_pmos w=80u l=10u ng=8
+
 * three abutted columns, the middle one judged, idle wordlines held low by one driver, clamp off
 * Their wires come from the extraction of the three together, so no rf_column_wire is placed here
 * and a run with --schematic reads them without wire load.
-* VDDR and VDDW come straight from vdd, because the headers are judged in the macro benches.
 xdut wwl0 wwl1 off off off off off off off off off off off off wwl14 wwl15
 + rwl0 off off off off off off off off off off off off off off rwl15
 + d0 d1 d2 we pre_n strobe rst_n 0 dout0 dout1 dout2 wbl0 wbl1 wbl2 wblb0 wblb1 wblb2 rbl0 rbl1 rbl2
-+ vdd vdd vdd 0 rf_column_triple
++ vdd vddr vddw 0 rf_column_triple
 
 * outputs loaded with a kit cell input and 20 fF
 xload0 dout_load0 dout0 vdrv 0 sg13g2_inv_1
@@ -64,7 +72,7 @@ xload2 dout_load2 dout2 vdrv 0 sg13g2_inv_1
 xcload2 dout2 0 cparasitic c=20f
 
 * replica on the same read wordlines, its STROBE clocks the columns
-xrep rwl0 off off off off off off off off off off off off off off rwl15 pre_n rdone strobe vdd 0 rf_replica
+xrep rwl0 off off off off off off off off off off off off off off rwl15 pre_n rdone strobe vddr 0 rf_replica
 xrdone rdone_load rdone vdd 0 sg13g2_inv_1
 
 * the other 13 columns on the driven rows, PRE_N, WE and STROBE

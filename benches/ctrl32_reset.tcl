@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. tcl logicsim.tcl]
 
 set folder [logicsim::folder ctrl32_reset]
 set common {}
-foreach path {benches/ctrl32_reset.sv model/rosmid32_model.sv model/rf_core_model.sv} {
+foreach path {benches/ctrl32_reset.sv model/rosmid32_model.sv model/rf_core_model.sv model/rf_sleep_model.sv} {
     lappend common [logicsim::source_path $path]
 }
 
@@ -53,30 +53,6 @@ foreach {block instances} {rf_ctrl32 {ctrl} rf_pulse {pulse0 pulse1} rf_bist {bi
     }
 }
 
-set designs [dict create \
-    ctrl32_reset_rtl [list [list {*}$common {*}$rtl] $rtl_registers] \
-    ctrl32_reset_gate [list [list {*}$common {*}$netlists {*}[logicsim::cell_models]] \
-        $gate_registers]]
-set unknown 0
-set lost {}
-dict for {program design} $designs {
-    lassign $design sources registers
-    set state [file join $folder $program.state.sv]
-    logicsim::write $state [logicsim::state_module $registers]
-    logicsim::compile $folder $program [list {*}$sources $state]
-    set log [logicsim::simulate $folder $program]
-    set count [logicsim::figure $log unknown_outputs]
-    if {$count > 0} {
-        puts stderr "$program:"
-        logicsim::report $log UNKNOWN*
-    }
-    incr unknown $count
-    lappend lost [logicsim::figure $log registers_lost]
-}
-
-# the RTL's list must hold every flip-flop of the netlists
-lassign $lost rtl_lost gate_lost
-if {$rtl_lost == 0 || $rtl_lost != $gate_lost} {
-    error "the sleep lost $rtl_lost register bits of the RTL and $gate_lost of the netlists"
-}
-puts "unknown_outputs = $unknown"
+logicsim::reset_designs $folder \
+    [list ctrl32_reset_rtl [list {*}$common {*}$rtl] $rtl_registers] \
+    [list ctrl32_reset_gate [list {*}$common {*}$netlists {*}[logicsim::cell_models]] $gate_registers]

@@ -60,7 +60,7 @@ set parameters [model_parameters $read $write $energy $supply $critical]
 cellbench::write parameters.svh [modelbench::parameters $parameters]
 cellbench::write stimulus.svh [modelbench::stimulus $vectors $supply]
 set model_waves [run_model model_read [list [file join $root benches model_read.sv] \
-    [file join $root model rosmid_model.sv] [file join $root model rf_core_model.sv] \
+    [file join $root model rosmid_model.sv] [file join $root model rf_core_model.sv] [file join $root model rf_sleep_model.sv] \
     [file join $root rtl rf_ctrl.sv]]]
 set passed [readout::words_passed $vectors $model_waves $supply]
 if {$passed != $reads} {

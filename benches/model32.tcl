@@ -82,7 +82,7 @@ set parameters [dict merge [model_parameters $read $write $energy $supply $criti
 cellbench::write parameters.svh [modelbench::parameters $parameters $modelbench::names32]
 cellbench::write stimulus.svh [modelbench::stimulus $vectors $supply]
 set sources [list [file join $root benches model_read32.sv] [file join $root model rosmid32_model.sv] \
-    [file join $root model rf_core_model.sv]]
+    [file join $root model rf_core_model.sv] [file join $root model rf_sleep_model.sv]]
 foreach block {rf_ctrl32 rf_pulse rf_outmux rf_bist} {
     lappend sources [file join $root rtl $block.sv]
 }

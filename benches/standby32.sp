@@ -59,19 +59,26 @@ set wr_vecnames
 set wr_singlescale
 save vdd#branch sleep xdut.vddl xdut.xbanks.vddo xdut.xbanks.xbank0.vddr xdut.xbanks.xbank0.vddw xdut.xbanks.xbank1.vddr xdut.xbanks.xbank1.vddw
 * The operating point has SLEEP high, so every switched rail starts at its leakage equilibrium
-* and the sleep current is steady from the start. SLEEP falls at 12 ns, and the rails and the
-* reset have settled well before the idle window.
+* and the sleep current is steady from the start. SLEEP falls at 12 ns. The decoupling is still
+* charging 33 ns later, so the idle window starts at 60 ns, and the current of each half of it is
+* printed to show the drift.
 tran 50p 78n 0 250p
 meas tran sleep_current avg i(vdd) from=2n to=11n
 meas tran idle_current avg i(vdd) from=60n to=78n
+meas tran idle_first avg i(vdd) from=60n to=69n
+meas tran idle_second avg i(vdd) from=69n to=78n
 meas tran vddl_sleep find v(xdut.vddl) at=11n
 meas tran vddo_sleep find v(xdut.xbanks.vddo) at=11n
 meas tran vddr_sleep find v(xdut.xbanks.xbank1.vddr) at=11n
 meas tran vddw_sleep find v(xdut.xbanks.xbank1.vddw) at=11n
 let ileak_ua = -1e6 * sleep_current
 let idle_ua = -1e6 * idle_current
+let idle_first_ua = -1e6 * idle_first
+let idle_second_ua = -1e6 * idle_second
 echo "ileak_ua = $&ileak_ua"
 echo "idle_ua = $&idle_ua"
+echo "idle_first_ua = $&idle_first_ua"
+echo "idle_second_ua = $&idle_second_ua"
 echo "vddl_sleep_v = $&vddl_sleep"
 echo "vddo_sleep_v = $&vddo_sleep"
 echo "vddr_sleep_v = $&vddr_sleep"

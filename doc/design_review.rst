@@ -375,7 +375,8 @@ plan for the sleep mode of both macros.
        for the decoders, precharge, sense, replica and delay line, and VDDL for the logic, plus
        VDDO for rosmid32's output multiplexer. Each has PMOS decoupling sized from its measured
        droop. Every bench of the macros holds the headers and the decoupling with SLEEP low, and
-       the block decks of the model and read-margin benches hold one bank's. The flows' late
+       the block decks of the model, read-margin and coupling benches hold one bank's. Only
+       column_alone, the drawn column's own bench, feeds VDDR and VDDW from the supply. The flows' late
        derate carries 25 mV of VDDL droop on top of the 5%, and the project rows
        logic_rail_droop hold the measured droop under it.
      - Column benches of both macros print the droop of every rail. Rows logic_rail_droop at ss,

@@ -422,3 +422,8 @@ Macro deck stopped under its loosened tolerance
    setting that the step study had chosen for 9% less CPU. The same deck read all 32 words under
    gear at the default reltol and under the trapezoidal rule at 2e-3. Fix: the deck runs gear at
    the default reltol, the setting that the study took as its reference.
+
+Idle current taken before the wake had settled
+   To save CPU the standby benches were tried with the idle window at 45 to 60 ns, 33 ns after
+   SLEEP falls. At ff, 85 C rosmid then read 18.1 uA, against 6.14 uA from 60 to 78 ns, because the
+   decoupling was still charging through the headers. The window stays at 60 to 78 ns.

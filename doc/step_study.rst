@@ -1039,3 +1039,18 @@ machine with other runs beside them):
 Every judged figure is within the 1% rule, the transistor access of the read that changes bank at
 0.95%, closest to it. The runs took 188 s and 633 s of CPU. The study ran the bench's cycles at
 6.0 ns; CI runs them at 5.5 ns with the same steps.
+
+Decks of the sleep mode
+-----------------------
+
+The sleep mode put headers, decoupling and the sequencer into every macro deck, and the awake
+decks now start their transient from initial conditions (``uic``) instead of an operating point
+(design failures, "Operating point of the awake benches failed at ss"). The study was not run
+again on the changed decks. The rosmid macro deck stopped twice with 'timestep too small' under
+gear at reltol=2e-3 and runs gear at the default reltol, the study's reference setting. The new
+decks take the options and the maximum step of the deck they derive from, and no study was run
+on them: the entry deck those of the column decks (trapezoidal rule, 40 ps), the wake decks the
+trapezoidal rule with the 100 ps of the macro decks, whose word counts the study found unchanged
+at a fifth of it, the sleep standby decks those of the old standby decks (trapezoidal rule,
+250 ps), and the sag bench asleep those of the sag bench. The rows on the wake decks judge a word count, a wake time
+of about 51 ns against 58 ns and a wordline level of a few mV against 100 mV.

@@ -61,21 +61,11 @@ module rosmid32_model #(
   logic [15:0] dout0, dout1, dout0_late, dout1_late;
   real         energy0, energy1;
 
-  // rf_sleep holds the internal reset from SLEEP rising until T_WAKE after it falls. A
-  // wake that SLEEP cuts short starts again from its next fall.
-  int   sleeps = 0;
-  int   wakes  = 0;
-  wire  asleep;
-  wire  internal_reset_n;
+  wire asleep, internal_reset_n;
 
-  always @(posedge SLEEP)
-    sleeps++;
-
-  always @(negedge SLEEP)
-    wakes <= #(T_WAKE) sleeps;
-
-  assign asleep           = SLEEP | (wakes != sleeps);
-  assign internal_reset_n = RST_N & ~asleep;
+  rf_sleep_model #(.T_WAKE(T_WAKE)) sequencer (
+      .SLEEP, .RST_N, .ASLEEP(asleep), .RST_INT_N(internal_reset_n)
+  );
 
   // An enabled port clocked while asleep breaks the clock rule, so the word it may write
   // and the output registers are lost. The self-test may write any word of either bank.

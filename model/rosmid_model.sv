@@ -39,21 +39,11 @@ module rosmid_model #(
   logic        wpulse_late, we_late, rpulse_late, pre_n_late;
   logic        wdone, release_tap, rdone, rwld;
 
-  // rf_sleep holds the internal reset from SLEEP rising until T_WAKE after it falls. A
-  // wake that SLEEP cuts short starts again from its next fall.
-  int   sleeps = 0;
-  int   wakes  = 0;
-  wire  asleep;
-  wire  internal_reset_n;
+  wire asleep, internal_reset_n;
 
-  always @(posedge SLEEP)
-    sleeps++;
-
-  always @(negedge SLEEP)
-    wakes <= #(T_WAKE) sleeps;
-
-  assign asleep           = SLEEP | (wakes != sleeps);
-  assign internal_reset_n = RST_N & ~asleep;
+  rf_sleep_model #(.T_WAKE(T_WAKE)) sequencer (
+      .SLEEP, .RST_N, .ASLEEP(asleep), .RST_INT_N(internal_reset_n)
+  );
 
   // An enabled port clocked while asleep breaks the clock rule, so the word it may
   // write and the output registers are lost.

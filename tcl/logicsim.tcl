@@ -218,3 +218,29 @@ proc logicsim::write {path text} {
     close $channel
     return $path
 }
+
+# Runs the RTL and the netlist of a reset test, each with the state module that puts its
+# registers into an unknown state while asleep, and prints the unknown outputs of both. The RTL's
+# register list must hold every flip-flop of the netlist, so both must lose the same number of bits.
+proc logicsim::reset_designs {folder rtl gate} {
+    set unknown 0
+    set lost {}
+    foreach {program sources registers} [concat $rtl $gate] {
+        set state [file join $folder $program.state.sv]
+        logicsim::write $state [logicsim::state_module $registers]
+        logicsim::compile $folder $program [list {*}$sources $state]
+        set log [logicsim::simulate $folder $program]
+        set count [logicsim::figure $log unknown_outputs]
+        if {$count > 0} {
+            puts stderr "$program:"
+            logicsim::report $log UNKNOWN*
+        }
+        incr unknown $count
+        lappend lost [logicsim::figure $log registers_lost]
+    }
+    lassign $lost rtl_lost gate_lost
+    if {$rtl_lost == 0 || $rtl_lost != $gate_lost} {
+        error "the sleep lost $rtl_lost register bits of the RTL and $gate_lost of the netlist"
+    }
+    puts "unknown_outputs = $unknown"
+}

@@ -11,7 +11,7 @@ proc model_test::run {} {
     variable root
     variable folder
     set sources [list [file join $root tests cases model_test.sv] [file join $root model rosmid_model.sv] \
-        [file join $root model rf_core_model.sv] [file join $root rtl rf_ctrl.sv]]
+        [file join $root model rf_core_model.sv] [file join $root model rf_sleep_model.sv] [file join $root rtl rf_ctrl.sv]]
     exec iverilog -g2012 -o [file join $folder model_test.vvp] {*}$sources 2>@1
     return [exec vvp -n [file join $folder model_test.vvp]]
 }

@@ -9,7 +9,7 @@ proc model32_test::run {} {
     variable root
     variable folder
     set sources [list [file join $root tests cases model32_test.sv]]
-    foreach path {model/rosmid32_model.sv model/rf_core_model.sv rtl/rf_ctrl32.sv rtl/rf_pulse.sv rtl/rf_outmux.sv rtl/rf_bist.sv} {
+    foreach path {model/rosmid32_model.sv model/rf_core_model.sv model/rf_sleep_model.sv rtl/rf_ctrl32.sv rtl/rf_pulse.sv rtl/rf_outmux.sv rtl/rf_bist.sv} {
         lappend sources [file join $root $path]
     }
     exec iverilog -g2012 -o [file join $folder model32_test.vvp] {*}$sources 2>@1

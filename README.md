@@ -57,35 +57,51 @@ table says "met on the schematic" for rows that hold the extracted column too.
 |---|---|---|---|
 | function_typical | 32 words | 32 words | macro, tt, 1.2 V, 25 C |
 | function_corners | 4 words | 4 words at every corner and both temperatures | column (critical row and column), drawn column 0 with 15 load columns |
-| access_time | at most 4.0 ns | 2.813 ns (ss, 1.08 V, -20 C) | column, every corner, drawn column 0 |
+| access_time | at most 4.0 ns | 2.956 ns (ss, 1.08 V, -20 C) | column, every corner, drawn column 0 |
 | critical_supply | at most 0.90 V | 0.253 V | butterfly, fs, 1.08 V, 85 C, cell schematic |
 | retention_match | at most 30 mV | 3.3 mV (retention holds down to 0.25 V) | retention, fs, 85 C, cell schematic |
 | hold_snm | at least 120 mV | 391 mV (worst of 240 samples, fs, 85 C) | snm, ss fs sf at -20 and 85 C, 40 seeds, cell schematic |
-| supply_current | at most 70 uA | 52.4 uA | power, tt, 1.2 V, 20 MHz, drawn columns |
-| standby_leakage (stretch) | at most 1 uA | 2.62 uA, missed (out of reach, three attempts in doc/failures.rst) | standby, ff, 1.32 V, 85 C, drawn columns, from the preloaded array |
+| supply_current | at most 70 uA | 52.2 uA | power, tt, 1.2 V, 20 MHz, drawn columns, the core's headers on the measured supply |
+| standby_leakage (stretch) | at most 1 uA | 0.604 uA with SLEEP high, met; 6.14 uA idle with SLEEP low, printed only | standby, ff, 1.32 V, 85 C, drawn columns, from the sleep operating point with the checkerboard on every cell; the row judges the sleep current |
 | column_alone (rf_column) | 4 reads | 4 reads at every corner and both temperatures | alone, drawn column alone, every corner |
-| release_margin (own row) | above 0 ns | 0.482 ns (ff, -20 C) | column, every corner |
-| standby_cells_held (own row) | 256 cells | 256 cells | standby, ff, 1.32 V, 85 C, drawn columns |
+| release_margin (own row) | above 0 ns | 0.495 ns (ff, -20 C) | column, every corner |
+| standby_cells_held (own row) | 256 cells | 256 cells | standby, through the sleep and the wake |
 | reset_during_write (own row) | 15 words | 15 words | reset, ff, 1.32 V, -20 C, drawn columns |
 | sag (own row) | 2 words | 2 words at fs, 85 C (floor 0.303 V) and ss, -20 C (floor 0.224 V) | sag, critical-row netlist with the drawn column |
-| read_margin (own row) | at least 0.20 ns | 0.279 ns (sf, -20 C, worst of 40 seeds; 0.378 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1 |
-| read_zero_held (own row) | at most 100 mV | 0.28 mV | read_margin, as above, column of the blocks reading 0 |
+| sag_asleep (own row) | 2 words | 2 words (floor 0.303 V) | sag asleep, fs, 85 C: SLEEP high through both sags, write bitlines floating |
+| critical_supply_asleep (own row) | at most 0.90 V | 0.288 V | butterfly_asleep, fs, 85 C, both write bitlines at 0 V, cell schematic |
+| read_margin (own row) | at least 0.20 ns | 0.285 ns (sf, -20 C, worst of 40 seeds; 0.378 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1, one bank's headers |
+| read_zero_held (own row) | at most 100 mV | 0.20 mV | read_margin, as above, column of the blocks reading 0 |
 | writability (own row) | at least 100 mV | 157 mV (sf, -20 C; 198 mV at ss) | writability, cell schematic with 2.5 sigma offsets against the write |
-| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.497, 0.371 and 0.183 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
-| model_agreement_typical (own row) | at most 15% | 0.92% | model at tt, from the same run as model_agreement; the row that the output_driver_long fault reruns |
+| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.478, 0.357 and 0.176 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together behind one bank's headers, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
+| wake_words (own row) | 2 words | 2 words at ss, -20 C and fs, 85 C | wake, critical-row netlist from the sleep operating point, words read 60 ns after SLEEP falls |
+| wake_time (own row) | at most 58 ns | 51.9 ns (fs, 85 C); 50.4 ns at ss, -20 C | wake, SLEEP falling to the release of CLAMP and the internal reset |
+| wake_wordline (own row) | at most 100 mV | 3.8 mV (ss); 2.1 mV at fs | wake, every wordline from time zero to the first edge |
+| wake_cold_words, wake_cold_time, wake_cold_wordline (own rows) | 2 words, 58 ns, 100 mV | 2 words, 50.4 ns, 3.6 mV | wake from every switched rail at 0 V, ss, -20 C |
+| entry_word_held (own row) | 16 cells | 16 cells | entry, ff, -20 C: SLEEP raised 0.6 ns into a write of word 15, word 0 at the end |
+| entry_wordline (own row) | at most 100 mV | 7.8 mV | entry, every wordline but the written row and the write dummy row |
+| logic_rail_droop (own row) | at most 25 mV | 19.7 mV | column, ss, -20 C, VDDL below the supply from the first edge |
+| model_agreement_typical (own row) | at most 15% | 2.20% | model at tt, from the same run as model_agreement; the row that the output_driver_long fault reruns |
 | column_alone_typical (own row, rf_column) | 4 reads | 4 reads | alone at tt, -20 C, from the same run as column_alone; the row that the read_port_on_qb fault reruns |
 | lu_b (own row, make rules) | at most 20 um | 4.99 um | own rule script on the drawn column's GDS |
 | wide_metal_spacing (own row, make rules) | 0 | 0 | own rule script on the drawn column's GDS |
-| model_agreement | at most 15% | 1.48% (sf, -20 C), 0.14 to 1.48% over the five corners | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
-| controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl RTL around the model in Icarus |
-| controller_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlist on the kit's cell models in Icarus |
+| model_agreement | at most 15% | 3.27% (ss, -20 C), 1.66 to 3.27% over the five corners | model, every corner: block runs, the model in Icarus and a transistor read path with the drawn column |
+| controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl RTL around the model in Icarus, a sleep in the middle |
+| controller_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlist on the kit's cell models in Icarus, a sleep that loses every register |
 | controller_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow, detailed route and antennas |
-| controller_setup_slack | at least 0 ns | 0.146 ns | ctrl_flow, slow and fast Liberty, 5% derate, recovery included |
-| controller_hold_slack | at least 0 ns | 0.109 ns | ctrl_flow, as above, removal included |
+| controller_setup_slack | at least 0 ns | 0.140 ns | ctrl_flow, slow and fast Liberty, 5% derate plus 25 mV of VDDL droop (8.5% late), recovery included |
+| controller_hold_slack | at least 0 ns | 0.101 ns | ctrl_flow, as above, removal included |
 
-In that run signoff/rosmid.toml ended SIGNOFF PASS, with the standby stretch printed as missed, and
-signoff/rf_column.toml ended SIGNOFF OPEN on the two rule rows that signoff cannot run (see below).
-signoff/pending, which CI prints, lists those two rows and the standby stretch.
+The column benches print the deepest droop of every switched rail from the first edge. Over the
+ten column runs VDDR drooped by 45.5 to 71.0 mV (ff, 85 C), VDDW by 31.0 to 39.1 mV and VDDL by
+18.8 to 24.6 mV. Asleep at ff, 85 C the rails settle at 4.9 mV (VDDR), 35.5 mV (VDDW) and 22.2 mV
+(VDDL). The access time at ss, -20 C rose from 2.813 to 2.956 ns with the headers (the last CI run
+before the sleep mode against this one).
+
+In that run signoff/rosmid.toml ended SIGNOFF PASS, with every row met, the standby stretch
+included, and signoff/rf_column.toml ended SIGNOFF OPEN on the two rule rows that signoff cannot
+run (see below). signoff/pending, which CI prints, lists those two rows and rosmid32's standby
+stretch.
 
 ## Model
 
@@ -213,26 +229,33 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | function_typical, bank 1 | 32 words | 32 words | as above |
 | function_corners | 8 words | 8 words at every corner | column (both banks reduced, drawn column 0 in each), five corners, 5.5 ns |
 | function_fast_cold | 8 words | 8 words | column, ff, 1.32 V, -20 C |
-| access_time | at most 4.0 ns | 3.534 ns (ss, 1.08 V, -20 C); 1.473 to 3.534 ns over the five corners | column, every corner, reads in both banks and reads that change bank |
-| access_time_fast_cold (own row) | at most 4.0 ns | 1.394 ns | column, ff, 1.32 V, -20 C, the run of function_fast_cold |
-| supply_current | at most 70 uA | 55.1 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux on the measured supply, the logic (rf_pulse included) on its own |
-| standby_leakage (stretch) | at most 1 uA | 5.18 uA, missed (a stretch; the sleep mode is not built) | standby, ff, 1.32 V, 85 C, whole macro from the preloaded array, window 80 to 100 ns |
-| standby_cells_held (own row) | 512 cells | 512 cells | standby, as above |
-| bank_loop_skew (own row) | at most 0.2 ns | 0.013 ns (ff); 0.003 to 0.013 ns over the five corners | column, every corner: latest loop end of bank 1 against bank 0, write and read ports |
-| bank_loop_skew_fast_cold (own row) | at most 0.2 ns | 0.008 ns | column, ff, 1.32 V, -20 C |
-| select_spare (own row) | at least 0 ns | 0.082 ns (tt); 0.082 to 0.105 ns over the five corners | column, every corner: the select at the multiplexer after the last moving output of the new bank, less the delay of the select's buffer, over the reads that change bank |
-| select_spare_fast_cold (own row) | at least 0 ns | 0.073 ns | column, ff, 1.32 V, -20 C |
-| model_agreement | at most 15% | 6.51% (ff); 3.33 to 6.51% over the five corners | model, every corner: rosmid's block runs and the select block, rosmid32_model in Icarus and a transistor read path of bank 1 with the drawn column, the larger error of a read that changes bank and a read within bank 1 |
+| access_time | at most 4.0 ns | 3.626 ns (ss, 1.08 V, -20 C); 1.511 to 3.626 ns over the five corners | column, every corner, reads in both banks and reads that change bank |
+| access_time_fast_cold (own row) | at most 4.0 ns | 1.427 ns | column, ff, 1.32 V, -20 C, the run of function_fast_cold |
+| supply_current | at most 70 uA | 55.9 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux behind their headers on the measured supply, the logic (rf_pulse included) on its own |
+| standby_leakage (stretch) | at most 1 uA | 1.161 uA with SLEEP high, missed (a stretch; the raised cell source rail was tried, see doc/failures.rst); 10.9 uA idle with SLEEP low, printed only | standby, ff, 1.32 V, 85 C, whole macro from the sleep operating point with the checkerboard on every cell; the row judges the sleep current |
+| standby_cells_held (own row) | 512 cells | 512 cells | standby, through the sleep and the wake |
+| bank_loop_skew (own row) | at most 0.2 ns | 0.146 ns (ss); 0.025 to 0.146 ns over the five corners | column, every corner: latest loop end of bank 1 against bank 0, write and read ports |
+| bank_loop_skew_fast_cold (own row) | at most 0.2 ns | 0.023 ns | column, ff, 1.32 V, -20 C |
+| select_spare (own row) | at least 0 ns | 0.076 ns (fs); 0.076 to 0.094 ns over the five corners | column, every corner: the select at the multiplexer after the last moving output of the new bank, less the delay of the select's buffer, over the reads that change bank |
+| select_spare_fast_cold (own row) | at least 0 ns | 0.072 ns | column, ff, 1.32 V, -20 C |
+| model_agreement | at most 15% | 7.33% (sf); 5.86 to 7.33% over the five corners | model, every corner: rosmid's block runs and the select block, rosmid32_model in Icarus and a transistor read path of bank 1 with the drawn column, the larger error of a read that changes bank and a read within bank 1 |
 | model_read_path_typical (own row) | 3 words | 3 words | model at tt, the transistor read path's words read right, each once; the row that the select_from_bank0 fault reruns |
 | controller_bench | 0 failures | 0 | ctrl_bench, rf_ctrl32 RTL around two rf_core_model banks in Icarus |
 | bist_bench | 0 failures | 0 (640 accesses, BIST_DONE at cycle 641) | bist_bench, rf_bist and rf_ctrl32 RTL around the model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | ctrl_reset, RTL and synthesised netlists in Icarus |
 | logic_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow on rf_ctrl32, both rf_pulse, rf_bist and rf_outmux |
-| logic_setup_slack | at least 0 ns | 0.033 ns | ctrl_flow, slow and fast Liberty, 5% derate, both modes |
-| logic_hold_slack | at least 0 ns | 0.069 ns | ctrl_flow, as above |
+| logic_setup_slack | at least 0 ns | 0.017 ns | ctrl_flow, slow and fast Liberty, 5% derate plus 25 mV of VDDL droop (8.5% late), both modes |
+| logic_hold_slack | at least 0 ns | 0.074 ns | ctrl_flow, as above |
+| wake_cold_words, wake_cold_time, wake_cold_wordline (own rows) | 2 words, 58 ns, 100 mV | 2 words, 51.1 ns, 10.0 mV | wake from every switched rail at 0 V, ss, -20 C, critical-row netlist of both banks, word 0 and word 31 read 60 ns after SLEEP falls |
+| logic_rail_droop (own row) | at most 25 mV | 23.0 mV | column, ss, -20 C, VDDL below the supply from the first edge |
 
 In that run signoff/rosmid32.toml ended SIGNOFF PASS, with the standby stretch printed as missed
 and both planted faults caught. No read crossed half supply twice in any of the six column runs.
+Against the last CI run before the sleep mode, the headers raised the access time at ss, -20 C
+from 3.534 to 3.626 ns and the bank loop skew at ss from 0.011 to 0.146 ns, still under its
+0.2 ns. Over the six column runs VDDR drooped by 46.4 to 71.7 mV, VDDW by 31.0 to 39.1 mV, VDDL by
+20.6 to 25.6 mV (ff, 85 C; the row judges ss, -20 C) and VDDO by 29.4 to 37.0 mV. Asleep at ff,
+85 C the rails settle at 4.8 mV (VDDR), 35.6 mV (VDDW), 20.2 mV (VDDL) and 16.1 mV (VDDO).
 
 The shortest cycle of rosmid32 at ss, 1.08 V, -20 C is 5.0 ns, rosmid's (`make cycle32`, run once
 outside CI on this circuit with the column deck at its earlier options, gear at 25 ps: 7 of 8 word
@@ -245,7 +268,9 @@ outside CI). rosmid's macro bench keeps 4.0 ns, 0.5 ns above it, and rosmid32's 
 0.25 ns above it, which takes 2 min of CPU off CI. The rosmid32 column bench runs at
 5.5 ns against 5.0 ns at ss, and rosmid's at 6.0 ns. The select delay cell came after `make
 cycle32`; it sits outside every self-timed loop, and the column bench at ss passed 8 of 8 word
-checks at 5.5 ns with it.
+checks at 5.5 ns with it. Neither `make cycle` nor `make cycle32` was run again after the sleep
+mode's headers, which lengthen the access by about 0.1 ns at ss; the column benches at 6.0 and
+5.5 ns pass every word check at every corner with them.
 
 ### Self-test
 
@@ -301,6 +326,7 @@ pending list.
 | `make cycle` | shortest cycle at ss, -20 C: the critical-row bench at four periods, outside CI |
 | `make cycle32` | as `make cycle`, for rosmid32 at 4.0, 4.5, 5.0 and 5.5 ns, outside CI |
 | `make march-start` | the start of the march on the transistor macro at tt, with rf_bist driving the port multiplexers, outside CI |
+| `make raised-source` | the cells' source rail raised in sleep by a footer and a clamp, tried on patched copies outside CI: sleep current at ff, critical supply and the sag bench asleep at fs (not adopted, see doc/failures.rst) |
 | `make step-study` | the convergence study of the maximum step of every long deck of rosmid and rosmid32, outside CI (`make -j4 step-study`; `STEP_SETTINGS="deck trap"` adds the integration method) |
 | `make test` | runs the tests of the project's own measurement code and of the model (last line 'N passed, N failed') |
 | `make signoff` | builds what the sign-off reads, then runs `signoff run` on every configuration (rf_column, rosmid, rosmid32) |
@@ -322,7 +348,7 @@ folders and values.csv files of a sign-off run), which is not part of CI either.
 | rtl | rf_ctrl, rf_ctrl32, rf_pulse, rf_outmux and rf_bist in SystemVerilog |
 | model | the timed real-number model, rf_core_model, rosmid_model and rosmid32_model |
 | flow | the OpenROAD flow configurations and constraints of rf_ctrl and of rosmid32's logic in its two modes |
-| scripts | logic synthesis, its SPICE writer, the stimulus writer, the reduced core and bank writers, the cycle sweep, the step study, the march start, the datasheet plots |
+| scripts | logic synthesis, its SPICE writer, the stimulus writer, the reduced core and bank writers, the cycle sweep, the step study, the march start, the raised-source study, the datasheet plots |
 | tcl | measurement code: bit-cell derivation, butterfly, retention, writability, waveform read-out, GDS reader and rule measures, model bench and logic simulation helpers |
 | benches | ngspice decks and command benches |
 | tests | tests of the measurement code, their cases and the planted faults |
