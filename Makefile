@@ -153,7 +153,7 @@ march-start: all layout $(CTRL)/rf_bist.sp
 # cells' source rail raised in sleep by a footer and a clamp, tried on patched copies under
 # build/study/raised (sleep current at ff, critical supply and the sag row asleep at fs), run by
 # hand outside CI. The base is rosmid32's sleep current from its standby bench at ff, 85 C.
-RAISED_BASE_UA := 1.1265
+RAISED_BASE_UA := 1.1606
 .PHONY: raised-source
 raised-source: all
 	mkdir -p build/study

@@ -122,3 +122,45 @@ and cold. It is 0.010 ns under the spare of the fast and cold run with the kit's
 (0.078 ns, ``signoff sim`` of the same circuit), and it stays above zero, so nothing was mended. Slow transistors with fast
 wires read in 3.436 ns, 0.10 ns under the ss corner of CI (3.537 ns in the run that measured the
 delay cell).
+
+Sleep blocks
+------------
+
+rf_sleep and rf_header were run at the crossings by the rosmid wake bench from rails at 0 V and
+by the entry bench, on the critical-row netlist with the extracted column (``signoff sim`` on a
+scratch configuration that adds the three corners to signoff/rosmid.toml, after the sign-off run
+of this change). The wire corner also scales the kit's MIM capacitors of rf_sleep's two ramps, so
+ss_fastwire pairs the slowest headers with the shortest release delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Words read at 60 ns
+     - Release of CLAMP and reset
+     - Highest wordline
+   * - wake_cold
+     - ss_fastwire, -20 C
+     - 2 of 2
+     - 42.1 ns
+     - 7.2 mV
+   * - wake_cold
+     - ff_low, 85 C
+     - 2 of 2
+     - 41.7 ns
+     - 2.0 mV
+   * - wake_cold
+     - ff_slowwire, 85 C
+     - 2 of 2
+     - 34.7 ns
+     - 2.4 mV
+   * - entry
+     - ff_low, -20 C
+     - word 0 held in 16 of 16 cells
+     -
+     - 5.5 mV
+
+Every row of both benches was met at every crossing. With best-case capacitors the release came
+8.4 ns earlier than at the ss corner of CI (50.5 ns), and both words were still read right, but
+the rails' level at the release was not saved in these runs.

@@ -6,11 +6,12 @@ Rosmid is a 16-word by 16-bit two-port register file for IHP SG13G2. It runs fro
 read and a write can happen in the same cycle as long as they address different words. The array
 is made of 8T cells with a decoupled read port, and both ports are self-timed: a replica column
 ends each read and a delay line ends each write. The data survive a supply sag to 0.90 V and far
-below, with the clocks stopped and RST_N held low.
+below, with the clocks stopped and RST_N held low. Between bursts of accesses the SLEEP pin
+switches off everything but the array, which then leaks 0.60 uA at ff, 1.32 V, 85 C.
 
 The column (16 cells, precharge, write driver and sense) is drawn, and every transistor bench of
-the macro uses its extraction. The decoders, the replica, the delay line and the controller are
-simulated from their schematics, with wire loads taken from the extraction of the drawn column.
+the macro uses its extraction. The decoders, the replica, the delay line, the sleep blocks and the
+controller are simulated from their schematics, with wire loads taken from the extraction of the drawn column.
 Each figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted column. Unless another run is named, figures are from the sign-off run
 of CI.
@@ -92,27 +93,27 @@ loaded by a kit inverter and 20 fF.
      - Run
    * - Access time
      - ss, 1.08 V, -20 C
-     - 2.81 ns (limit 4.0 ns)
+     - 2.96 ns (limit 4.0 ns)
      - column bench, extracted column
    * - Access time
      - ss, 1.08 V, 85 C
-     - 2.73 ns
+     - 2.87 ns
      - column bench, extracted column
    * - Access time
      - sf, 1.08 V, -20 and 85 C
-     - 2.16 and 2.10 ns
+     - 2.23 and 2.17 ns
      - column bench, extracted column
    * - Access time
      - fs, 1.08 V, -20 and 85 C
-     - 2.11 and 2.08 ns
+     - 2.20 and 2.17 ns
      - column bench, extracted column
    * - Access time
      - tt, 1.2 V, -20 and 85 C
-     - 1.63 and 1.66 ns
+     - 1.68 and 1.71 ns
      - column bench, extracted column
    * - Access time
      - ff, 1.32 V, -20 and 85 C
-     - 1.07 and 1.14 ns
+     - 1.10 and 1.17 ns
      - column bench, extracted column
    * - Shortest read cycle
      - ss, 1.08 V, -20 C
@@ -123,12 +124,12 @@ loaded by a kit inverter and 20 fF.
      - 4.5 ns or less
      - ``make cycle``, extracted column
    * - Input setup time to its clock at the pin (WEN, WADDR, WDATA, REN, RADDR)
-     - slow and fast Liberty, 5% derate
-     - 0.72 ns
+     - slow and fast Liberty, 5% derate, 8.5% late
+     - 0.75 ns
      - ctrl_flow, routed controller
    * - Input hold time after its clock at the pin
-     - slow and fast Liberty, 5% derate
-     - -0.16 ns
+     - slow and fast Liberty, 5% derate, 8.5% late
+     - -0.15 ns
      - ctrl_flow, routed controller
 
 The access time at every corner and both ends of the temperature range is also plotted below.
@@ -139,7 +140,9 @@ A read clock edge that arrives while the previous read is still under way is los
 read pulse flip-flop is held in reset until the replica output has fallen again. That happens
 4.22 ns after RCLK at ss (model bench block run), and the write port's done signal falls 4.07 ns
 after WCLK. At 4.0 and 3.5 ns RDATA stayed at the first word read. Every clock must therefore stay
-at or above 5.0 ns at the slow corner.
+at or above 5.0 ns at the slow corner. The sweep was run before the sleep mode and not again with
+its headers, which lengthen the access at ss, -20 C from 2.81 to 2.96 ns; the column bench at
+6.0 ns passes every word check at every corner with them.
 
 The input setup and hold times are those of the controller as routed by the stock OpenROAD flow
 (the ctrl_flow bench), with zero input delay against the clock at the pin. The flow places hold
@@ -205,9 +208,9 @@ a write of word 15 at ff, -20 C: the written word may be lost, and every other w
      - Highest wordline
    * - from the sleep operating point
      - ss, 1.08 V, -20 C
-     - 50.4 ns
+     - 50.5 ns
      - 2 of 2
-     - 4.4 mV
+     - 3.7 mV
    * - from the sleep operating point
      - fs, 1.08 V, 85 C
      - 51.9 ns
@@ -215,9 +218,9 @@ a write of word 15 at ff, -20 C: the written word may be lost, and every other w
      - 2.1 mV
    * - every switched rail from 0 V
      - ss, 1.08 V, -20 C
-     - 50.4 ns
+     - 50.5 ns
      - 2 of 2
-     - 4.6 mV
+     - 3.7 mV
 
 The wake bench stores words 0 and 15 on the critical-row netlist at the sleep operating point, in
 which every rail sits at its leakage equilibrium, lowers SLEEP at 2 ns and reads both words at the
@@ -263,7 +266,7 @@ Characteristics
      - writability bench, cell schematic
    * - Core supply current, one read and one write a cycle
      - tt, 1.2 V, 20 MHz
-     - 52.4 uA
+     - 52.2 uA
      - at most 70 uA
      - power bench, extracted columns
    * - Sleep current, whole macro, SLEEP high, clocks stopped
@@ -273,7 +276,7 @@ Characteristics
      - standby bench, extracted columns, from the sleep operating point
    * - Idle current, whole macro, SLEEP low, clocks stopped
      - ff, 1.32 V, 85 C
-     - 6.14 uA
+     - 6.14 uA over 60 to 78 ns, still falling (6.78 and 5.51 uA over its halves)
      -
      - standby bench, the same run, after the wake
    * - Rails asleep, VDDR, VDDW and VDDL
@@ -308,8 +311,8 @@ Characteristics
      - ctrl_flow
    * - Sleep blocks, estimate
      - gate area
-     - headers 91 um wide (9 sections of 1 and 10 um, 0.20 um long); decoupling 3,400 um2
-       of PMOS gate (VDDR 1,200, VDDW 800, VDDL 2,000 um2); rf_sleep 10 kit cells, two
+     - headers 99 um wide (9 sections of 1 and 10 um, 0.20 um long); decoupling 4,000 um2
+       of PMOS gate (VDDR 1,200, VDDW 800, VDDL 2,000 um2); rf_sleep 7 kit cells, two
        PMOS 0.15/2.0 um and MIM capacitors of 49 and 100 um2
      -
      - netlists, not drawn
@@ -339,44 +342,44 @@ read path with the extracted column, on the same cycles.
      - Strobe margin
      - Critical supply
    * - tt, 1.2 V, 25 C
-     - 2.62 pJ
-     - 1.90 pJ
-     - 1.604 ns
-     - 1.619 ns
-     - 0.92%
-     - 0.290 ns
+     - 2.70 pJ
+     - 1.83 pJ
+     - 1.630 ns
+     - 1.667 ns
+     - 2.20%
+     - 0.288 ns
      - 0.183 V
    * - ss, 1.08 V, -20 C
-     - 2.12 pJ
-     - 1.59 pJ
-     - 2.800 ns
-     - 2.804 ns
-     - 0.14%
-     - 0.504 ns
+     - 2.29 pJ
+     - 1.39 pJ
+     - 2.856 ns
+     - 2.953 ns
+     - 3.27%
+     - 0.501 ns
      - 0.174 V
    * - ff, 1.32 V, 85 C
-     - 3.35 pJ
-     - 2.42 pJ
-     - 1.096 ns
-     - 1.109 ns
-     - 1.14%
-     - 0.204 ns
+     - 3.38 pJ
+     - 2.37 pJ
+     - 1.112 ns
+     - 1.131 ns
+     - 1.66%
+     - 0.201 ns
      - 0.196 V
    * - fs, 1.08 V, 85 C
-     - 2.12 pJ
-     - 1.55 pJ
-     - 2.058 ns
-     - 2.079 ns
-     - 1.00%
-     - 0.377 ns
+     - 2.28 pJ
+     - 1.44 pJ
+     - 2.096 ns
+     - 2.160 ns
+     - 2.97%
+     - 0.375 ns
      - 0.253 V
    * - sf, 1.08 V, -20 C
-     - 2.11 pJ
-     - 1.52 pJ
-     - 2.108 ns
-     - 2.140 ns
-     - 1.48%
-     - 0.375 ns
+     - 2.21 pJ
+     - 1.45 pJ
+     - 2.146 ns
+     - 2.212 ns
+     - 2.98%
+     - 0.372 ns
      - 0.187 V
 
 The strobe margin here is that of the nominal drawn column, without mismatch. The limit on the
@@ -466,7 +469,7 @@ rows logic_rail_droop allow at about 1.4% of delay per 10 mV. WCLK and RCLK are 
 (WDONE and RELEASE against WCLK, RDONE and RWLD against RCLK) are constrained by the earliest
 edge of the model bench's block runs at ff and the latest at ss, so the clears they drive get
 recovery and removal checks. The routed block has no route violation, a worst setup slack of
-0.146 ns and a worst hold slack of 0.109 ns.
+0.140 ns and a worst hold slack of 0.101 ns.
 
 Curves
 ------
@@ -598,27 +601,27 @@ loaded by a kit inverter and 20 fF, over reads within either bank and reads that
      - Run
    * - Access time
      - ss, 1.08 V, -20 C
-     - 3.534 ns (limit 4.0 ns)
+     - 3.626 ns (limit 4.0 ns)
      - column bench, extracted column
    * - Access time
      - sf, 1.08 V, -20 C
-     - 2.717 ns
+     - 2.770 ns
      - column bench, extracted column
    * - Access time
      - fs, 1.08 V, 85 C
-     - 2.660 ns
+     - 2.715 ns
      - column bench, extracted column
    * - Access time
      - tt, 1.2 V, 25 C
-     - 2.093 ns
+     - 2.135 ns
      - column bench, extracted column
    * - Access time
      - ff, 1.32 V, 85 and -20 C
-     - 1.473 and 1.394 ns
+     - 1.511 and 1.427 ns
      - column bench, extracted column
    * - Select spare over one gate delay
      - five corners; ff, -20 C
-     - 0.082 to 0.105 ns; 0.073 ns
+     - 0.076 to 0.094 ns; 0.072 ns
      - column bench, extracted column
    * - Shortest cycle, both ports
      - ss, 1.08 V, -20 C
@@ -629,24 +632,27 @@ loaded by a kit inverter and 20 fF, over reads within either bank and reads that
      - 3.5 ns
      - ``scripts/cycle.tcl 3.5 rosmid32 tt 25``, extracted column
    * - Input setup time to its clock at the pin
-     - slow and fast Liberty, 5% derate
-     - 1.42 ns
+     - slow and fast Liberty, 5% derate, 8.5% late
+     - 1.54 ns
      - ctrl_flow, routed logic, mission mode
    * - Input hold time after its clock at the pin
-     - slow and fast Liberty, 5% derate
-     - -0.18 ns
+     - slow and fast Liberty, 5% derate, 8.5% late
+     - -0.17 ns
      - ctrl_flow, routed logic, mission mode
 
 The slowest read is a read of bank 1 that follows a read of bank 0, where RDATA waits for the
 select path. A write takes rosmid's write loop in its bank, gate for gate: the latest end of each
 bank's write and read loops (clock edge at the pin to WDONE or RDONE falling at the bank) differ
-between the banks by at most 0.013 ns over the five corners and fast and cold (project rows
-bank_loop_skew and bank_loop_skew_fast_cold, limit 0.2 ns).
+between the banks by at most 0.146 ns (ss) over the five corners and fast and cold (project rows
+bank_loop_skew and bank_loop_skew_fast_cold, limit 0.2 ns). Before the sleep mode's headers the
+largest difference was 0.013 ns.
 
 ``make cycle32`` runs the critical-row bench of rosmid32 at ss, 1.08 V, -20 C with both clocks at
 4.0, 4.5, 5.0 and 5.5 ns; it was run once outside CI, before the select delay cell, which is
 outside every self-timed loop. Every word check passed at 5.0 ns, and 7 of 8 at 4.5 ns.
-Every clock must therefore stay at or above 5.0 ns at the slow corner, as in rosmid. CI runs the
+Every clock must therefore stay at or above 5.0 ns at the slow corner, as in rosmid. Neither
+``make cycle32`` nor the tt sweep was run again after the sleep mode's headers, which lengthen the
+access at ss by about 0.1 ns. CI runs the
 column bench at 5.5 ns and the whole-macro bench at tt at 3.75 ns, 0.25 ns above the shortest
 cycle at tt.
 
@@ -654,6 +660,23 @@ The input setup and hold times are those of rf_ctrl32, rf_pulse, rf_bist and rf_
 by the stock OpenROAD flow in the mission mode (WCLK and RCLK asynchronous), with zero input delay
 against the clock at the pin. The self-test mode times one clock on both pins; both modes have
 no route violation and the slack rows take the worse of the two.
+
+Sleep mode of Rosmid32
+~~~~~~~~~~~~~~~~~~~~~~
+
+SLEEP works as in rosmid, with the same entry and exit sequence, clock rules and wake time of
+60 ns. Each bank keeps its own VDDR and VDDW with their headers and decoupling. The controller,
+the self-test and both banks' pulse registers share one VDDL with six header sections and 49 pF,
+and the output multiplexer with the select's delay cell and buffer runs on VDDO, which two header
+sections make from the core supply. Each RDATA has its own clamp. A sleep resets the self-test
+with the rest of the logic, so BIST_DONE and BIST_FAIL are low while the macro sleeps and after
+the wake.
+
+The wake bench of rosmid32 starts from the sleep operating point with every switched rail at 0 V
+and word 0 of bank 0 and word 31 of bank 1 stored on the critical-row netlist of both banks, at
+ss, 1.08 V, -20 C. CLAMP and the internal reset are released 51.1 ns after SLEEP falls, both words
+are read right at the edges 60 and 66 ns after it, and no wordline of either bank rises above
+8.4 mV.
 
 Self-test
 ~~~~~~~~~
@@ -720,7 +743,7 @@ Characteristics of Rosmid32
      - Run
    * - Core supply current, one read and one write a cycle, to words of both banks in turn
      - tt, 1.2 V, 20 MHz
-     - 55.1 uA
+     - 55.9 uA
      - at most 70 uA
      - power bench, extracted columns; rf_outmux and the RDATA loads on the measured supply,
        the logic on its own
@@ -731,7 +754,7 @@ Characteristics of Rosmid32
      - standby bench, extracted columns, from the sleep operating point
    * - Idle current, whole macro, SLEEP low, clocks stopped
      - ff, 1.32 V, 85 C
-     - 10.9 uA
+     - 10.9 uA over 60 to 78 ns, still falling (11.5 and 10.2 uA over its halves)
      -
      - standby bench, the same run, after the wake
    * - Cells that hold the checkerboard through the sleep and the wake
@@ -758,7 +781,7 @@ Characteristics of Rosmid32
    * - Sleep blocks
      - estimate
      - about 9,300 um2: PMOS decoupling of 9,200 um2 of gate (each bank VDDR 1,200 and VDDW
-       800, VDDO 1,200, VDDL 4,000 um2) and 15 header sections of 1 and 10 um
+       800, VDDO 1,200, VDDL 4,000 um2) and 18 header sections of 1 and 10 um
      -
      - netlists, not drawn
    * - Macro area
@@ -795,47 +818,49 @@ cycles, and each read of bank 1 is timed on both.
      - T_SELECT
      - T_OUTMUX
    * - tt, 1.2 V, 25 C
-     - 3.28 pJ
-     - 2.45 pJ
-     - 2.072 and 2.166 ns
-     - 1.784 and 1.862 ns
-     - 4.34%
+     - 3.57 pJ
+     - 2.39 pJ
+     - 2.090 and 2.220 ns
+     - 1.810 and 1.917 ns
+     - 5.86%
      - 0.762 ns
      - 0.179 ns
    * - ss, 1.08 V, -20 C
-     - 2.65 pJ
-     - 2.12 pJ
-     - 3.530 and 3.654 ns
-     - 3.094 and 3.194 ns
-     - 3.40%
+     - 3.13 pJ
+     - 1.87 pJ
+     - 3.568 and 3.795 ns
+     - 3.150 and 3.395 ns
+     - 7.22%
      - 1.237 ns
      - 0.293 ns
    * - ff, 1.32 V, 85 C
-     - 4.17 pJ
-     - 3.13 pJ
-     - 1.436 and 1.522 ns
-     - 1.218 and 1.303 ns
-     - 6.51%
+     - 4.43 pJ
+     - 3.07 pJ
+     - 1.448 and 1.546 ns
+     - 1.234 and 1.326 ns
+     - 6.95%
      - 0.530 ns
      - 0.122 ns
    * - fs, 1.08 V, 85 C
-     - 2.63 pJ
-     - 1.97 pJ
-     - 2.652 and 2.743 ns
-     - 2.286 and 2.362 ns
-     - 3.33%
+     - 3.08 pJ
+     - 1.96 pJ
+     - 2.674 and 2.821 ns
+     - 2.324 and 2.480 ns
+     - 6.27%
      - 0.975 ns
      - 0.227 ns
    * - sf, 1.08 V, -20 C
-     - 2.61 pJ
-     - 1.95 pJ
-     - 2.696 and 2.803 ns
-     - 2.334 and 2.455 ns
-     - 4.91%
+     - 2.93 pJ
+     - 1.89 pJ
+     - 2.722 and 2.897 ns
+     - 2.372 and 2.559 ns
+     - 7.33%
      - 0.952 ns
      - 0.225 ns
 
-The limit on the error, the larger of the two reads', is 15% at every corner.
+The limit on the error, the larger of the two reads', is 15% at every corner. Before the sleep
+mode it was 3.33 to 6.51%. The select block runs from the supply, without the headers of VDDO and
+VDDL that the transistor read path has, so the model leaves their droop out.
 
 Model of Rosmid32
 ~~~~~~~~~~~~~~~~~

@@ -251,7 +251,8 @@ plan for the sleep mode of both macros.
        earlier runs of this change took 189.9 and 181.0 min). The two rosmid32 macro runs take
        17.1 and 17.5 min of CPU, over the 10-minute rule for a single run, because the locked
        row, 32 word checks in each bank's run, leaves no finer split; every other run is under
-       10 minutes.
+       10 minutes. With the sleep mode CI takes 205.9 min and 31.6 min of wall time, 25.9 min over
+       the 180 minutes, and the macro runs 18.4 and 19.1 min (README, section Run times).
    * - B3
      - The budget started from 146 CPU minutes, though a clean-clone run had measured 179, and
        it counted on a 100 ps maximum step that moves the access time by 3.2%.
@@ -296,19 +297,19 @@ plan for the sleep mode of both macros.
        on those reads and fails a read whose bit crosses half supply twice: 8 of 8 word checks and
        no double crossing at the five corners and at ff, -20 C. It prints select_spare_ns, the
        select's lag behind the last moving output of the new bank less its buffer's delay, held
-       above zero by the project rows select_spare and select_spare_fast_cold: 0.082 to 0.105 ns over the five corners and 0.073 ns at ff, -20 C in
-       the sign-off run of CI, and 0.068 ns at the lowest of the crossing runs (ff, slow wires,
+       above zero by the project rows select_spare and select_spare_fast_cold: 0.076 to 0.094 ns over the five corners and 0.072 ns at ff, -20 C in
+       the sign-off run of CI with the sleep mode, and 0.068 ns at the lowest of the crossing runs (ff, slow wires,
        -20 C, doc/crossings.rst). The access time of a read that changes bank is in the access
-       row: 3.534 ns at ss, -20 C.
+       row: 3.626 ns at ss, -20 C with the sleep mode's headers (3.534 ns before).
    * - B6
      - rf_outmux, synthesised with the controller, would have been fed from the controller's
        supply and dropped its own current and that of the RDATA loads from the supply-current
        row.
      - low
      - rf_outmux is its own netlist and sits on the core supply with the RDATA loads.
-     - The rosmid32 power bench (row supply_current): 55.1 uA at tt against 70 uA in the
+     - The rosmid32 power bench (row supply_current): 55.9 uA at tt against 70 uA in the
        sign-off run of CI, with rf_outmux, the select's delay cell and buffer and the RDATA loads
-       on the measured supply.
+       on the measured supply, behind their own headers (VDDO) since the sleep mode.
    * - B7
      - With the two clocks asynchronous in the flow, the paths from rf_bist to the read port and
        from RDATA into its compare register were cut, and the select register's clock was
@@ -318,7 +319,8 @@ plan for the sleep mode of both macros.
        of the select register. The slack rows take the worst of both modes.
      - ctrl_flow on rf_ctrl32, both rf_pulse, rf_bist and rf_outmux in both modes (rows
        logic_route, logic_setup_slack and logic_hold_slack): no route violation, worst setup
-       slack 0.033 ns and hold slack 0.069 ns in the sign-off run of CI.
+       slack 0.017 ns and hold slack 0.074 ns in the sign-off run of CI with the sleep mode's
+       added derate (0.033 and 0.069 ns before).
    * - B8
      - BIST_EN is registered, so the pins still act at the first WCLK edge after it rises, and
        rf_bist issued one more access at the first edge after it fell.

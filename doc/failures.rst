@@ -400,21 +400,22 @@ Transient stalled at the RST_N driver
    on RST_N in rosmid and rosmid32 (25 um), with which both decks run through.
 
 Rosmid32 over 1 uA asleep
-   With SLEEP high, rosmid32 draws 1.13 uA at ff, 1.32 V, 85 C (standby bench, drawn columns),
+   With SLEEP high, rosmid32 draws 1.16 uA at ff, 1.32 V, 85 C (standby bench, drawn columns, CI),
    against the 1 uA of the stretch row; rosmid draws 0.60 uA. The 512 cells on floating bitlines
    take about 0.95 uA of it and the header sections about 0.15 uA, so narrower headers alone
    cannot reach 1 uA. The second step of the sleep mode was tried on patched copies outside CI
    (``make raised-source``): the cells' NMOS sources on a rail of their own, switched to VSS by a
    32/0.13 um footer and held up in sleep by a 1.0/0.13 um diode-connected clamp in each bank. On
    one bank of 256 cells at ff, 85 C the sleep current fell from 1.849 to 0.811 nA a cell with the
-   rail at 0.237 V, which estimates rosmid32 at about 0.60 uA (from the bank deck, not a standby
+   rail at 0.237 V, which estimates rosmid32 at about 0.64 uA (1.16 uA less 512 times the saving
+   of 1.04 nA, plus 9 nA for both banks' footers and clamps; from the bank deck, not a standby
    run). Awake, the rail rose by 22 mV on a read of 16 ones at ff, -20 C and the read bitline fell
    5% slower. The clamp's level follows the leakage, 0.137 V at fs, 85 C, 1.2 V and 0.067 V at the
    sag floor, and the critical supply with the write bitlines at 0 V rose from 0.288 V to 0.425 V
    and 0.354 V at those levels. The sag bench asleep at fs, 85 C still read both words, but the
    cell misses the hold criterion at the sag floor of 0.303 V, and the drawn column would need a
    source track apart from the substrate. The step was not adopted, and the stretch row stays
-   listed as missed with 1.13 uA.
+   listed as missed with 1.16 uA.
 
 Macro deck stopped under its loosened tolerance
    With the headers, their decoupling and the sequencer in the netlist, the whole-macro deck at tt

@@ -62,7 +62,7 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | retention_match | at most 30 mV | 3.3 mV (retention holds down to 0.25 V) | retention, fs, 85 C, cell schematic |
 | hold_snm | at least 120 mV | 391 mV (worst of 240 samples, fs, 85 C) | snm, ss fs sf at -20 and 85 C, 40 seeds, cell schematic |
 | supply_current | at most 70 uA | 52.2 uA | power, tt, 1.2 V, 20 MHz, drawn columns, the core's headers on the measured supply |
-| standby_leakage (stretch) | at most 1 uA | 0.604 uA with SLEEP high, met; 6.14 uA idle with SLEEP low, printed only | standby, ff, 1.32 V, 85 C, drawn columns, from the sleep operating point with the checkerboard on every cell; the row judges the sleep current |
+| standby_leakage (stretch) | at most 1 uA | 0.604 uA with SLEEP high, met; idle with SLEEP low 6.14 uA over 60 to 78 ns, still falling (6.78 and 5.51 uA over its halves), printed only | standby, ff, 1.32 V, 85 C, drawn columns, from the sleep operating point with the checkerboard on every cell; the row judges the sleep current |
 | column_alone (rf_column) | 4 reads | 4 reads at every corner and both temperatures | alone, drawn column alone, every corner |
 | release_margin (own row) | above 0 ns | 0.495 ns (ff, -20 C) | column, every corner |
 | standby_cells_held (own row) | 256 cells | 256 cells | standby, through the sleep and the wake |
@@ -73,11 +73,11 @@ table says "met on the schematic" for rows that hold the extracted column too.
 | read_margin (own row) | at least 0.20 ns | 0.285 ns (sf, -20 C, worst of 40 seeds; 0.378 ns at ss) | read_margin, ss and sf at -20 C, 40 seeds, drawn column reading 1, one bank's headers |
 | read_zero_held (own row) | at most 100 mV | 0.20 mV | read_margin, as above, column of the blocks reading 0 |
 | writability (own row) | at least 100 mV | 157 mV (sf, -20 C; 198 mV at ss) | writability, cell schematic with 2.5 sigma offsets against the write |
-| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.478, 0.357 and 0.176 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together behind one bank's headers, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
+| coupling (own row) | 2 reads | 2 reads in all 15 runs; margin of the read of 1 at least 0.481, 0.358 and 0.177 ns at ss, sf and ff | coupling, three abutted drawn columns extracted together behind one bank's headers, ss sf ff at -20 C, write offsets from -1.75 to 1.25 ns |
 | wake_words (own row) | 2 words | 2 words at ss, -20 C and fs, 85 C | wake, critical-row netlist from the sleep operating point, words read 60 ns after SLEEP falls |
-| wake_time (own row) | at most 58 ns | 51.9 ns (fs, 85 C); 50.4 ns at ss, -20 C | wake, SLEEP falling to the release of CLAMP and the internal reset |
-| wake_wordline (own row) | at most 100 mV | 3.8 mV (ss); 2.1 mV at fs | wake, every wordline from time zero to the first edge |
-| wake_cold_words, wake_cold_time, wake_cold_wordline (own rows) | 2 words, 58 ns, 100 mV | 2 words, 50.4 ns, 3.6 mV | wake from every switched rail at 0 V, ss, -20 C |
+| wake_time (own row) | at most 58 ns | 51.9 ns (fs, 85 C); 50.5 ns at ss, -20 C | wake, SLEEP falling to the release of CLAMP and the internal reset |
+| wake_wordline (own row) | at most 100 mV | 3.7 mV (ss); 2.1 mV at fs | wake, every wordline from time zero to the first edge |
+| wake_cold_words, wake_cold_time, wake_cold_wordline (own rows) | 2 words, 58 ns, 100 mV | 2 words, 50.5 ns, 3.7 mV | wake from every switched rail at 0 V, ss, -20 C |
 | entry_word_held (own row) | 16 cells | 16 cells | entry, ff, -20 C: SLEEP raised 0.6 ns into a write of word 15, word 0 at the end |
 | entry_wordline (own row) | at most 100 mV | 7.8 mV | entry, every wordline but the written row and the write dummy row |
 | logic_rail_droop (own row) | at most 25 mV | 19.7 mV | column, ss, -20 C, VDDL below the supply from the first edge |
@@ -232,7 +232,7 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | access_time | at most 4.0 ns | 3.626 ns (ss, 1.08 V, -20 C); 1.511 to 3.626 ns over the five corners | column, every corner, reads in both banks and reads that change bank |
 | access_time_fast_cold (own row) | at most 4.0 ns | 1.427 ns | column, ff, 1.32 V, -20 C, the run of function_fast_cold |
 | supply_current | at most 70 uA | 55.9 uA | power, tt, 1.2 V, 20 MHz, banks and rf_outmux behind their headers on the measured supply, the logic (rf_pulse included) on its own |
-| standby_leakage (stretch) | at most 1 uA | 1.161 uA with SLEEP high, missed (a stretch; the raised cell source rail was tried, see doc/failures.rst); 10.9 uA idle with SLEEP low, printed only | standby, ff, 1.32 V, 85 C, whole macro from the sleep operating point with the checkerboard on every cell; the row judges the sleep current |
+| standby_leakage (stretch) | at most 1 uA | 1.161 uA with SLEEP high, missed (a stretch; the raised cell source rail was tried, see doc/failures.rst); idle with SLEEP low 10.9 uA over 60 to 78 ns, still falling (11.5 and 10.2 uA over its halves), printed only | standby, ff, 1.32 V, 85 C, whole macro from the sleep operating point with the checkerboard on every cell; the row judges the sleep current |
 | standby_cells_held (own row) | 512 cells | 512 cells | standby, through the sleep and the wake |
 | bank_loop_skew (own row) | at most 0.2 ns | 0.146 ns (ss); 0.025 to 0.146 ns over the five corners | column, every corner: latest loop end of bank 1 against bank 0, write and read ports |
 | bank_loop_skew_fast_cold (own row) | at most 0.2 ns | 0.023 ns | column, ff, 1.32 V, -20 C |
@@ -246,7 +246,7 @@ schematics, and the logic is kit cells, so signoff labels every run "schematic".
 | logic_route | 0 violations | 0 | ctrl_flow, stock OpenROAD flow on rf_ctrl32, both rf_pulse, rf_bist and rf_outmux |
 | logic_setup_slack | at least 0 ns | 0.017 ns | ctrl_flow, slow and fast Liberty, 5% derate plus 25 mV of VDDL droop (8.5% late), both modes |
 | logic_hold_slack | at least 0 ns | 0.074 ns | ctrl_flow, as above |
-| wake_cold_words, wake_cold_time, wake_cold_wordline (own rows) | 2 words, 58 ns, 100 mV | 2 words, 51.1 ns, 10.0 mV | wake from every switched rail at 0 V, ss, -20 C, critical-row netlist of both banks, word 0 and word 31 read 60 ns after SLEEP falls |
+| wake_cold_words, wake_cold_time, wake_cold_wordline (own rows) | 2 words, 58 ns, 100 mV | 2 words, 51.1 ns, 8.4 mV | wake from every switched rail at 0 V, ss, -20 C, critical-row netlist of both banks, word 0 and word 31 read 60 ns after SLEEP falls |
 | logic_rail_droop (own row) | at most 25 mV | 23.0 mV | column, ss, -20 C, VDDL below the supply from the first edge |
 
 In that run signoff/rosmid32.toml ended SIGNOFF PASS, with the standby stretch printed as missed
@@ -365,47 +365,58 @@ machine), where .ci/run times each `signoff run` with /usr/bin/time and ends wit
 configuration are split by the wall time of each run folder in that run (from its first to its
 last file), where nine runs shared the eight cores, so each is close to its CPU; those splits are
 readings of file times, and only the per-configuration and whole figures are measured CPU. The
-last column is the clean-clone CI run before this change (the README of that run).
+last column is the clean-clone CI run before the sleep mode (the README of that run).
 
 | Configuration or run | Runs | CPU | Before |
 |---|---|---|---|
-| build, layout, rule script, wiring report, tests | 1 | 0.1 min | 0.3 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.8 min | 1.8 min |
-| of which the read_port_on_qb fault, one run of column_alone at tt, -20 C | 1 | 0.2 min of folder time | 0.3 min |
-| signoff/rosmid.toml (every row and both faults) | | 81.5 min | 94.3 min |
-| of which rosmid column, five corners at both temperatures | 10 | 23.8 min | 27.9 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.3 min | 13.8 min |
-| of which rosmid macro and reset | 1 and 1 | 8.7 and 7.2 min | 10.3 and 8.6 min |
-| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.6 and 1.9 min | 10.0 and 2.3 min |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 6.0, 2.8 and 2.1 min | 6.2, 3.1 and 2.3 min |
-| of which rosmid coupling | 15 | 5.4 min | 8.1 min |
-| of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 3 min | about 3 min |
-| signoff/rosmid32.toml (every row and both faults) | | 92.2 min | 86.2 min |
-| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 17.1 and 17.5 min | 19.0 and 20.5 min at 4.0 ns |
-| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 4.5 to 6.0 min each, 30.8 min | 35.7 min at 6.0 ns |
-| of which rosmid32 model, five corners (new) | 5 | 3.0 to 3.3 min each, 15.6 min | not built |
-| of which the select_from_bank0 fault, the model bench at tt (new) | 1 | 2.9 min | not built |
-| of which rosmid32 standby and power | 2 | 2.4 and 5.2 min | 3.0 and 6.9 min |
-| of which logic benches, the bist_down_early fault and the flow in two modes | 5 | about 1.6 min | about 2 min |
-| whole CI | | 175.6 min (174.5 min user, 1.2 min system) | 182.6 min |
+| build, layout, rule script, wiring report, tests | 1 | 0.4 min | 0.1 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 2.0 min | 1.8 min |
+| signoff/rosmid.toml (every row and both faults) | | 96.1 min | 81.5 min |
+| of which rosmid column, five corners at both temperatures | 10 | 26.9 min | 23.8 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 12.0 min | 11.3 min |
+| of which rosmid macro and reset | 1 and 1 | 10.9 and 7.4 min | 8.7 and 7.2 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.3 and 2.0 min | 10.6 and 1.9 min |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 6.8, 2.7 and 1.3 min | 6.0, 2.8 and 2.1 min |
+| of which rosmid coupling | 15 | 6.1 min | 5.4 min |
+| of which rosmid wake, ss -20 C and fs 85 C, from the sleep operating point (new) | 2 | 1.4 and 1.2 min | not built |
+| of which rosmid wake from rails at 0 V, ss -20 C (new) | 1 | 1.3 min | not built |
+| of which rosmid entry, ff -20 C (new) | 1 | 0.5 min | not built |
+| of which rosmid sag asleep, fs 85 C (new) | 1 | 3.3 min | not built |
+| of which rosmid critical supply with the write bitlines at 0 V, fs 85 C (new) | 1 | 0.1 min | not built |
+| of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 2 min | about 3 min |
+| signoff/rosmid32.toml (every row and both faults) | | 107.5 min | 92.2 min |
+| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 18.4 and 19.1 min | 17.1 and 17.5 min |
+| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 5.0 to 6.2 min each, 34.2 min | 30.8 min |
+| of which rosmid32 model, five corners | 5 | 3.3 to 3.7 min each, 17.9 min | 15.6 min |
+| of which the select_from_bank0 fault, the model bench at tt | 1 | 3.8 min | 2.9 min |
+| of which rosmid32 standby and power | 2 | 5.2 and 5.6 min | 2.4 and 5.2 min |
+| of which rosmid32 wake from rails at 0 V, ss -20 C (new) | 1 | 2.5 min | not built |
+| of which logic benches, the bist_down_early fault and the flow in two modes | 5 | about 2 min | about 1.6 min |
+| whole CI | | 205.9 min (204.6 min user, 1.3 min system) | 175.6 min |
 
-The whole of .ci/run took 26.4 min of wall time, against 26.2 min before, and 175.6 min of CPU,
-4.4 min under the 180 minutes that keep CI within 120 minutes on a 2-core machine. The rosmid32
-model bench and the fault that reruns it add 18.5 min. To pay for them, the rosmid32 whole-macro
-bench runs at 3.75 ns, 0.25 ns above the shortest cycle at tt, and the rosmid32 column bench at
-5.5 ns, 0.5 ns above the shortest cycle at ss; the model bench's read path runs under the column
-bench's options (the document "Maximum time step of the long decks", section "Model bench of
-rosmid32"). Two earlier clean-clone runs of this change took 189.9 min (29.9 min of wall time;
-rosmid32 macro at 4.0 ns, model bench at 6.0 ns) and 181.0 min (27.9 min; the decks of this run,
-before the model benches shared their Icarus run and waveform writer, which changed no figure).
-Between the last two runs every figure of all three configurations was the same, yet the CPU fell
-by 5.4 min, so the machine's run-to-run spread is of the size of the margin under 180 minutes.
-The longest single runs are the rosmid32 macro runs, 17.1 and 17.5 min; the locked row asks 32
-word checks in each bank's run of the whole 32-word macro, so they stay over the 10-minute rule
-for a single run. Every other run is under 10 minutes.
+The whole of .ci/run took 31.6 min of wall time, against 26.4 min before, and 205.9 min of CPU,
+25.9 min over the 180 minutes that keep CI within 120 minutes on a 2-core machine. The excess is
+reported here and not hidden. The new sleep runs take 12.3 min (wake 3.9, entry 0.5, sag asleep
+3.3, critical supply asleep 0.1, rosmid32 wake 2.5, and the standby benches 2.0 min more than
+before in all). The rest of the 30.3 min added, about 18 min, is the cost of the headers and their decoupling in every
+deck that existed before: each switched rail is now a node that the simulator solves, shared by
+hundreds of devices, where the supply was an ideal source, and the awake decks start from initial
+conditions (design failures, "Operating point of the awake benches failed at ss"). The rosmid
+macro deck also lost its loosened tolerance (design failures, "Macro deck stopped under its
+loosened tolerance"). A first clean-clone run of this change, with the wake decks at a 40 ps step, took 231.3 min of
+CPU. On two cores, CI would need about 103 min of simulation if both cores were kept busy, but
+.ci/run gives signoff/rosmid32.toml one job there, which alone needs its 107.5 min while sharing
+the two cores with the other configurations, so CI on a 2-core machine is expected to take longer
+than 120 minutes. The longest single runs are the
+rosmid32 macro runs, 18.4 and 19.1 min; the locked row asks 32 word checks in each bank's run of
+the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other run,
+the new sleep runs included, is under 10 minutes.
 
-Levers left: rosmid's tt macro bench could run at 3.75 ns as rosmid32's does (about 0.6 min); the
-column decks' step cannot grow, because 50 ps failed the rule under both methods; the read margin
-deck's 80 runs spend about 7 s each reading the kit's models and cells, which signoff puts ahead
-of every deck, before a 3.8 ns transient; and the model benches of both macros run the same read
-and write block decks at each corner, about 30 s a corner each.
+Levers left: rosmid's tt macro bench could run at 3.75 ns as rosmid32's does; the wake benches
+from the sleep operating point at ss and the one from rails at 0 V at ss give the same wake time
+within 0.02 ns, but each is a run that the sleep mode's plan asks for; the read margin deck's 80
+runs spend about 7 s each reading the kit's models and cells, which signoff puts ahead of every
+deck; the model benches of both macros run the same read and write block decks at each corner;
+and a header-free view of each bank for the functional decks at corners where the headers are not
+judged would take the rails' cost off those runs, at the price of the rule that every bench holds
+the headers.
