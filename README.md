@@ -361,7 +361,8 @@ Single-thread CPU, from the last clean-clone CI run of this change on 2026-12-25
 change documents only; `env -i` with an empty HOME, eight cores, nothing else started on the
 machine), where .ci/run times each `signoff run` with /usr/bin/time and ends with the shell's
 `times`. .ci/run runs the three configurations side by side, with the cores split by `signoff run
--j` in proportion to the CPU weights it holds (1, 4 and 4 jobs on eight cores). The rows of one
+-j` in proportion to the CPU weights it holds (1, 4 and 4 jobs on eight cores; every core to each
+configuration on four cores or fewer). The rows of one
 configuration are split by the wall time of each run folder in that run (from its first to its
 last file), where nine runs shared the eight cores, so each is close to its CPU; those splits are
 readings of file times, and only the per-configuration and whole figures are measured CPU. The
@@ -404,10 +405,11 @@ hundreds of devices, where the supply was an ideal source, and the awake decks s
 conditions (design failures, "Operating point of the awake benches failed at ss"). The rosmid
 macro deck also lost its loosened tolerance (design failures, "Macro deck stopped under its
 loosened tolerance"). A first clean-clone run of this change, with the wake decks at a 40 ps step, took 231.3 min of
-CPU. On two cores, CI would need about 103 min of simulation if both cores were kept busy, but
-.ci/run gives signoff/rosmid32.toml one job there, which alone needs its 107.5 min while sharing
-the two cores with the other configurations, so CI on a 2-core machine is expected to take longer
-than 120 minutes. The longest single runs are the
+CPU. On two cores, CI needs about 103 min of simulation if both cores are kept busy to the end.
+A weighted share of two cores would give signoff/rosmid32.toml one job, which alone needs its
+107.5 min while sharing the cores with the other configurations, so on four cores or fewer .ci/run
+gives every configuration every core. That path was not run here (this machine has eight cores),
+and with 103 min of simulation a 2-core machine has little room under its 120 minutes. The longest single runs are the
 rosmid32 macro runs, 18.4 and 19.1 min; the locked row asks 32 word checks in each bank's run of
 the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other run,
 the new sleep runs included, is under 10 minutes.
