@@ -251,8 +251,9 @@ plan for the sleep mode of both macros.
        earlier runs of this change took 189.9 and 181.0 min). The two rosmid32 macro runs take
        17.1 and 17.5 min of CPU, over the 10-minute rule for a single run, because the locked
        row, 32 word checks in each bank's run, leaves no finer split; every other run is under
-       10 minutes. With the sleep mode CI takes 205.9 min and 31.6 min of wall time, 25.9 min over
-       the 180 minutes, and the macro runs 18.4 and 19.1 min (README, section Run times).
+       10 minutes. With the sleep mode the last clean-clone CI run took 184.8 min and 28.1 min
+       of wall time, 4.8 min over the 180 minutes (205.9 min in the run before it, on the same
+       decks), and the macro runs 16.0 and 17.0 min (README, section Run times).
    * - B3
      - The budget started from 146 CPU minutes, though a clean-clone run had measured 179, and
        it counted on a 100 ps maximum step that moves the access time by 3.2%.

@@ -370,49 +370,51 @@ last column is the clean-clone CI run before the sleep mode (the README of that 
 
 | Configuration or run | Runs | CPU | Before |
 |---|---|---|---|
-| build, layout, rule script, wiring report, tests | 1 | 0.4 min | 0.1 min |
-| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 2.0 min | 1.8 min |
-| signoff/rosmid.toml (every row and both faults) | | 96.1 min | 81.5 min |
-| of which rosmid column, five corners at both temperatures | 10 | 26.9 min | 23.8 min |
-| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 12.0 min | 11.3 min |
-| of which rosmid macro and reset | 1 and 1 | 10.9 and 7.4 min | 8.7 and 7.2 min |
-| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 10.3 and 2.0 min | 10.6 and 1.9 min |
-| of which rosmid sag, power and standby | 2, 1 and 1 | 6.8, 2.7 and 1.3 min | 6.0, 2.8 and 2.1 min |
-| of which rosmid coupling | 15 | 6.1 min | 5.4 min |
-| of which rosmid wake, ss -20 C and fs 85 C, from the sleep operating point (new) | 2 | 1.4 and 1.2 min | not built |
-| of which rosmid wake from rails at 0 V, ss -20 C (new) | 1 | 1.3 min | not built |
+| build, layout, rule script, wiring report, tests | 1 | 0.2 min | 0.1 min |
+| signoff/rf_column.toml (DRC, LVS, extraction, column_alone at ten corner runs, both faults) | | 1.6 min | 1.8 min |
+| signoff/rosmid.toml (every row and both faults) | | 86.8 min | 81.5 min |
+| of which rosmid column, five corners at both temperatures | 10 | 24.5 min | 23.8 min |
+| of which rosmid read_margin, 40 seeds at ss and sf | 80 | 11.2 min | 11.3 min |
+| of which rosmid macro and reset | 1 and 1 | 10.1 and 6.5 min | 8.7 and 7.2 min |
+| of which rosmid model, and the output_driver_long fault that reruns it at tt | 5 and 1 | 9.2 and 1.9 min | 10.6 and 1.9 min |
+| of which rosmid sag, power and standby | 2, 1 and 1 | 5.4, 2.7 and 1.2 min | 6.0, 2.8 and 2.1 min |
+| of which rosmid coupling | 15 | 5.6 min | 5.4 min |
+| of which rosmid wake, ss -20 C and fs 85 C, from the sleep operating point (new) | 2 | 1.1 and 1.0 min | not built |
+| of which rosmid wake from rails at 0 V, ss -20 C (new) | 1 | 1.1 min | not built |
 | of which rosmid entry, ff -20 C (new) | 1 | 0.5 min | not built |
-| of which rosmid sag asleep, fs 85 C (new) | 1 | 3.3 min | not built |
+| of which rosmid sag asleep, fs 85 C (new) | 1 | 2.9 min | not built |
 | of which rosmid critical supply with the write bitlines at 0 V, fs 85 C (new) | 1 | 0.1 min | not built |
 | of which rosmid cell benches (butterfly, retention, snm, writability), logic benches and flow | 246 and 3 | about 2 min | about 3 min |
-| signoff/rosmid32.toml (every row and both faults) | | 107.5 min | 92.2 min |
-| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 18.4 and 19.1 min | 17.1 and 17.5 min |
-| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 5.0 to 6.2 min each, 34.2 min | 30.8 min |
-| of which rosmid32 model, five corners | 5 | 3.3 to 3.7 min each, 17.9 min | 15.6 min |
-| of which the select_from_bank0 fault, the model bench at tt | 1 | 3.8 min | 2.9 min |
-| of which rosmid32 standby and power | 2 | 5.2 and 5.6 min | 2.4 and 5.2 min |
-| of which rosmid32 wake from rails at 0 V, ss -20 C (new) | 1 | 2.5 min | not built |
+| signoff/rosmid32.toml (every row and both faults) | | 96.2 min | 92.2 min |
+| of which rosmid32 macro, bank 0 and bank 1, at 3.75 ns | 2 | 16.0 and 17.0 min | 17.1 and 17.5 min |
+| of which rosmid32 column, five corners and ff, -20 C, at 5.5 ns | 6 | 4.4 to 5.5 min each, 30.2 min | 30.8 min |
+| of which rosmid32 model, five corners | 5 | 3.2 to 3.3 min each, 16.2 min | 15.6 min |
+| of which the select_from_bank0 fault, the model bench at tt | 1 | 3.3 min | 2.9 min |
+| of which rosmid32 standby and power | 2 | 4.9 and 5.2 min | 2.4 and 5.2 min |
+| of which rosmid32 wake from rails at 0 V, ss -20 C (new) | 1 | 2.4 min | not built |
 | of which logic benches, the bist_down_early fault and the flow in two modes | 5 | about 2 min | about 1.6 min |
-| whole CI | | 205.9 min (204.6 min user, 1.3 min system) | 175.6 min |
+| whole CI | | 184.8 min (183.7 min user, 1.1 min system) | 175.6 min |
 
-The whole of .ci/run took 31.6 min of wall time, against 26.4 min before, and 205.9 min of CPU,
-25.9 min over the 180 minutes that keep CI within 120 minutes on a 2-core machine. The excess is
-reported here and not hidden. The new sleep runs take 12.3 min (wake 3.9, entry 0.5, sag asleep
-3.3, critical supply asleep 0.1, rosmid32 wake 2.5, and the standby benches 2.0 min more than
-before in all). The rest of the 30.3 min added, about 18 min, is the cost of the headers and their decoupling in every
-deck that existed before: each switched rail is now a node that the simulator solves, shared by
-hundreds of devices, where the supply was an ideal source, and the awake decks start from initial
-conditions (design failures, "Operating point of the awake benches failed at ss"). The rosmid
-macro deck also lost its loosened tolerance (design failures, "Macro deck stopped under its
-loosened tolerance"). A first clean-clone run of this change, with the wake decks at a 40 ps step, took 231.3 min of
-CPU. On two cores, CI needs about 103 min of simulation if both cores are kept busy to the end.
-A weighted share of two cores would give signoff/rosmid32.toml one job, which alone needs its
-107.5 min while sharing the cores with the other configurations, so on four cores or fewer .ci/run
-gives every configuration every core. That path was not run here (this machine has eight cores),
-and with 103 min of simulation a 2-core machine has little room under its 120 minutes. The longest single runs are the
-rosmid32 macro runs, 18.4 and 19.1 min; the locked row asks 32 word checks in each bank's run of
-the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other run,
-the new sleep runs included, is under 10 minutes.
+The whole of .ci/run took 28.1 min of wall time, against 26.4 min before, and 184.8 min of CPU,
+4.8 min over the 180 minutes that keep CI within 120 minutes on a 2-core machine. The excess is
+reported here and not hidden. The new sleep runs take 10.7 min (wake 3.2, entry 0.5, sag asleep
+2.9, critical supply asleep 0.1, rosmid32 wake 2.4, and the standby benches 1.6 min more than
+before in all). The rest comes from the headers and their decoupling in every deck that existed
+before: each switched rail is now a node that the simulator solves, shared by hundreds of devices,
+where the supply was an ideal source, and the awake decks start from initial conditions (design
+failures, "Operating point of the awake benches failed at ss"). The rosmid macro deck also lost
+its loosened tolerance (design failures, "Macro deck stopped under its loosened tolerance").
+The machine's run-to-run spread is large: the clean-clone run before this one, on the same decks
+with every figure of all three configurations the same, took 205.9 min of CPU and 31.6 min of
+wall time, and a first run of this change, with the wake decks at a 40 ps step, took 231.3 min.
+On two cores, CI needs about 92 to 103 min of simulation if both cores are kept busy to the end.
+A weighted share of two cores would give signoff/rosmid32.toml one job, which alone needs its 96
+to 108 min while sharing the cores with the other configurations, so on four cores or fewer
+.ci/run gives every configuration every core. That path was not run here (this machine has eight
+cores), and a 2-core machine has little room under its 120 minutes. The longest single runs are
+the rosmid32 macro runs, 16.0 and 17.0 min; the locked row asks 32 word checks in each bank's run
+of the whole 32-word macro, so they stay over the 10-minute rule for a single run. Every other
+run, the new sleep runs included, is under 10 minutes.
 
 Levers left: rosmid's tt macro bench could run at 3.75 ns as rosmid32's does; the wake benches
 from the sleep operating point at ss and the one from rails at 0 V at ss give the same wake time
