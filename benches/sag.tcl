@@ -60,8 +60,9 @@ lappend lines ".include \"[file join $root benches critical_row.inc]\"" \
     [format "tran 50p %.4fn 0 250p uic" [expr {[vectors::edge $vectors 5] + 1.0}]] \
     "wrdata sag_waves.txt rclk [join $outputs]" \
     ".endc" ".end"
-# Nodes left floating at the operating point (row gates, latch nodes) are resolved by gmin stepping, and every
-# clock edge must still be found in the waveforms below.
+# The transient starts from initial conditions, so no operating point is taken. A singular-matrix
+# warning is still let through, as when the deck took one, and every clock edge must still be found
+# in the waveforms below.
 cellbench::ngspice [cellbench::write sag.sp [join $lines \n]\n] {{^Warning: singular matrix:}}
 
 set waves [wave::read [file join [cellbench::setting DIR] sag_waves.txt]]

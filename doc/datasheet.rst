@@ -196,7 +196,8 @@ and the output registers leave the sleep in reset, and RDATA stays low until the
 
 A SLEEP that rises inside an access breaks the clock rule. The entry bench raises SLEEP 0.6 ns into
 a write of word 15 at ff, -20 C: the written word may be lost, and every other word keeps its data
-(word 0 held in all 16 cells, no other wordline above 8 mV).
+(word 0 held in all 16 cells, no other wordline above 8 mV; entry bench in the sign-off run of CI,
+critical-row netlist with the extracted column, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -222,10 +223,12 @@ a write of word 15 at ff, -20 C: the written word may be lost, and every other w
      - 2 of 2
      - 3.7 mV
 
-The wake bench stores words 0 and 15 on the critical-row netlist at the sleep operating point, in
-which every rail sits at its leakage equilibrium, lowers SLEEP at 2 ns and reads both words at the
+The wake bench stores words 0 and 15 on the critical-row netlist (extracted column 0, the sleep
+blocks, decoders, replica, delay line and load columns as schematics) at the sleep operating
+point, in which every rail sits at its leakage equilibrium, lowers SLEEP at 2 ns and reads both words at the
 edges 60 and 66 ns later. The release comes 58 ns after SLEEP falls at the latest (project row
-wake_time), which leaves 2 ns for the released reset to reach every register.
+wake_time), which leaves 2 ns for the released reset to reach every register. The table's figures
+are from the sign-off run of CI.
 
 The supply may sag while the macro sleeps, as in the section Reset and low supply. The sag bench
 asleep at fs, 85 C holds SLEEP high through both sags, with the write bitlines floating, and reads
@@ -673,8 +676,9 @@ with the rest of the logic, so BIST_DONE and BIST_FAIL are low while the macro s
 the wake.
 
 The wake bench of rosmid32 starts from the sleep operating point with every switched rail at 0 V
-and word 0 of bank 0 and word 31 of bank 1 stored on the critical-row netlist of both banks, at
-ss, 1.08 V, -20 C. CLAMP and the internal reset are released 51.1 ns after SLEEP falls, both words
+and word 0 of bank 0 and word 31 of bank 1 stored on the critical-row netlist of both banks
+(extracted column 0 in each, the rest as schematics), at ss, 1.08 V, -20 C, in the sign-off run
+of CI. CLAMP and the internal reset are released 51.1 ns after SLEEP falls, both words
 are read right at the edges 60 and 66 ns after it, and no wordline of either bank rises above
 8.4 mV.
 

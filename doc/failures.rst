@@ -428,3 +428,11 @@ Idle current taken before the wake had settled
    To save CPU the standby benches were tried with the idle window at 45 to 60 ns, 33 ns after
    SLEEP falls. At ff, 85 C rosmid then read 18.1 uA, against 6.14 uA from 60 to 78 ns, because the
    decoupling was still charging through the headers. The window stays at 60 to 78 ns.
+
+First write of the model benches lost after a start from initial conditions
+   Once the awake decks started from initial conditions, the read path of the rosmid32 model bench
+   at ss read 2 of its 3 words: the first read returned 0000 after the write at 3.0 ns, 1.8 ns
+   after RST_N rose. The cause was not traced to a node. In the column bench the same start left
+   the rails down to about 1.02 V in the first nanosecond, recovered by 6 ns. Fix: the
+   model benches of both macros start their first cycle at 6.0 ns, as the column benches do, and
+   the rosmid32 read path then read all three words at every corner.
