@@ -123,6 +123,10 @@ loaded by a kit inverter and 20 fF.
      - ss, 1.08 V, -20 C
      - 4.5 ns or less
      - ``make cycle``, extracted column
+   * - Shortest cycle, both ports
+     - ss, 1.08 V, 85 C
+     - over 5.0 ns (writes lost at 5.0 ns); 6.0 ns passes
+     - column bench, extracted column
    * - Input setup time to its clock at the pin (WEN, WADDR, WDATA, REN, RADDR)
      - slow and fast Liberty, 5% derate, 8.5% late
      - 0.75 ns
@@ -134,15 +138,16 @@ loaded by a kit inverter and 20 fF.
 
 The access time at every corner and both ends of the temperature range is also plotted below.
 The shortest cycles come from ``make cycle``, which runs the critical-row bench at ss, 1.08 V, -20 C
-with both clocks at 3.5, 4.0, 4.5 and 5.0 ns and was run once outside CI. At 5.0 ns every word
-check passed. At 4.5 ns the third of three back-to-back reads was lost and every write was right.
-A read clock edge that arrives while the previous read is still under way is lost, because the
-read pulse flip-flop is held in reset until the replica output has fallen again. That happens
-4.22 ns after RCLK at ss (model bench block run), and the write port's done signal falls 4.07 ns
-after WCLK. At 4.0 and 3.5 ns RDATA stayed at the first word read. Every clock must therefore stay
-at or above 5.0 ns at the slow corner. The sweep was run before the sleep mode and not again with
-its headers, which lengthen the access at ss, -20 C from 2.81 to 2.96 ns; the column bench at
-6.0 ns passes every word check at every corner with them.
+with both clocks at 3.5, 4.0, 4.5 and 5.0 ns and was run once outside CI. At 5.0 ns every word check
+passed. At 4.5 ns the third of three back-to-back reads was lost and every write was right. A read
+clock edge that arrives while the previous read is still under way is lost, because the read pulse
+flip-flop is held in reset until the replica output has fallen again. That happens 4.22 ns after
+RCLK at ss (model bench block run), and the write port's done signal falls 4.07 ns after WCLK. At
+4.0 and 3.5 ns RDATA stayed at the first word read. At ss, 1.08 V, 85 C the write loop is longer,
+and back-to-back writes at a 5.0 ns cycle are lost. Every clock must therefore stay at or above
+6.0 ns at the slow corner, the period at which the column bench passes every word check at every
+corner and at both ends of the temperature range. The sweep was run before the sleep mode and not
+again with its headers, which lengthen the access at ss, -20 C from 2.81 to 2.96 ns.
 
 The input setup and hold times are those of the controller as routed by the stock OpenROAD flow
 (the ctrl_flow bench), with zero input delay against the clock at the pin. The flow places hold
@@ -183,7 +188,7 @@ droop the read path or the controller. A small sequencer, rf_sleep, stays on VDD
 headers, CLAMP and the internal reset. While CLAMP is high an NMOS holds every wordline and every
 DOUT at VSS, so no wordline can rise and RDATA is low while the rails are off or ramping.
 
-Entry. Stop both clocks, wait at least one shortest cycle after the last edge (5.0 ns at ss), and
+Entry. Stop both clocks, wait at least one shortest cycle after the last edge (6.0 ns at ss), and
 raise SLEEP. rf_sleep raises CLAMP and asserts the internal reset at once, then turns every header
 off. RST_N needs no action. The rails then decay over microseconds until each header's off current
 matches its blocks' leakage, and the bitlines float.
@@ -651,13 +656,12 @@ bank_loop_skew and bank_loop_skew_fast_cold, limit 0.2 ns). Before the sleep mod
 largest difference was 0.013 ns.
 
 ``make cycle32`` runs the critical-row bench of rosmid32 at ss, 1.08 V, -20 C with both clocks at
-4.0, 4.5, 5.0 and 5.5 ns; it was run once outside CI, before the select delay cell, which is
-outside every self-timed loop. Every word check passed at 5.0 ns, and 7 of 8 at 4.5 ns.
-Every clock must therefore stay at or above 5.0 ns at the slow corner, as in rosmid. Neither
-``make cycle32`` nor the tt sweep was run again after the sleep mode's headers, which lengthen the
-access at ss by about 0.1 ns. CI runs the
-column bench at 5.5 ns and the whole-macro bench at tt at 3.75 ns, 0.25 ns above the shortest
-cycle at tt.
+4.0, 4.5, 5.0 and 5.5 ns; it was run once outside CI, before the select delay cell, which is outside
+every self-timed loop. Every word check passed at 5.0 ns, and 7 of 8 at 4.5 ns. As in rosmid, writes
+at a 5.0 ns cycle are lost at ss, 1.08 V, 85 C, so every clock must stay at or above 6.0 ns at the
+slow corner. Neither ``make cycle32`` nor the tt sweep was run again after the sleep mode's headers,
+which lengthen the access at ss by about 0.1 ns. CI runs the column bench at 5.5 ns and the
+whole-macro bench at tt at 3.75 ns, 0.25 ns above the shortest cycle at tt.
 
 The input setup and hold times are those of rf_ctrl32, rf_pulse, rf_bist and rf_outmux as routed
 by the stock OpenROAD flow in the mission mode (WCLK and RCLK asynchronous), with zero input delay
@@ -693,7 +697,7 @@ cycle after the write of the word before it. Reads use the read port and writes 
 
 To run it:
 
-1. Drive WCLK and RCLK from one clock, at or above the shortest cycle (5.0 ns at ss, -20 C).
+1. Drive WCLK and RCLK from one clock, at or above the shortest cycle (6.0 ns at the slow corner).
 2. Raise BIST_EN between WCLK edges. It is registered: the first WCLK edge after it samples it and
    still takes WEN, WADDR, WDATA, REN and RADDR from the pins, and the march's first access is at
    the second edge.

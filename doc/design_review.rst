@@ -3,13 +3,14 @@ Design review
 
 The architecture was checked before the first circuit was written, from the specification and the
 plan alone. Each finding below is a failing case worked through by hand. The plan was changed for
-each one, and every fix is in the netlists or the layout. The last column says what has been run
-against it so far. Cases C1 to C3 come from a second reading of the plan, L1 to L5 from a reading of
-its column layout, model and controller sections, and D1 onwards were met while the column was
-drawn and the benches were built. B1 to B8 come from a reading of the plan for Rosmid32, the
-banked 32-word macro with its march self-test, against the built 16-word design, and B9 was met
-when the shortest cycle of the built Rosmid32 was measured. S1 to S5 come from a reading of the
-plan for the sleep mode of both macros.
+each one, and every fix is in the netlists or the layout, but B10's, which is in the datasheet. The
+last column says what has been run against it so far. Cases C1 to C3 come from a second reading of
+the plan, L1 to L5 from a reading of its column layout, model and controller sections, and D1
+onwards were met while the column was drawn and the benches were built. B1 to B8 come from a reading
+of the plan for Rosmid32, the banked 32-word macro with its march self-test, against the built
+16-word design, B9 was met when the shortest cycle of the built Rosmid32 was measured, and B10 in
+whole-macro runs at ss, 85 C. S1 to S5 come from a reading of the plan for the sleep mode of both
+macros.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +268,8 @@ plan for the sleep mode of both macros.
        extended to the integration method and the tolerances, and the decks that pass its rule
        under the trapezoidal rule or reltol=2e-3 take it. The tt macro bench of rosmid keeps 4.0 ns
        and that of rosmid32 runs at 3.75 ns, against a shortest cycle at tt of 3.5 ns for both
-       macros. The rosmid32 column bench runs at 5.5 ns against 5.0 ns at ss. A step study of the
-       rosmid32 model bench, added later, is in the same document.
+       macros. The rosmid32 column bench runs at 5.5 ns against 5.0 ns at ss, -20 C. A step
+       study of the rosmid32 model bench, added later, is in the same document.
    * - B4
      - One read pulse register gated by the bank bit and cleared by either bank's return put an
        AND and an OR inside each self-timed loop, which at ss, -20 C would have ended the read
@@ -281,9 +282,9 @@ plan for the sleep mode of both macros.
        ``make cycle32`` first measured the shortest cycle at ss, -20 C as 5.5 ns, against 5.0 ns
        for rosmid, because bank 1's loops crossed 18 fF of wire both ways (design failures,
        "Every second write to bank 1 lost at tt"). With bank 1's loops beside bank 1 (B9) it
-       passed 8 of 8 word checks at 5.0 ns and 7 of 8 at 4.5 ns. The datasheet gives 5.0 ns as
-       the shortest cycle of rosmid32 at ss and sets the march's cycle from it (3.2 us at
-       5.0 ns). CI runs the column bench at 5.5 ns.
+       passed 8 of 8 word checks at 5.0 ns and 7 of 8 at 4.5 ns. The datasheet sets every clock
+       of rosmid32, and the march's, at or above 6.0 ns at the slow corner (B10). CI runs the
+       column bench at 5.5 ns.
    * - B5
      - The output select took RADDR[4] from the pin at the strobe, so an address moved within the
        hold time turned RDATA to the other bank's old word. The select and data paths had no
@@ -350,6 +351,12 @@ plan for the sleep mode of both macros.
        -20 C, with 8 of 8 word checks in every run. ``make cycle32`` at ss, -20 C: 8 of 8 at
        5.0 ns. ctrl32_bench, ctrl32_reset, bist_bench and the flow in both constraint modes
        pass on the split logic.
+   * - B10
+     - At ss, 85 C the write loop lengthens; back-to-back writes at the documented 5.0 ns cycle
+       were lost.
+     - high
+     - Datasheet: every clock 6.0 ns or more at the slow corner.
+     - Rosmid's column bench at 6.0 ns passes every corner.
    * - S1
      - A sleep bench that sleeps for 100 ns leaves the switched rails within a millivolt of VDD,
        because the periphery leaks a few nA from more than 1 pF. Such a bench checks the wake

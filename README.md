@@ -266,7 +266,7 @@ the shortest cycle is 3.5 ns for both macros (rosmid32: 7 of 8 at 3.25 ns, 8 of 
 rosmid: 2 of 4 at 3.0 ns, 4 of 4 at 3.5 ns; `scripts/cycle.tcl PERIOD rosmid32 tt 25`, once
 outside CI). rosmid's macro bench keeps 4.0 ns, 0.5 ns above it, and rosmid32's runs at 3.75 ns,
 0.25 ns above it, which takes 2 min of CPU off CI. The rosmid32 column bench runs at
-5.5 ns against 5.0 ns at ss, and rosmid's at 6.0 ns. The select delay cell came after `make
+5.5 ns against 5.0 ns at ss, -20 C, and rosmid's at 6.0 ns. The select delay cell came after `make
 cycle32`; it sits outside every self-timed loop, and the column bench at ss passed 8 of 8 word
 checks at 5.5 ns with it. Neither `make cycle` nor `make cycle32` was run again after the sleep
 mode's headers, which lengthen the access by about 0.1 ns at ss; the column benches at 6.0 and
