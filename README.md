@@ -407,6 +407,14 @@ its loosened tolerance (design failures, "Macro deck stopped under its loosened 
 The machine's run-to-run spread is large: the clean-clone run before this one, on the same decks
 with every figure of all three configurations the same, took 205.9 min of CPU and 31.6 min of
 wall time, and a first run of this change, with the wake decks at a 40 ps step, took 231.3 min.
+A clean-clone run of the later commit that sets the datasheet's 6.0 ns clock rule (documents only,
+the same decks), on 2026-12-25 on an eight-core Xeon at 2.0 GHz with HOME set to an empty folder,
+took 358.9 min of CPU (356.7 min user, 2.1 min system; 4.2, 162.6 and 191.6 min for
+signoff/rf_column.toml, signoff/rosmid.toml and signoff/rosmid32.toml) and 58.7 min of wall
+time, with the same three results and the same standby figures (0.604 and 1.161 uA). Every
+configuration took about twice its CPU in the table, so the machine set it, not the decks; on a
+machine of that speed CI is about twice the 180 minutes and would not finish within 120 minutes
+on two cores.
 On two cores, CI needs about 92 to 103 min of simulation if both cores are kept busy to the end.
 A weighted share of two cores would give signoff/rosmid32.toml one job, which alone needs its 96
 to 108 min while sharing the cores with the other configurations, so on four cores or fewer
